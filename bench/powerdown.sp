@@ -1,0 +1,51 @@
+Demwake powerdown: running, then en falls and the clocks and iref stop on the same edge
+.include cells/demwake.sp
+.include bench/sequencer.inc
+
+* SUPPLY AND REFERENCES
+vdda vdda 0 {vdd}
+vrefp vrefp_s 0 0.95
+rrefp vrefp_s vrefp 20
+vrefn vrefn_s 0 0.15
+rrefn vrefn_s vrefn 20
+vcm vcm_s 0 0.55
+rcm vcm_s vcm 20
+vcmi vcmi_s 0 0.35
+rcmi vcmi_s vcmi 20
+
+* ENABLE, CLOCKS AND BIAS CURRENT UNTIL 25 CYCLES
+* Each clock gives its 25th and last pulse before 4.8828 us, where en falls and iref stops.
+ven en_s 0 pwl(0 {vddd} 4.8828u {vddd} 4.8833u 0)
+iiref 0 iref pwl(0 10u 4.8828u 10u 4.8833u 0)
+vp1 p1_s 0 pulse(0 {vdd} 0 0.5n 0.5n 89.5n 195.3125n 25)
+rp1 p1_s p1 50
+vp1d p1d_s 0 pulse(0 {vdd} 0 0.5n 0.5n 91.5n 195.3125n 25)
+rp1d p1d_s p1d 50
+vp2 p2_s 0 pulse(0 {vdd} 97.66n 0.5n 0.5n 89.5n 195.3125n 25)
+rp2 p2_s p2 50
+vp2d p2d_s 0 pulse(0 {vdd} 97.66n 0.5n 0.5n 91.5n 195.3125n 25)
+rp2d p2d_s p2d 50
+
+* MACRO, +0.5 FS INPUT
+vinp inp_s 0 0.75
+rinp inp_s inp 1k
+vinn inn_s 0 0.35
+rinn inn_s inn 1k
+xdut vdda 0 inp inn vrefp vrefn vcm vcmi iref p1 p1d p2 p2d pd rst dout demwake
+cdout dout 0 20f
+
+.control
+set num_threads=1
+save i(vdda) iref pd rst valid
+tran 0.5n 9u 0 2n
+let idda = -i(vdda)
+meas tran idda_run avg idda from=3.9u to=4.8u
+meas tran idda_off avg idda from=8u to=9u
+meas tran viref find v(iref) at=9u
+meas tran pd_off_v find v(pd) at=9u
+meas tran valid_off_v find v(valid) at=9u
+let idda_run_ua = idda_run*1e6
+let idda_ua = idda_off*1e6
+print idda_run_ua idda_ua viref pd_off_v valid_off_v
+.endc
+.end

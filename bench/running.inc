@@ -1,0 +1,34 @@
+* SUPPLY, REFERENCES AND BIAS CURRENT
+vdda vdda 0 {vdd}
+vrefp vrefp_s 0 0.95
+rrefp vrefp_s vrefp 20
+vrefn vrefn_s 0 0.15
+rrefn vrefn_s vrefn 20
+vcm vcm_s 0 0.55
+rcm vcm_s vcm 20
+vcmi vcmi_s 0 0.35
+rcmi vcmi_s vcmi 20
+iiref 0 iref 10u
+
+* CLOCKS
+vp1 p1_s 0 pulse(0 {vdd} 0 0.5n 0.5n 89.5n 195.3125n)
+rp1 p1_s p1 50
+vp1d p1d_s 0 pulse(0 {vdd} 0 0.5n 0.5n 91.5n 195.3125n)
+rp1d p1d_s p1d 50
+vp2 p2_s 0 pulse(0 {vdd} 97.66n 0.5n 0.5n 89.5n 195.3125n)
+rp2 p2_s p2 50
+vp2d p2d_s 0 pulse(0 {vdd} 97.66n 0.5n 0.5n 91.5n 195.3125n)
+rp2d p2d_s p2d 50
+
+* CONTROL
+* rst falls in the gap before the fifth p1, so the first counted decision sees the reset integrators.
+vpd pd_s 0 0
+rpd pd_s pd 50
+vrst rst_s 0 pwl(0 {vdd} 778.25n {vdd} 778.75n 0)
+rrst rst_s rst 50
+
+* MACRO
+rinp inp_s inp 1k
+rinn inn_s inn 1k
+xdut vdda 0 inp inn vrefp vrefn vcm vcmi iref p1 p1d p2 p2d pd rst dout demwake
+cdout dout 0 20f

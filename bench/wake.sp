@@ -1,0 +1,45 @@
+Demwake wake: from power-down, en, the clocks and iref start together at 1 us
+.include cells/demwake.sp
+.include bench/sequencer.inc
+
+* SUPPLY AND REFERENCES
+vdda vdda 0 {vdd}
+vrefp vrefp_s 0 0.95
+rrefp vrefp_s vrefp 20
+vrefn vrefn_s 0 0.15
+rrefn vrefn_s vrefn 20
+vcm vcm_s 0 0.55
+rcm vcm_s vcm 20
+vcmi vcmi_s 0 0.35
+rcmi vcmi_s vcmi 20
+
+* ENABLE, CLOCKS AND BIAS CURRENT FROM 1 US
+ven en_s 0 pwl(0 0 1u 0 1.0005u {vddd})
+iiref 0 iref pwl(0 0 1u 0 1.0005u 10u)
+vp1 p1_s 0 pulse(0 {vdd} 1u 0.5n 0.5n 89.5n 195.3125n)
+rp1 p1_s p1 50
+vp1d p1d_s 0 pulse(0 {vdd} 1u 0.5n 0.5n 91.5n 195.3125n)
+rp1d p1d_s p1d 50
+vp2 p2_s 0 pulse(0 {vdd} 1.09766u 0.5n 0.5n 89.5n 195.3125n)
+rp2 p2_s p2 50
+vp2d p2d_s 0 pulse(0 {vdd} 1.09766u 0.5n 0.5n 91.5n 195.3125n)
+rp2d p2d_s p2d 50
+
+* MACRO, MID-SCALE INPUT
+vinp inp_s 0 0.55
+rinp inp_s inp 1k
+vinn inn_s 0 0.55
+rinn inn_s inn 1k
+xdut vdda 0 inp inn vrefp vrefn vcm vcmi iref p1 p1d p2 p2d pd rst dout demwake
+cdout dout 0 20f
+
+.control
+set num_threads=1
+save p1 en valid xdut.x1p xdut.x1n xdut.x2p xdut.x2n @n.xdut.xbias.xp1.nsg13_lv_pmos[ids]
+tran 0.5n 13u 0 2n
+let ibias = @n.xdut.xbias.xp1.nsg13_lv_pmos[ids]
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt p1 en valid ibias xdut.x1p xdut.x1n xdut.x2p xdut.x2n
+.endc
+.end

@@ -1,0 +1,66 @@
+.subckt ota1 vdd vss inp inn outp outn vcm vbp vbpc vbnc p1 p1b p2 p2b pd cmfb cmctl
+
+* TAIL
+xtail tail vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8                     ; eight bias units, 20 uA
+
+* INPUT PAIR
+* The pair has a well of its own, tied to the tail, so that body effect doesn't eat the tail's headroom at ss_cold.
+xinp dp inp tail tail sg13_lv_pmos w=80u l=1u ng=20                       ; area for flicker noise
+xinn dn inn tail tail sg13_lv_pmos w=80u l=1u ng=20
+
+* NMOS MIRRORS
+xdp dp dp vss vss sg13_lv_nmos w=4u l=1u ng=2
+xdn dn dn vss vss sg13_lv_nmos w=4u l=1u ng=2
+xmp sp dp vss vss sg13_lv_nmos w=12u l=1u ng=6                             ; B = 3
+xmn sn dn vss vss sg13_lv_nmos w=12u l=1u ng=6
+xcasnp outp vbnc sp vss sg13_lv_nmos w=40u l=0.7u ng=8                    ; wide, to keep sp high at ff_hot
+xcasnn outn vbnc sn vss sg13_lv_nmos w=40u l=0.7u ng=8
+
+* PMOS SOURCES
+* cmfb and cmctl are joined outside the cell. Keeping them apart lets a testbench open the common-mode loop
+* at the pins, which an extracted netlist still has.
+xsrcp tp cmctl vdd vdd sg13_lv_pmos w=80u l=1u ng=20                      ; 30 uA near cmctl = vbp, long for flicker noise
+xsrcn tn cmctl vdd vdd sg13_lv_pmos w=80u l=1u ng=20
+xcaspp outp vbpc tp vdd sg13_lv_pmos w=48u l=0.5u ng=12
+xcaspn outn vbpc tn vdd sg13_lv_pmos w=48u l=0.5u ng=12
+
+* CMFB SENSE
+xccp outp cmfb cap_cmim w=9u l=9u
+xccn outn cmfb cap_cmim w=9u l=9u
+
+* CMFB SWITCHED CAPACITORS
+* Each is refreshed to vcm - vbp in p2 and shared with the sense capacitors in p1, while OTA1 only holds.
+xcsp ap bp cap_cmim w=9u l=9u
+xcsn an bn cap_cmim w=9u l=9u
+xsapn ap p1 outp vss sg13_lv_nmos w=1u l=0.13u
+xsapp ap p1b outp vdd sg13_lv_pmos w=1u l=0.13u
+xsbpn bp p1 cmfb vss sg13_lv_nmos w=1u l=0.13u
+xsbpp bp p1b cmfb vdd sg13_lv_pmos w=1u l=0.13u
+xrapn ap p2 vcm vss sg13_lv_nmos w=1u l=0.13u
+xrapp ap p2b vcm vdd sg13_lv_pmos w=1u l=0.13u
+xrbpn bp p2 vbp vss sg13_lv_nmos w=1u l=0.13u
+xrbpp bp p2b vbp vdd sg13_lv_pmos w=1u l=0.13u
+xsann an p1 outn vss sg13_lv_nmos w=1u l=0.13u
+xsanp an p1b outn vdd sg13_lv_pmos w=1u l=0.13u
+xsbnn bn p1 cmfb vss sg13_lv_nmos w=1u l=0.13u
+xsbnp bn p1b cmfb vdd sg13_lv_pmos w=1u l=0.13u
+xrann an p2 vcm vss sg13_lv_nmos w=1u l=0.13u
+xranp an p2b vcm vdd sg13_lv_pmos w=1u l=0.13u
+xrbnn bn p2 vbp vss sg13_lv_nmos w=1u l=0.13u
+xrbnp bn p2b vbp vdd sg13_lv_pmos w=1u l=0.13u
+
+* HOLDING LOAD
+* A differential capacitor joins the outputs in p1 only, which brings the holding phase's crossover down to
+* the integrating phase's. It floats in p2 and keeps its charge, so it draws none in the steady state.
+xhpn outp p1 hp vss sg13_lv_nmos w=20u l=0.13u                            ; wide, since it passes 0.55 V at ss_cold
+xhpp outp p1b hp vdd sg13_lv_pmos w=20u l=0.13u
+xhnn outn p1 hn vss sg13_lv_nmos w=20u l=0.13u
+xhnp outn p1b hn vdd sg13_lv_pmos w=20u l=0.13u
+xch hp hn cap_cmim w=17u l=17u                                            ; 0.43 pF
+
+* POWER DOWN
+xpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xoff cmctl pdb vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+.ends ota1

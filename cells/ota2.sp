@@ -1,0 +1,56 @@
+.subckt ota2 vdd vss inp inn outp outn vcm vbp vbpc vbnc p1 p1b p2 p2b pd cmfb cmctl
+
+* TAIL
+xtail tail vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2                       ; two bias units, 5 uA
+
+* INPUT PAIR
+xinp dp inp tail tail sg13_lv_pmos w=10u l=0.5u ng=2
+xinn dn inn tail tail sg13_lv_pmos w=10u l=0.5u ng=2
+
+* NMOS MIRRORS
+xdp dp dp vss vss sg13_lv_nmos w=1u l=0.5u
+xdn dn dn vss vss sg13_lv_nmos w=1u l=0.5u
+xmp sp dp vss vss sg13_lv_nmos w=3u l=0.5u ng=3                            ; B = 3
+xmn sn dn vss vss sg13_lv_nmos w=3u l=0.5u ng=3
+xcasnp outp vbnc sp vss sg13_lv_nmos w=10u l=0.5u ng=2
+xcasnn outn vbnc sn vss sg13_lv_nmos w=10u l=0.5u ng=2
+
+* PMOS SOURCES
+* cmfb and cmctl are joined outside the cell. Keeping them apart lets a testbench open the common-mode loop
+* at the pins, which an extracted netlist still has.
+xsrcp tp cmctl vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3                      ; three bias units, 7.5 uA at cmctl = vbp
+xsrcn tn cmctl vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3
+xcaspp outp vbpc tp vdd sg13_lv_pmos w=12u l=0.5u ng=3
+xcaspn outn vbpc tn vdd sg13_lv_pmos w=12u l=0.5u ng=3
+
+* CMFB SENSE
+xccp outp cmfb cap_cmim w=6.3u l=6.3u
+xccn outn cmfb cap_cmim w=6.3u l=6.3u
+
+* CMFB SWITCHED CAPACITORS
+* Each is refreshed to vcm - vbp in p2 and shared with the sense capacitors in p1, while OTA2 only holds.
+xcsp ap bp cap_cmim w=6.3u l=6.3u
+xcsn an bn cap_cmim w=6.3u l=6.3u
+xsapn ap p1 outp vss sg13_lv_nmos w=1u l=0.13u
+xsapp ap p1b outp vdd sg13_lv_pmos w=1u l=0.13u
+xsbpn bp p1 cmfb vss sg13_lv_nmos w=1u l=0.13u
+xsbpp bp p1b cmfb vdd sg13_lv_pmos w=1u l=0.13u
+xrapn ap p2 vcm vss sg13_lv_nmos w=1u l=0.13u
+xrapp ap p2b vcm vdd sg13_lv_pmos w=1u l=0.13u
+xrbpn bp p2 vbp vss sg13_lv_nmos w=1u l=0.13u
+xrbpp bp p2b vbp vdd sg13_lv_pmos w=1u l=0.13u
+xsann an p1 outn vss sg13_lv_nmos w=1u l=0.13u
+xsanp an p1b outn vdd sg13_lv_pmos w=1u l=0.13u
+xsbnn bn p1 cmfb vss sg13_lv_nmos w=1u l=0.13u
+xsbnp bn p1b cmfb vdd sg13_lv_pmos w=1u l=0.13u
+xrann an p2 vcm vss sg13_lv_nmos w=1u l=0.13u
+xranp an p2b vcm vdd sg13_lv_pmos w=1u l=0.13u
+xrbnn bn p2 vbp vss sg13_lv_nmos w=1u l=0.13u
+xrbnp bn p2b vbp vdd sg13_lv_pmos w=1u l=0.13u
+
+* POWER DOWN
+xpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xoff cmctl pdb vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+.ends ota2

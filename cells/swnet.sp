@@ -1,0 +1,209 @@
+.subckt swnet vdd vss inp inn x1p x1n x2p x2n v1p v1n v2p v2n sp sn vrefp vrefn vcm vcmi
++ p1 p1d p2 p2d d db rst ck1 ck1b ck2 ck2b ckc dout
+
+* CLOCK BUFFERS
+xbuf_p1an p1_in p1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbuf_p1ap p1_in p1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbuf_p1bn ck1 p1_in vss vss sg13_lv_nmos w=4u l=0.13u
+xbuf_p1bp ck1 p1_in vdd vdd sg13_lv_pmos w=8u l=0.13u
+xbuf_p1cn ck1b ck1 vss vss sg13_lv_nmos w=4u l=0.13u
+xbuf_p1cp ck1b ck1 vdd vdd sg13_lv_pmos w=8u l=0.13u
+
+xbuf_p1dan p1d_in p1d vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbuf_p1dap p1d_in p1d vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbuf_p1dbn ck1d p1d_in vss vss sg13_lv_nmos w=4u l=0.13u
+xbuf_p1dbp ck1d p1d_in vdd vdd sg13_lv_pmos w=8u l=0.13u
+xbuf_p1dcn ck1db ck1d vss vss sg13_lv_nmos w=4u l=0.13u
+xbuf_p1dcp ck1db ck1d vdd vdd sg13_lv_pmos w=8u l=0.13u
+
+xbuf_p2an p2_in p2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbuf_p2ap p2_in p2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbuf_p2bn ck2 p2_in vss vss sg13_lv_nmos w=4u l=0.13u
+xbuf_p2bp ck2 p2_in vdd vdd sg13_lv_pmos w=8u l=0.13u
+xbuf_p2cn ck2b ck2 vss vss sg13_lv_nmos w=4u l=0.13u
+xbuf_p2cp ck2b ck2 vdd vdd sg13_lv_pmos w=8u l=0.13u
+
+xbuf_p2dan p2d_in p2d vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbuf_p2dap p2d_in p2d vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbuf_p2dbn ck2d p2d_in vss vss sg13_lv_nmos w=4u l=0.13u
+xbuf_p2dbp ck2d p2d_in vdd vdd sg13_lv_pmos w=8u l=0.13u
+xbuf_p2dcn ck2db ck2d vss vss sg13_lv_nmos w=4u l=0.13u
+xbuf_p2dcp ck2db ck2d vdd vdd sg13_lv_pmos w=8u l=0.13u
+
+* COMPARATOR CLOCK
+* The comparator's clock has a buffer of its own, so that the switch load doesn't slow its edge.
+xbuf_pcan pc_in p1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbuf_pcap pc_in p1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbuf_pcbn ckc pc_in vss vss sg13_lv_nmos w=2u l=0.13u
+xbuf_pcbp ckc pc_in vdd vdd sg13_lv_pmos w=4u l=0.13u
+
+* RESET BUFFER
+xbuf_rstan rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbuf_rstap rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbuf_rstbn rsta rstb vss vss sg13_lv_nmos w=1u l=0.13u
+xbuf_rstbp rsta rstb vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* OUTPUT BUFFER
+xbuf_outan dout_in d vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbuf_outap dout_in d vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbuf_outbn dout dout_in vss vss sg13_lv_nmos w=2u l=0.13u
+xbuf_outbp dout dout_in vdd vdd sg13_lv_pmos w=4u l=0.13u
+
+* DAC GATING
+* Each reference switch closes on p2d, after d has been latched, so the two of a side never conduct together.
+xdac_hpn1 hi_pb ck2d dac_hp_mid vss sg13_lv_nmos w=2u l=0.13u
+xdac_hpn2 dac_hp_mid d vss vss sg13_lv_nmos w=2u l=0.13u
+xdac_hpp1 hi_pb ck2d vdd vdd sg13_lv_pmos w=2u l=0.13u
+xdac_hpp2 hi_pb d vdd vdd sg13_lv_pmos w=2u l=0.13u
+xdac_hnn1 hi_nb ck2d dac_hn_mid vss sg13_lv_nmos w=2u l=0.13u
+xdac_hnn2 dac_hn_mid db vss vss sg13_lv_nmos w=2u l=0.13u
+xdac_hnp1 hi_nb ck2d vdd vdd sg13_lv_pmos w=2u l=0.13u
+xdac_hnp2 hi_nb db vdd vdd sg13_lv_pmos w=2u l=0.13u
+xdac_lpn lo_p hi_nb vss vss sg13_lv_nmos w=2u l=0.13u
+xdac_lpp lo_p hi_nb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdac_lnn lo_n hi_pb vss vss sg13_lv_nmos w=2u l=0.13u
+xdac_lnp lo_n hi_pb vdd vdd sg13_lv_pmos w=4u l=0.13u
+
+* INPUT SAMPLING, P SIDE
+* Cs1 samples on its OTA plate first (ck1 falls before ck1d), so the charge it keeps doesn't depend on u.
+xs1ipn inp ck1d a1p vss sg13_lv_nmos w=32u l=0.13u ng=4
+xs1ipp inp ck1db a1p vdd sg13_lv_pmos w=32u l=0.13u ng=4
+xs1gp b1p ck1 vcmi vss sg13_lv_nmos w=10u l=0.13u
+xs1vp b1p ck2 v1p vss sg13_lv_nmos w=10u l=0.13u
+xs1hp a1p hi_pb vrefp vdd sg13_lv_pmos w=10u l=0.13u
+xs1lp a1p lo_p vrefn vss sg13_lv_nmos w=5u l=0.13u
+xcs1p b1p a1p cap_cmim w=31.6u l=31.6u                   ; Cs1 1.5 pF
+xci1p0 v1p x1p cap_cmim w=31.6u l=31.6u                 ; Ci1 five Cs1 units, k1 = 0.2
+xci1p1 v1p x1p cap_cmim w=31.6u l=31.6u
+xci1p2 v1p x1p cap_cmim w=31.6u l=31.6u
+xci1p3 v1p x1p cap_cmim w=31.6u l=31.6u
+xci1p4 v1p x1p cap_cmim w=31.6u l=31.6u
+
+* SECOND INTEGRATOR INPUT, P SIDE
+xs2ipn x1p ck1d a2p vss sg13_lv_nmos w=5u l=0.13u
+xs2ipp x1p ck1db a2p vdd sg13_lv_pmos w=5u l=0.13u
+xs2gp b2p ck1 vcmi vss sg13_lv_nmos w=2u l=0.13u
+xs2vp b2p ck2 v2p vss sg13_lv_nmos w=2u l=0.13u
+xs2cpn a2p ck2d vcm vss sg13_lv_nmos w=5u l=0.13u
+xs2cpp a2p ck2db vcm vdd sg13_lv_pmos w=5u l=0.13u
+xcs2p b2p a2p cap_cmim w=12.85u l=12.85u                 ; Cs2 0.25 pF
+xci2p0 v2p x2p cap_cmim w=12.85u l=12.85u               ; Ci2 two Cs2 units, k2 = 0.5
+xci2p1 v2p x2p cap_cmim w=12.85u l=12.85u
+
+* SUMMER, P SIDE
+xf0ipn inp ck1d f0p vss sg13_lv_nmos w=2u l=0.13u
+xf0ipp inp ck1db f0p vdd sg13_lv_pmos w=2u l=0.13u
+xf0cpn f0p ck2d vcm vss sg13_lv_nmos w=2u l=0.13u
+xf0cpp f0p ck2db vcm vdd sg13_lv_pmos w=2u l=0.13u
+xcf0p sp f0p cap_cmim w=6.3u l=6.3u                       ; Cf0 60 fF
+xf1ipn x1p ck1d f1p vss sg13_lv_nmos w=8u l=0.13u
+xf1ipp x1p ck1db f1p vdd sg13_lv_pmos w=8u l=0.13u
+xf1cpn f1p ck2d vcm vss sg13_lv_nmos w=8u l=0.13u
+xf1cpp f1p ck2db vcm vdd sg13_lv_pmos w=8u l=0.13u
+xcf1p0 sp f1p cap_cmim w=6.3u l=6.3u                     ; Cf1 ten Cf0 units, c1 = 10
+xcf1p1 sp f1p cap_cmim w=6.3u l=6.3u
+xcf1p2 sp f1p cap_cmim w=6.3u l=6.3u
+xcf1p3 sp f1p cap_cmim w=6.3u l=6.3u
+xcf1p4 sp f1p cap_cmim w=6.3u l=6.3u
+xcf1p5 sp f1p cap_cmim w=6.3u l=6.3u
+xcf1p6 sp f1p cap_cmim w=6.3u l=6.3u
+xcf1p7 sp f1p cap_cmim w=6.3u l=6.3u
+xcf1p8 sp f1p cap_cmim w=6.3u l=6.3u
+xcf1p9 sp f1p cap_cmim w=6.3u l=6.3u
+xf2ipn x2p ck1d f2p vss sg13_lv_nmos w=8u l=0.13u
+xf2ipp x2p ck1db f2p vdd sg13_lv_pmos w=8u l=0.13u
+xf2cpn f2p ck2d vcm vss sg13_lv_nmos w=8u l=0.13u
+xf2cpp f2p ck2db vcm vdd sg13_lv_pmos w=8u l=0.13u
+xcf2p0 sp f2p cap_cmim w=6.3u l=6.3u                     ; Cf2 ten Cf0 units, c2 = 10
+xcf2p1 sp f2p cap_cmim w=6.3u l=6.3u
+xcf2p2 sp f2p cap_cmim w=6.3u l=6.3u
+xcf2p3 sp f2p cap_cmim w=6.3u l=6.3u
+xcf2p4 sp f2p cap_cmim w=6.3u l=6.3u
+xcf2p5 sp f2p cap_cmim w=6.3u l=6.3u
+xcf2p6 sp f2p cap_cmim w=6.3u l=6.3u
+xcf2p7 sp f2p cap_cmim w=6.3u l=6.3u
+xcf2p8 sp f2p cap_cmim w=6.3u l=6.3u
+xcf2p9 sp f2p cap_cmim w=6.3u l=6.3u
+xsrp sp ck2d vcmi vss sg13_lv_nmos w=4u l=0.13u
+
+* INTEGRATOR RESET, P SIDE
+* Each plate of Ci goes to its own common mode, because vcmi differs from vcm.
+xr1vp v1p rsta vcmi vss sg13_lv_nmos w=2u l=0.13u
+xr1xpn x1p rsta vcm vss sg13_lv_nmos w=4u l=0.13u
+xr1xpp x1p rstb vcm vdd sg13_lv_pmos w=4u l=0.13u
+xr2vp v2p rsta vcmi vss sg13_lv_nmos w=1u l=0.13u
+xr2xpn x2p rsta vcm vss sg13_lv_nmos w=2u l=0.13u
+xr2xpp x2p rstb vcm vdd sg13_lv_pmos w=2u l=0.13u
+
+* INPUT SAMPLING, N SIDE
+* Cs1 samples on its OTA plate first (ck1 falls before ck1d), so the charge it keeps doesn't depend on u.
+xs1inn inn ck1d a1n vss sg13_lv_nmos w=32u l=0.13u ng=4
+xs1inp inn ck1db a1n vdd sg13_lv_pmos w=32u l=0.13u ng=4
+xs1gn b1n ck1 vcmi vss sg13_lv_nmos w=10u l=0.13u
+xs1vn b1n ck2 v1n vss sg13_lv_nmos w=10u l=0.13u
+xs1hn a1n hi_nb vrefp vdd sg13_lv_pmos w=10u l=0.13u
+xs1ln a1n lo_n vrefn vss sg13_lv_nmos w=5u l=0.13u
+xcs1n b1n a1n cap_cmim w=31.6u l=31.6u                   ; Cs1 1.5 pF
+xci1n0 v1n x1n cap_cmim w=31.6u l=31.6u                 ; Ci1 five Cs1 units, k1 = 0.2
+xci1n1 v1n x1n cap_cmim w=31.6u l=31.6u
+xci1n2 v1n x1n cap_cmim w=31.6u l=31.6u
+xci1n3 v1n x1n cap_cmim w=31.6u l=31.6u
+xci1n4 v1n x1n cap_cmim w=31.6u l=31.6u
+
+* SECOND INTEGRATOR INPUT, N SIDE
+xs2inn x1n ck1d a2n vss sg13_lv_nmos w=5u l=0.13u
+xs2inp x1n ck1db a2n vdd sg13_lv_pmos w=5u l=0.13u
+xs2gn b2n ck1 vcmi vss sg13_lv_nmos w=2u l=0.13u
+xs2vn b2n ck2 v2n vss sg13_lv_nmos w=2u l=0.13u
+xs2cnn a2n ck2d vcm vss sg13_lv_nmos w=5u l=0.13u
+xs2cnp a2n ck2db vcm vdd sg13_lv_pmos w=5u l=0.13u
+xcs2n b2n a2n cap_cmim w=12.85u l=12.85u                 ; Cs2 0.25 pF
+xci2n0 v2n x2n cap_cmim w=12.85u l=12.85u               ; Ci2 two Cs2 units, k2 = 0.5
+xci2n1 v2n x2n cap_cmim w=12.85u l=12.85u
+
+* SUMMER, N SIDE
+xf0inn inn ck1d f0n vss sg13_lv_nmos w=2u l=0.13u
+xf0inp inn ck1db f0n vdd sg13_lv_pmos w=2u l=0.13u
+xf0cnn f0n ck2d vcm vss sg13_lv_nmos w=2u l=0.13u
+xf0cnp f0n ck2db vcm vdd sg13_lv_pmos w=2u l=0.13u
+xcf0n sn f0n cap_cmim w=6.3u l=6.3u                       ; Cf0 60 fF
+xf1inn x1n ck1d f1n vss sg13_lv_nmos w=8u l=0.13u
+xf1inp x1n ck1db f1n vdd sg13_lv_pmos w=8u l=0.13u
+xf1cnn f1n ck2d vcm vss sg13_lv_nmos w=8u l=0.13u
+xf1cnp f1n ck2db vcm vdd sg13_lv_pmos w=8u l=0.13u
+xcf1n0 sn f1n cap_cmim w=6.3u l=6.3u                     ; Cf1 ten Cf0 units, c1 = 10
+xcf1n1 sn f1n cap_cmim w=6.3u l=6.3u
+xcf1n2 sn f1n cap_cmim w=6.3u l=6.3u
+xcf1n3 sn f1n cap_cmim w=6.3u l=6.3u
+xcf1n4 sn f1n cap_cmim w=6.3u l=6.3u
+xcf1n5 sn f1n cap_cmim w=6.3u l=6.3u
+xcf1n6 sn f1n cap_cmim w=6.3u l=6.3u
+xcf1n7 sn f1n cap_cmim w=6.3u l=6.3u
+xcf1n8 sn f1n cap_cmim w=6.3u l=6.3u
+xcf1n9 sn f1n cap_cmim w=6.3u l=6.3u
+xf2inn x2n ck1d f2n vss sg13_lv_nmos w=8u l=0.13u
+xf2inp x2n ck1db f2n vdd sg13_lv_pmos w=8u l=0.13u
+xf2cnn f2n ck2d vcm vss sg13_lv_nmos w=8u l=0.13u
+xf2cnp f2n ck2db vcm vdd sg13_lv_pmos w=8u l=0.13u
+xcf2n0 sn f2n cap_cmim w=6.3u l=6.3u                     ; Cf2 ten Cf0 units, c2 = 10
+xcf2n1 sn f2n cap_cmim w=6.3u l=6.3u
+xcf2n2 sn f2n cap_cmim w=6.3u l=6.3u
+xcf2n3 sn f2n cap_cmim w=6.3u l=6.3u
+xcf2n4 sn f2n cap_cmim w=6.3u l=6.3u
+xcf2n5 sn f2n cap_cmim w=6.3u l=6.3u
+xcf2n6 sn f2n cap_cmim w=6.3u l=6.3u
+xcf2n7 sn f2n cap_cmim w=6.3u l=6.3u
+xcf2n8 sn f2n cap_cmim w=6.3u l=6.3u
+xcf2n9 sn f2n cap_cmim w=6.3u l=6.3u
+xsrn sn ck2d vcmi vss sg13_lv_nmos w=4u l=0.13u
+
+* INTEGRATOR RESET, N SIDE
+* Each plate of Ci goes to its own common mode, because vcmi differs from vcm.
+xr1vn v1n rsta vcmi vss sg13_lv_nmos w=2u l=0.13u
+xr1xnn x1n rsta vcm vss sg13_lv_nmos w=4u l=0.13u
+xr1xnp x1n rstb vcm vdd sg13_lv_pmos w=4u l=0.13u
+xr2vn v2n rsta vcmi vss sg13_lv_nmos w=1u l=0.13u
+xr2xnn x2n rsta vcm vss sg13_lv_nmos w=2u l=0.13u
+xr2xnp x2n rstb vcm vdd sg13_lv_pmos w=2u l=0.13u
+
+.ends swnet

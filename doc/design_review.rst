@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reviewers who had only the requirements and the
+plan. They worked failing cases through it by hand and with short runs of the ideal loop. A second
+reading of the plan added S1 and S2. Each finding below was fixed in the plan or in the circuit, and
+each names the test or run that covers it. "Now" means that the test exists and runs in CI or was
+run by hand as stated. "Waits" means that the part it needs is not built yet, and the case stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR1
+     - high
+     - Each DAC step kicks OTA1's output by about 0.4 V per side before it slews back, so a
+       waveform peak of x1 reads about 1.3 Vref against the 0.5 Vref limit.
+     - Swing, agreement and common-mode figures use the output sampled at the fall of p1, the x1[n]
+       of the loop equations. The kick is printed as headroom figures.
+     - Now: the swing bench prints the sampled peak and each side's waveform extremes of OTA1's
+       outputs and virtual grounds. A unit test of the sampler puts a 1 Vref spike in p2 over a
+       settled 0.3 Vref and expects 0.3. Sampling at the rise of p1 reads 1.0 and fails it.
+   * - DR2
+     - high
+     - At ss_cold a transmission gate is nearly off at mid-supply, so the input switch's time
+       constant grows to about 22 ns and the vcm resets leak.
+     - Every switch has an R*C budget of 8 ns at ss_cold at the worst voltage it passes. The OTA
+       and comparator inputs sit at vcmi = 0.35 V with PMOS pairs, so switches there are NMOS.
+     - Now: ``make switches`` runs the switch bench at ss_cold and at ff, 85 C, 1.08 V (results in
+       the README). Convert and swing run at ss_cold in every ``signoff run``.
+   * - DR3
+     - high
+     - A whole-circuit run of about 290 cycles takes near 26 minutes of CPU, so fourteen such runs
+       overrun signoff's default 30-minute bench limit.
+     - Convert, swing and agreement start from the bench's own release of rst after 4 cycles.
+       Long benches set ``minutes = 45``.
+     - Now: the README records the CPU time per cycle of the first whole-circuit run and the wall
+       time of the whole ``signoff run``.
+   * - DR4
+     - medium
+     - With 20 uA of slew current per side, OTA1 at ss_cold with cap wcs leaves only about five
+       time constants to settle, which costs 1 to 4 dB of SNDR.
+     - OTA1 carries 80 uA (tail 20 uA, B = 3). A settling bench measures the residual at the fall
+       of p2, and the model carries it.
+     - Waits: the settling bench (residual at most 1e-4 of the worst DAC step at ss_cold) and the
+       model's SNDR with and without the settling term.
+   * - DR5
+     - medium
+     - Two closed loops with different noise diverge within a few cycles, so a closed-loop rms
+       comparison differs by about 3% between equal loops and would fail the 10% row now and then.
+     - The model replays the transistor run's u[n] and v[n] through its integrator equations.
+     - Waits: the agreement command, and a test that compares the model with a copy of itself
+       offset by 1e-4 (under 1%).
+   * - DR6
+     - medium
+     - In power-down the bench kept sourcing iref into an isolated pin, which ran away until a
+       junction took the current.
+     - The bias block shunts iref to vss in power-down, and the benches switch iref off while en
+       is low.
+     - Now: the powerdown bench prints ``idda_ua`` and ``viref``. The wake bench turns iref on with
+       en.
+   * - DR7
+     - medium
+     - When en falls and the clocks stop on the same edge, a synchroniser on p1 never sees en low,
+       so the circuit stays on through the sleep.
+     - en low clears pd, rst, valid and the counter asynchronously. Only the release is
+       synchronised.
+     - Now: the powerdown bench enters sleep from running with the clocks stopped on the edge on
+       which en falls. Waits: the self-checking sequencer bench with the same case.
+   * - DR8
+     - medium
+     - In p1 OTA1 drives Cs2 and the summer with beta near 1, so its crossover is about twice that
+       of p2 and its phase margin lower.
+     - The stability bench measures both phases, and each phase-margin row takes the lower.
+     - Now: the stability bench prints both phases of both OTAs at every corner.
+   * - DR9
+     - medium
+     - A PMOS StrongARM, whose outputs reset low, feeding a NAND latch gives d = db = 1 and shorts
+       vrefp to vrefn through the DAC.
+     - PMOS-input StrongARM at vcmi, tail clocked by p1, and a NOR SR latch.
+     - Now: the comparator bench at every corner prints the decision time after the fall of p1,
+       d's level held over the cycle after each decision, and the highest min(d, db).
+   * - DR10
+     - low
+     - The plan claimed that a linearised prediction with unit quantizer gain reads about 10 dB
+       low. It reads 1 to 3 dB low.
+     - The claim is removed. The known-answer check uses the quantizer gain measured in the run.
+     - Waits: ``model_known_answer``.
+   * - S1
+     - high
+     - If Cs2 passes no charge, x2 stays at 0 and the loop becomes first order. Convert, swing and
+       an agreement that compares only x1 all pass, while the SQNR at -6 dBFS falls to about 60 dB.
+     - The transistor runs check every counted cycle against x1[n+1] = x1[n] + k1*(u[n] - v[n]),
+       x2[n+1] = x2[n] + k2*x1[n] and v[n] = sign(u[n] + c1*x1[n] + c2*x2[n]) outside a small band.
+     - Now: ``convert.equation_misses`` and ``swing.equation_misses`` are rows of the project's own
+       configuration, and unit tests show that a dead second integrator and a doubled k1 are
+       caught. Waits: the same check in the agreement command, which must also compare x2.
+   * - S2
+     - high
+     - A signed error with only an upper limit passes any large negative error, such as a latch
+       stuck low (-1.5 FS) or a model whose noise is 10 dB under the prediction.
+     - ``mean_error_fs``, ``qnoise_error_db`` and ``ota1_rms_error_pct`` are absolute values.
+     - Now: ``mean_error_fs`` is absolute, with unit tests of errors of both signs. Waits: the two
+       model figures.

@@ -1,0 +1,245 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+PERIOD = 195.3125e-9
+VDD = 1.2
+STEP = 0.5e-9
+
+
+# SYNTHETIC RUNS
+
+def clock_p1(time):
+    phase = np.mod(time, PERIOD)
+    return np.where((phase > 0.5e-9) & (phase < 90e-9), VDD, 0.0)
+
+
+def loop_run(stream, inputs, x1=None, cycles_reset=4, vref=0.8):
+    """A run whose dout carries stream[n] from the n-th counted fall of p1 on."""
+    count = len(stream) + cycles_reset + 1
+    time = np.arange(0, count * PERIOD, STEP)
+    cycle = np.floor((time - 90e-9) / PERIOD).astype(int) - cycles_reset
+    index = np.clip(cycle, 0, len(stream) - 1)
+    dout = np.where(np.asarray(stream)[index] > 0, VDD, 0.0)
+    dout[cycle < 0] = 0.0
+    held = np.zeros_like(time) if x1 is None else np.asarray(x1)[np.clip(cycle + 1, 0, len(stream) - 1)]
+    wave = {
+        "time": time,
+        "p1": clock_p1(time),
+        "rst": np.where(time < cycles_reset * PERIOD - 3e-9, VDD, 0.0),
+        "dout": dout,
+        "inp_s": np.full_like(time, 0.55 + inputs * vref / 2),
+        "inn_s": np.full_like(time, 0.55 - inputs * vref / 2),
+        "vrefp_s": np.full_like(time, 0.55 + vref / 2),
+        "vrefn_s": np.full_like(time, 0.55 - vref / 2),
+        "xdut.x1p": 0.55 + held / 2,
+        "xdut.x1n": 0.55 - held / 2,
+        "xdut.x2p": np.full_like(time, 0.55),
+        "xdut.x2n": np.full_like(time, 0.55),
+        "xdut.v1p": np.full_like(time, 0.35),
+        "xdut.v1n": np.full_like(time, 0.35),
+    }
+    return wave
+
+
+def write_run(path, wave, names):
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        for row in zip(*(wave[name] for name in names)):
+            handle.write(" " + " ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+# CONVERT
+
+def test_mean_error_is_zero_for_a_matching_stream():
+    figures = measure.convert_figures(loop_run([1, 1, 1, -1] * 64, 0.5))
+    assert figures["bits_mean_fs"] == pytest.approx(0.5)
+    assert figures["input_fs"] == pytest.approx(0.5)
+    assert figures["mean_error_fs"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["decisions"] == 256
+
+
+@pytest.mark.parametrize("stream, error", [([1] * 256, 0.5), ([1, -1] * 128, 0.5), ([1, 1, -1, -1] * 64, 0.5),
+                                           ([-1] * 256, 1.5)])
+def test_mean_error_is_absolute_for_both_signs(stream, error):
+    assert measure.convert_figures(loop_run(stream, 0.5))["mean_error_fs"] == pytest.approx(error)
+
+
+def test_convert_counts_only_decisions_after_reset():
+    stream = [1, 1, 1, -1] * 64
+    wave = loop_run(stream, 0.5)
+    # a stuck-high dout during the reset must not be counted
+    wave["dout"][wave["rst"] > 0.6] = VDD
+    assert measure.convert_figures(wave)["bits_mean_fs"] == pytest.approx(0.5)
+
+
+def test_convert_needs_256_decisions():
+    with pytest.raises(measure.MeasureError, match="decisions"):
+        measure.convert_figures(loop_run([1, -1] * 100, 0.0))
+
+
+def test_convert_reads_its_file(tmp_path):
+    names = measure.BENCHES["convert"][1]
+    write_run(tmp_path / "convert.txt", loop_run([1, 1, 1, -1] * 64, 0.5), names)
+    wave = measure.read_waveforms(str(tmp_path / "convert.txt"), names)
+    assert measure.convert_figures(wave)["mean_error_fs"] == pytest.approx(0.0, abs=1e-9)
+
+
+# SWING
+
+def kicked_run(settled, kick):
+    """x1 holds `settled` (in Vref) through p1 and reads `kick` from p2 until just after p1 rises."""
+    wave = loop_run([1, -1] * 128, 0.0)
+    time = wave["time"]
+    phase = np.mod(time, PERIOD)
+    x1 = np.where((phase > 2e-9) & (phase < 95e-9), settled, kick) * 0.8
+    wave["xdut.x1p"] = 0.55 + x1 / 2
+    wave["xdut.x1n"] = 0.55 - x1 / 2
+    return wave
+
+
+def test_swing_samples_the_settled_output_at_the_fall_of_p1():
+    # the 1 Vref spike must not be seen; sampling at the rise of p1 would give 1.0
+    figures = measure.swing_figures(kicked_run(0.3, 1.0))
+    assert figures["ota1_peak_ratio"] == pytest.approx(0.3)
+    assert figures["x1p_max_v"] == pytest.approx(0.55 + 0.4)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, -0.4), (-0.4, 0.2), (0.4, -0.2), (-0.2, 0.4)])
+def test_swing_peak_is_the_largest_magnitude_in_either_order(first, second):
+    wave = loop_run([1, -1] * 128, 0.0, x1=[first * 0.8] * 100 + [second * 0.8] * 156)
+    assert measure.swing_figures(wave)["ota1_peak_ratio"] == pytest.approx(0.4)
+
+
+# WAKE
+
+def wake_run(tau_bias, tau_cm, valid_at, disturbance=0.0):
+    time = np.arange(0, 12e-6, STEP)
+    start = 1e-6
+    on = time >= start
+    elapsed = np.where(on, time - start, 0.0)
+    common = 0.55 - 0.3 * np.exp(-elapsed / tau_cm) * on
+    common = common + disturbance * ((time > 4e-6) & (time < 4.3e-6))
+    return {
+        "time": time,
+        "p1": clock_p1(time),
+        "en": np.where(on, VDD, 0.0),
+        "valid": np.where(time >= start + valid_at, VDD, 0.0),
+        "ibias": 2.5e-6 * (1 - np.exp(-elapsed / tau_bias)) * on,
+        "xdut.x1p": common + 0.05,
+        "xdut.x1n": common - 0.05,
+        "xdut.x2p": np.full_like(time, 0.55),
+        "xdut.x2n": np.full_like(time, 0.55),
+    }
+
+
+def test_wake_settling_times_have_known_answers():
+    figures = measure.wake_figures(wake_run(0.2e-6, 0.5e-6, 6.6e-6))
+    # 1% of an exponential is reached after ln(100) time constants
+    assert figures["bias_settle_us"] == pytest.approx(0.2 * np.log(100), abs=0.01)
+    # 10 mV of a 300 mV step: ln(30) time constants, rounded up to the next fall of p1
+    assert np.log(30) * 0.5 <= figures["cm1_settle_us"] <= np.log(30) * 0.5 + PERIOD * 1e6
+    assert figures["valid_us"] == pytest.approx(6.6, abs=0.001)
+    assert figures["bias_final_ua"] == pytest.approx(2.5, rel=1e-3)
+
+
+def test_wake_counts_the_last_time_the_band_is_left():
+    figures = measure.wake_figures(wake_run(0.2e-6, 0.5e-6, 6.6e-6, disturbance=0.05))
+    assert figures["cm1_settle_us"] == pytest.approx(3.3, abs=PERIOD * 1e6)
+
+
+def test_wake_without_valid_fails():
+    wave = wake_run(0.2e-6, 0.5e-6, 6.6e-6)
+    wave["valid"][:] = 0.0
+    with pytest.raises(measure.MeasureError, match="valid"):
+        measure.wake_figures(wave)
+
+
+def test_settle_fails_when_the_end_is_outside_the_band():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, time, 0.0, 0.1)
+
+
+# FILES
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.read_waveforms(str(tmp_path / "absent.txt"), ["time"])
+
+
+@pytest.mark.parametrize("case", ["garbled_wrdata.txt", "short_row_wrdata.txt"])
+def test_garbled_file_fails(case):
+    with pytest.raises(measure.MeasureError):
+        measure.read_waveforms(os.path.join(CASES, case), ["time", "p1"])
+
+
+def test_missing_column_fails(tmp_path):
+    names = ["time", "p1", "rst"]
+    write_run(tmp_path / "run.txt", loop_run([1] * 256, 0.0), names)
+    with pytest.raises(measure.MeasureError, match="missing columns dout"):
+        measure.read_waveforms(str(tmp_path / "run.txt"), names + ["dout"])
+
+
+def test_main_fails_without_a_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "convert"]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_run(tmp_path / "convert.txt", loop_run([1, 1, 1, -1] * 64, 0.5), measure.BENCHES["convert"][1])
+    assert measure.main(["measure.py", "convert"]) == 0
+    assert "bits_mean_fs = 0.5\n" in capsys.readouterr().out
+
+
+# LOOP EQUATIONS
+
+def ideal_loop(inputs, k1=0.2, k2=0.5, dead_second=False):
+    x1 = np.zeros(len(inputs))
+    x2 = np.zeros(len(inputs))
+    stream = np.zeros(len(inputs))
+    for n, u in enumerate(inputs):
+        stream[n] = 1.0 if u + 10 * x1[n] + 10 * x2[n] >= 0 else -1.0
+        if n + 1 < len(inputs):
+            x1[n + 1] = x1[n] + k1 * (u - stream[n])
+            x2[n + 1] = 0.0 if dead_second else x2[n] + k2 * x1[n]
+    return stream, x1, x2
+
+
+def tone(count=256):
+    return 0.5 * np.sin(2 * np.pi * np.arange(count) / count)
+
+
+def test_ideal_loop_breaks_no_equation():
+    inputs = tone()
+    assert measure.equation_misses(inputs, *ideal_loop(inputs)) == (0, 0, 0)
+
+
+def test_dead_second_integrator_is_caught():
+    inputs = tone()
+    miss1, miss2, sign = measure.equation_misses(inputs, *ideal_loop(inputs, dead_second=True))
+    assert miss1 == 0
+    assert miss2 > 100
+
+
+def test_doubled_first_integrator_gain_is_caught():
+    inputs = tone()
+    miss1, miss2, sign = measure.equation_misses(inputs, *ideal_loop(inputs, k1=0.4))
+    assert miss1 > 100
+
+
+def test_wrong_decisions_are_counted():
+    inputs = tone()
+    stream, x1, x2 = ideal_loop(inputs)
+    total = inputs + 10 * x1 + 10 * x2
+    clear = np.where(np.abs(total) > 1.0)[0][:5]
+    stream[clear] = -stream[clear]
+    assert measure.equation_misses(inputs, stream, x1, x2)[2] == 5

@@ -1,0 +1,253 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+
+import numpy as np
+
+CYCLES = 256                # decisions counted after the reset is released
+BIT_DELAY = 50e-9           # d is read this long after the fall of p1, well after the decision
+CM_BAND = 10e-3
+BIAS_BAND = 0.01
+CM_FINAL_SAMPLES = 8
+
+# LOOP EQUATIONS
+K1 = 0.2
+K2 = 0.5
+C1 = 10.0
+C2 = 10.0
+STEP_TOLERANCE = 0.01       # Vref, plus STEP_SHARE of the expected step
+STEP_SHARE = 0.1
+SIGN_BAND = 0.5             # |u + c1*x1 + c2*x2| below this may go either way (offset, noise)
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVEFORM FILES
+
+def read_waveforms(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: no waveform")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    columns = {name: data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
+    if np.any(np.diff(columns["time"]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return columns
+
+
+# EDGES AND SAMPLES
+
+def crossings(time, value, level, falling):
+    """Times at which value crosses level, interpolated between points."""
+    above = value > level
+    if falling:
+        index = np.where(above[:-1] & ~above[1:])[0]
+    else:
+        index = np.where(~above[:-1] & above[1:])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def midlevel(value):
+    return 0.5 * (value.max() + value.min())
+
+
+def sample(time, value, when):
+    when = np.asarray(when)
+    if when.size and (when.min() < time[0] or when.max() > time[-1]):
+        raise MeasureError("a sample lies outside the run")
+    return np.interp(when, time, value)
+
+
+def falling_edges(time, clock):
+    return crossings(time, clock, midlevel(clock), falling=True)
+
+
+def settle_time(time, value, final, band):
+    """Time from which value stays within band of final: the last time it leaves the band."""
+    outside = np.abs(value - final) > band
+    if outside[-1]:
+        raise MeasureError("never settles within the run")
+    if not outside.any():
+        return time[0]
+    return time[np.where(outside)[0][-1] + 1]
+
+
+# BENCH FIGURES
+
+def decisions(wave, cycles=CYCLES):
+    """Falls of p1 after the reset is released, one a counted decision."""
+    release = crossings(wave["time"], wave["rst"], midlevel(wave["p1"]), falling=True)
+    if release.size == 0:
+        raise MeasureError("rst is never released")
+    edges = falling_edges(wave["time"], wave["p1"])
+    edges = edges[edges > release[0]]
+    if edges.size < cycles:
+        raise MeasureError(f"only {edges.size} decisions after the reset, {cycles} needed")
+    return edges[:cycles]
+
+
+def bits(wave, edges):
+    level = midlevel(wave["p1"])
+    return np.where(sample(wave["time"], wave["dout"], edges + BIT_DELAY) > level, 1.0, -1.0)
+
+
+def reference(wave, edges):
+    return sample(wave["time"], wave["vrefp_s"] - wave["vrefn_s"], edges)
+
+
+def differential(wave, plus, minus, edges):
+    return sample(wave["time"], wave[plus] - wave[minus], edges)
+
+
+def equation_misses(inputs, stream, x1, x2):
+    """Cycles in which the sampled states break the loop's difference equations (all in Vref)."""
+    step1 = K1 * (inputs[:-1] - stream[:-1])
+    step2 = K2 * x1[:-1]
+    miss1 = np.abs(np.diff(x1) - step1) > STEP_TOLERANCE + STEP_SHARE * np.abs(step1)
+    miss2 = np.abs(np.diff(x2) - step2) > STEP_TOLERANCE + STEP_SHARE * np.abs(step2)
+    total = inputs + C1 * x1 + C2 * x2
+    sign = (np.abs(total) > SIGN_BAND) & (np.sign(total) != stream)
+    return int(miss1.sum()), int(miss2.sum()), int(sign.sum())
+
+
+def loop_figures(wave, inputs_from):
+    edges = decisions(wave)
+    vref = reference(wave, edges)
+    inputs = differential(wave, inputs_from[0], inputs_from[1], edges) / vref
+    stream = bits(wave, edges)
+    x1 = differential(wave, "xdut.x1p", "xdut.x1n", edges) / vref
+    x2 = differential(wave, "xdut.x2p", "xdut.x2n", edges) / vref
+    miss1, miss2, sign = equation_misses(inputs, stream, x1, x2)
+    return edges, vref, inputs, stream, x1, x2, {
+        "integrator1_misses": float(miss1),
+        "integrator2_misses": float(miss2),
+        "quantizer_misses": float(sign),
+        "equation_misses": float(miss1 + miss2 + sign),
+    }
+
+
+def convert_figures(wave):
+    edges, vref, inputs, stream, x1, x2, misses = loop_figures(wave, ("inp_s", "inn_s"))
+    figures = {
+        "mean_error_fs": abs(stream.mean() - inputs.mean()),
+        "bits_mean_fs": stream.mean(),
+        "input_fs": inputs.mean(),
+        "ota1_mean_v": (x1 * vref).mean(),
+        "ota2_mean_v": (x2 * vref).mean(),
+        "decisions": float(edges.size),
+    }
+    figures.update(misses)
+    return figures
+
+
+def peak_ratio(wave, plus, minus, edges):
+    return np.max(np.abs(differential(wave, plus, minus, edges) / reference(wave, edges)))
+
+
+def swing_figures(wave):
+    edges, vref, inputs, stream, x1, x2, misses = loop_figures(wave, ("inp_s", "inn_s"))
+    inside = (wave["time"] >= edges[0]) & (wave["time"] <= edges[-1])
+    figures = {
+        "ota1_peak_ratio": peak_ratio(wave, "xdut.x1p", "xdut.x1n", edges),
+        "ota2_peak_ratio": peak_ratio(wave, "xdut.x2p", "xdut.x2n", edges),
+        "ota1_rms_ratio": float(np.sqrt(np.mean(x1 ** 2))),
+    }
+    figures.update(misses)
+    for node in ("x1p", "x1n", "v1p", "v1n"):
+        trace = wave["xdut." + node][inside]
+        figures[node + "_max_v"] = trace.max()
+        figures[node + "_min_v"] = trace.min()
+    return figures
+
+
+def common_mode_settle(wave, plus, minus, edges, start):
+    common = 0.5 * sample(wave["time"], wave[plus] + wave[minus], edges)
+    if common.size <= CM_FINAL_SAMPLES:
+        raise MeasureError("too few samples of the common mode")
+    final = common[-CM_FINAL_SAMPLES:].mean()
+    return settle_time(edges, common, final, CM_BAND) - start
+
+
+def wake_figures(wave):
+    time = wave["time"]
+    level = midlevel(wave["p1"])
+    enable = crossings(time, wave["en"], level, falling=False)
+    valid = crossings(time, wave["valid"], level, falling=False)
+    if enable.size == 0:
+        raise MeasureError("en never rises")
+    if valid.size == 0:
+        raise MeasureError("valid never rises")
+    start = enable[0]
+    edges = falling_edges(time, wave["p1"])
+    edges = edges[edges > start]
+    after = time >= start
+    current = wave["ibias"][after]
+    tail = time[after] > time[-1] - 0.1 * (time[-1] - start)
+    final = current[tail].mean()
+    if final <= 0:
+        raise MeasureError("no bias current at the end of the run")
+    return {
+        "bias_settle_us": (settle_time(time[after], current, final, BIAS_BAND * final) - start) * 1e6,
+        "cm1_settle_us": common_mode_settle(wave, "xdut.x1p", "xdut.x1n", edges, start) * 1e6,
+        "cm2_settle_us": common_mode_settle(wave, "xdut.x2p", "xdut.x2n", edges, start) * 1e6,
+        "valid_us": (valid[0] - start) * 1e6,
+        "bias_final_ua": final * 1e6,
+    }
+
+
+BENCHES = {
+    "convert": (convert_figures, ["time", "p1", "rst", "dout", "inp_s", "inn_s", "vrefp_s", "vrefn_s",
+                                  "xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n"]),
+    "swing": (swing_figures, ["time", "p1", "rst", "dout", "inp_s", "inn_s", "vrefp_s", "vrefn_s",
+                              "xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n", "xdut.v1p", "xdut.v1n"]),
+    "wake": (wake_figures, ["time", "p1", "en", "valid", "ibias", "xdut.x1p", "xdut.x1n",
+                            "xdut.x2p", "xdut.x2n"]),
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: {argv[0]} {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    figures, names = BENCHES[bench]
+    try:
+        results = figures(read_waveforms(os.path.join(folder, bench + ".txt"), names))
+    except MeasureError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        if not math.isfinite(value):
+            print(f"{bench}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
