@@ -47,7 +47,7 @@ cdb db 0 10f
 .control
 set num_threads=1
 save v(clk) v(d) v(db) i(vsupply)
-tran 10p 781.25n
+tran 20p 781.25n
 
 * PRESET
 * A failed meas keeps the old value, so every result starts far out of range and is

@@ -45,6 +45,7 @@ cwn outn 0 50f
 
 .control
 set num_threads=1
+* Deck parameters are not visible here, so tper and dvin are repeated.
 let tper = 195.3125e-9
 let dvin = 100e-6
 save outp outn vdda#branch
@@ -69,15 +70,12 @@ echo "out_cm_v = $&out_cm_v"
 
 * SUPPLY CURRENT
 meas tran idd_run avg vdda#branch from=3320n to=3906n
-meas tran idd_pd avg vdda#branch from=100n to=295.3125n
 let idd_ua = -1e6*idd_run
-let idd_pd_ua = -1e6*idd_pd
 echo "idd_ua = $&idd_ua"
-echo "idd_pd_ua = $&idd_pd_ua"
 
 * COMMON-MODE WAKE-UP
-* pd falls at 350 ns. The output common mode is sampled at each fall of p1 from cycle 2 and compared with
-* its value in cycle 19; the count is the number of samples up to the last one outside 10 mV.
+* pd falls at 350 ns, in cycle 1. The output common mode is sampled at each fall of p1 and compared with its
+* value in cycle 19. The figure is the number of cycles after the release until it stays within 10 mV.
 let last = 0
 let k = 2
 while k < 20

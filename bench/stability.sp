@@ -187,8 +187,8 @@ cw2in x2in 0 50f
 
 * OTA1 NOISE
 * A copy of the holding OTA1 whose feedback nodes are held by 1 uF, so that its gates see a low impedance.
-* Gate-current noise would otherwise integrate on Ci as 1/(2*pi*f*Ci), which a sampled integrator with a
-* 1.5 pF sampling capacitor does not do.
+* On Ci alone the gate-current noise would be read through 1/(2*pi*f*Ci), far above the T/Cs1 through
+* which the sampled integrator takes it.
 xo1n vdd 0 g1np g1nn x1np x1nn vcm vbp1h vbpch irefh vdd 0 0 vdd 0 cmfb1n cmfb1n ota1
 vd1np g1np w1np dc 0 ac 0
 bdc1np m1np 0 v = v(vcmi) + 0.5*(v(x1nn)-v(x1np))

@@ -26,20 +26,20 @@ xrstop outp clk vss vss sg13_lv_nmos w=1u l=0.26u
 * switches high and the second low.
 xbufp1p outpb outp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xbufp1n outpb outp vss vss sg13_lv_nmos w=0.3u l=0.13u
-xbufp2p s outpb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xbufp2n s outpb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbufp2p s outpb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbufp2n s outpb vss vss sg13_lv_nmos w=1u l=0.13u
 xbufn1p outnb outn vdd vdd sg13_lv_pmos w=1u l=0.13u
 xbufn1n outnb outn vss vss sg13_lv_nmos w=0.3u l=0.13u
-xbufn2p r outnb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xbufn2n r outnb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbufn2p r outnb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbufn2n r outnb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * NOR SR LATCH
-xnordp1 dm r vdd vdd sg13_lv_pmos w=2u l=0.13u
-xnordp2 d db dm vdd sg13_lv_pmos w=2u l=0.13u
-xnordn1 d r vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnordn2 d db vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnordbp1 dbm s vdd vdd sg13_lv_pmos w=2u l=0.13u
-xnordbp2 db d dbm vdd sg13_lv_pmos w=2u l=0.13u
-xnordbn1 db s vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnordbn2 db d vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnordp1 dm r vdd vdd sg13_lv_pmos w=4u l=0.13u
+xnordp2 d db dm vdd sg13_lv_pmos w=4u l=0.13u
+xnordn1 d r vss vss sg13_lv_nmos w=1u l=0.13u
+xnordn2 d db vss vss sg13_lv_nmos w=1u l=0.13u
+xnordbp1 dbm s vdd vdd sg13_lv_pmos w=4u l=0.13u
+xnordbp2 db d dbm vdd sg13_lv_pmos w=4u l=0.13u
+xnordbn1 db s vss vss sg13_lv_nmos w=1u l=0.13u
+xnordbn2 db d vss vss sg13_lv_nmos w=1u l=0.13u
 .ends comp
