@@ -14,12 +14,13 @@ vcmi vcmi_s 0 0.35
 rcmi vcmi_s vcmi 20
 
 * ENABLE, CLOCKS AND BIAS CURRENT UNTIL 25 CYCLES
-* Each clock gives its 25th and last pulse before 4.8828 us, where en falls and iref stops.
+* Each clock ends its 25th cycle at 4.8828 us, where en falls and iref stops. p1 and p1d then stay
+* high, as they start for the operating point.
 ven en_s 0 pwl(0 {vddd} 4.8828u {vddd} 4.8833u 0)
 iiref 0 iref pwl(0 10u 4.8828u 10u 4.8833u 0)
-vp1 p1_s 0 pulse(0 {vdd} 0 0.5n 0.5n 89.5n 195.3125n 25)
+vp1 p1_s 0 pulse({vdd} 0 90n 0.5n 0.5n 104.8125n 195.3125n 25)
 rp1 p1_s p1 50
-vp1d p1d_s 0 pulse(0 {vdd} 0 0.5n 0.5n 91.5n 195.3125n 25)
+vp1d p1d_s 0 pulse({vdd} 0 92n 0.5n 0.5n 102.8125n 195.3125n 25)
 rp1d p1d_s p1d 50
 vp2 p2_s 0 pulse(0 {vdd} 97.66n 0.5n 0.5n 89.5n 195.3125n 25)
 rp2 p2_s p2 50

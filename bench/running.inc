@@ -11,9 +11,11 @@ rcmi vcmi_s vcmi 20
 iiref 0 iref 10u
 
 * CLOCKS
-vp1 p1_s 0 pulse(0 {vdd} 0 0.5n 0.5n 89.5n 195.3125n)
+* p1 and p1d start high, because with every switch of the CMFB open the operating point has floating
+* nodes and fails at ss_cold.
+vp1 p1_s 0 pulse({vdd} 0 90n 0.5n 0.5n 104.8125n 195.3125n)
 rp1 p1_s p1 50
-vp1d p1d_s 0 pulse(0 {vdd} 0 0.5n 0.5n 91.5n 195.3125n)
+vp1d p1d_s 0 pulse({vdd} 0 92n 0.5n 0.5n 102.8125n 195.3125n)
 rp1d p1d_s p1d 50
 vp2 p2_s 0 pulse(0 {vdd} 97.66n 0.5n 0.5n 89.5n 195.3125n)
 rp2 p2_s p2 50

@@ -16,9 +16,10 @@ rcmi vcmi_s vcmi 20
 * ENABLE, CLOCKS AND BIAS CURRENT FROM 1 US
 ven en_s 0 pwl(0 0 1u 0 1.0005u {vddd})
 iiref 0 iref pwl(0 0 1u 0 1.0005u 10u)
-vp1 p1_s 0 pulse(0 {vdd} 1u 0.5n 0.5n 89.5n 195.3125n)
+* The clocks are stopped with p1 and p1d high, as the operating point needs.
+vp1 p1_s 0 pulse({vdd} 0 1.09u 0.5n 0.5n 104.8125n 195.3125n)
 rp1 p1_s p1 50
-vp1d p1d_s 0 pulse(0 {vdd} 1u 0.5n 0.5n 91.5n 195.3125n)
+vp1d p1d_s 0 pulse({vdd} 0 1.092u 0.5n 0.5n 102.8125n 195.3125n)
 rp1d p1d_s p1d 50
 vp2 p2_s 0 pulse(0 {vdd} 1.09766u 0.5n 0.5n 89.5n 195.3125n)
 rp2 p2_s p2 50

@@ -1,4 +1,4 @@
-.subckt ota1 vdd vss inp inn outp outn vcm vbp vbpc vbnc p1 p1b p2 p2b pd cmfb cmctl
+.subckt ota1 vdd vss inp inn outp outn vcm vbp vbpc vbnc p1 p1b p2 p2b pd cmfb cmctl rst rstb
 
 * TAIL
 xtail tail vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8                     ; eight bias units, 20 uA
@@ -57,6 +57,12 @@ xhpp outp p1b hp vdd sg13_lv_pmos w=20u l=0.13u
 xhnn outn p1 hn vss sg13_lv_nmos w=20u l=0.13u
 xhnp outn p1b hn vdd sg13_lv_pmos w=20u l=0.13u
 xch hp hn cap_cmim w=17u l=17u                                            ; 0.43 pF
+
+* CMFB PRESET
+* While the integrators are reset their outputs are held at vcm, which hides the common-mode error from the
+* CMFB. Holding cmfb at vbp then leaves every CMFB capacitor at its steady charge when rst falls.
+xprn cmfb rst vbp vss sg13_lv_nmos w=1u l=0.13u
+xprp cmfb rstb vbp vdd sg13_lv_pmos w=1u l=0.13u
 
 * POWER DOWN
 xpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -1,4 +1,4 @@
-.subckt ota2 vdd vss inp inn outp outn vcm vbp vbpc vbnc p1 p1b p2 p2b pd cmfb cmctl
+.subckt ota2 vdd vss inp inn outp outn vcm vbp vbpc vbnc p1 p1b p2 p2b pd cmfb cmctl rst rstb
 
 * TAIL
 xtail tail vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2                       ; two bias units, 5 uA
@@ -47,6 +47,12 @@ xrann an p2 vcm vss sg13_lv_nmos w=1u l=0.13u
 xranp an p2b vcm vdd sg13_lv_pmos w=1u l=0.13u
 xrbnn bn p2 vbp vss sg13_lv_nmos w=1u l=0.13u
 xrbnp bn p2b vbp vdd sg13_lv_pmos w=1u l=0.13u
+
+* CMFB PRESET
+* While the integrators are reset their outputs are held at vcm, which hides the common-mode error from the
+* CMFB. Holding cmfb at vbp then leaves every CMFB capacitor at its steady charge when rst falls.
+xprn cmfb rst vbp vss sg13_lv_nmos w=1u l=0.13u
+xprp cmfb rstb vbp vdd sg13_lv_pmos w=1u l=0.13u
 
 * POWER DOWN
 xpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u

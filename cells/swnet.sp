@@ -1,5 +1,5 @@
 .subckt swnet vdd vss inp inn x1p x1n x2p x2n v1p v1n v2p v2n sp sn vrefp vrefn vcm vcmi
-+ p1 p1d p2 p2d d db rst ck1 ck1b ck2 ck2b ckc dout
++ p1 p1d p2 p2d d db rst rsta rstb ck1 ck1b ck2 ck2b ckc dout
 
 * CLOCK BUFFERS
 xbuf_p1an p1_in p1 vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -1,6 +1,8 @@
 // Wake-up sequencer of the modulator: releases pd, then rst, then raises valid.
 
-`timescale 1ns / 1ps
+// The ngspice bridge reports an error when ngspice steps back by more than one Icarus tick after an
+// event, which happened by 1.3 ps at ss_cold with a 1 ps precision. A 1 ns precision absorbs that.
+`timescale 1ns / 1ns
 
 module demwake_seq #(
   parameter int RESET_CYCLES = 16,  // clk cycles from pd release to rst release

@@ -141,8 +141,8 @@ def wake_run(tau_bias, tau_cm, valid_at, disturbance=0.0):
 
 def test_wake_settling_times_have_known_answers():
     figures = measure.wake_figures(wake_run(0.2e-6, 0.5e-6, 6.6e-6))
-    # 1% of an exponential is reached after ln(100) time constants
-    assert figures["bias_settle_us"] == pytest.approx(0.2 * np.log(100), abs=0.01)
+    # 1% of an exponential is reached after ln(100) time constants, read at the next fall of p1
+    assert np.log(100) * 0.2 <= figures["bias_settle_us"] <= np.log(100) * 0.2 + PERIOD * 1e6
     # 10 mV of a 300 mV step: ln(30) time constants, rounded up to the next fall of p1
     assert np.log(30) * 0.5 <= figures["cm1_settle_us"] <= np.log(30) * 0.5 + PERIOD * 1e6
     assert figures["valid_us"] == pytest.approx(6.6, abs=0.001)

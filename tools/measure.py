@@ -9,7 +9,7 @@ CYCLES = 256                # decisions counted after the reset is released
 BIT_DELAY = 50e-9           # d is read this long after the fall of p1, well after the decision
 CM_BAND = 10e-3
 BIAS_BAND = 0.01
-CM_FINAL_SAMPLES = 8
+FINAL_SAMPLES = 8           # falls of p1 that give a final value
 
 # LOOP EQUATIONS
 K1 = 0.2
@@ -184,12 +184,12 @@ def swing_figures(wave):
     return figures
 
 
-def common_mode_settle(wave, plus, minus, edges, start):
-    common = 0.5 * sample(wave["time"], wave[plus] + wave[minus], edges)
-    if common.size <= CM_FINAL_SAMPLES:
-        raise MeasureError("too few samples of the common mode")
-    final = common[-CM_FINAL_SAMPLES:].mean()
-    return settle_time(edges, common, final, CM_BAND) - start
+def sampled_settle(edges, samples, band, start):
+    """Settling time after start of a quantity sampled at the falls of p1, against its final samples."""
+    if samples.size <= FINAL_SAMPLES:
+        raise MeasureError("too few samples to settle")
+    final = samples[-FINAL_SAMPLES:].mean()
+    return settle_time(edges, samples, final, band(final)) - start, final
 
 
 def wake_figures(wave):
@@ -204,18 +204,18 @@ def wake_figures(wave):
     start = enable[0]
     edges = falling_edges(time, wave["p1"])
     edges = edges[edges > start]
-    after = time >= start
-    current = wave["ibias"][after]
-    tail = time[after] > time[-1] - 0.1 * (time[-1] - start)
-    final = current[tail].mean()
-    if final <= 0:
+    current = sample(time, wave["ibias"], edges)
+    common1 = 0.5 * sample(time, wave["xdut.x1p"] + wave["xdut.x1n"], edges)
+    common2 = 0.5 * sample(time, wave["xdut.x2p"] + wave["xdut.x2n"], edges)
+    bias_settle, bias_final = sampled_settle(edges, current, lambda final: BIAS_BAND * abs(final), start)
+    if bias_final <= 0:
         raise MeasureError("no bias current at the end of the run")
     return {
-        "bias_settle_us": (settle_time(time[after], current, final, BIAS_BAND * final) - start) * 1e6,
-        "cm1_settle_us": common_mode_settle(wave, "xdut.x1p", "xdut.x1n", edges, start) * 1e6,
-        "cm2_settle_us": common_mode_settle(wave, "xdut.x2p", "xdut.x2n", edges, start) * 1e6,
+        "bias_settle_us": bias_settle * 1e6,
+        "cm1_settle_us": sampled_settle(edges, common1, lambda final: CM_BAND, start)[0] * 1e6,
+        "cm2_settle_us": sampled_settle(edges, common2, lambda final: CM_BAND, start)[0] * 1e6,
         "valid_us": (valid[0] - start) * 1e6,
-        "bias_final_ua": final * 1e6,
+        "bias_final_ua": bias_final * 1e6,
     }
 
 
