@@ -7,7 +7,7 @@ xpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 * REFERENCE STACK
 * The iref pin doubles as the NMOS cascode bias (vbnc of the OTAs). It stands I*R above vbn, so each
 * cascode leaves its mirror device about 0.25 V at every corner, where two stacked diodes spread by 0.3 V.
-rref iref vbn vss rppd w=0.5u l=52u                         ; 27 kohm
+xrref iref vbn vss rppd w=0.5u l=52u                        ; 27 kohm
 xrefc vbn iref mid vss sg13_lv_nmos w=20u l=0.5u ng=4
 xref mid vbn vss vss sg13_lv_nmos w=10u l=1u ng=4           ; fingers as wide as the copies, to match
 
