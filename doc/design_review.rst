@@ -84,8 +84,9 @@ run by hand as stated. "Waits" means that the part it needs is not built yet, an
      - A PMOS StrongARM, whose outputs reset low, feeding a NAND latch gives d = db = 1 and shorts
        vrefp to vrefn through the DAC.
      - PMOS-input StrongARM at vcmi, tail clocked by p1, and a NOR SR latch.
-     - Now: the comparator bench at every corner prints the decision time after the fall of p1,
-       d's level held over the cycle after each decision, and the highest min(d, db).
+     - Now: the comparator bench runs at every corner as rows of the project's own configuration:
+       decision time after the fall of p1, d's level held over the cycle after each decision, and
+       the highest min(d, db).
    * - DR10
      - low
      - The plan claimed that a linearised prediction with unit quantizer gain reads about 10 dB
@@ -99,8 +100,10 @@ run by hand as stated. "Waits" means that the part it needs is not built yet, an
      - The transistor runs check every counted cycle against x1[n+1] = x1[n] + k1*(u[n] - v[n]),
        x2[n+1] = x2[n] + k2*x1[n] and v[n] = sign(u[n] + c1*x1[n] + c2*x2[n]) outside a small band.
      - Now: ``convert.equation_misses`` and ``swing.equation_misses`` are rows of the project's own
-       configuration, and unit tests show that a dead second integrator and a doubled k1 are
-       caught. Waits: the same check in the agreement command, which must also compare x2.
+       configuration. Unit tests show that a dead second integrator and a doubled k1 are caught,
+       and the planted fault ``tests/faults/cs2_phase_slip.patch``, which clocks Cs2's switch to
+       OTA2 on the wrong phase, must fail ``convert_loop_equations``. Waits: the same check in the
+       agreement command, which must also compare x2.
    * - S2
      - high
      - A signed error with only an upper limit passes any large negative error, such as a latch
