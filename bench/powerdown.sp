@@ -2,16 +2,7 @@ Demwake powerdown: running, then en falls and the clocks and iref stop on the sa
 .include cells/demwake.sp
 .include bench/sequencer.inc
 
-* SUPPLY AND REFERENCES
-vdda vdda 0 {vdd}
-vrefp vrefp_s 0 0.95
-rrefp vrefp_s vrefp 20
-vrefn vrefn_s 0 0.15
-rrefn vrefn_s vrefn 20
-vcm vcm_s 0 0.55
-rcm vcm_s vcm 20
-vcmi vcmi_s 0 0.35
-rcmi vcmi_s vcmi 20
+.include bench/supplies.inc
 
 * ENABLE, CLOCKS AND BIAS CURRENT UNTIL 25 CYCLES
 * Each clock ends its 25th cycle at 4.8828 us, where en falls and iref stops. p1 and p1d then stay

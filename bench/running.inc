@@ -1,13 +1,6 @@
-* SUPPLY, REFERENCES AND BIAS CURRENT
-vdda vdda 0 {vdd}
-vrefp vrefp_s 0 0.95
-rrefp vrefp_s vrefp 20
-vrefn vrefn_s 0 0.15
-rrefn vrefn_s vrefn 20
-vcm vcm_s 0 0.55
-rcm vcm_s vcm 20
-vcmi vcmi_s 0 0.35
-rcmi vcmi_s vcmi 20
+.include bench/supplies.inc
+
+* BIAS CURRENT
 iiref 0 iref 10u
 
 * CLOCKS

@@ -2,16 +2,7 @@ Demwake wake: from power-down, en, the clocks and iref start together at 1 us
 .include cells/demwake.sp
 .include bench/sequencer.inc
 
-* SUPPLY AND REFERENCES
-vdda vdda 0 {vdd}
-vrefp vrefp_s 0 0.95
-rrefp vrefp_s vrefp 20
-vrefn vrefn_s 0 0.15
-rrefn vrefn_s vrefn 20
-vcm vcm_s 0 0.55
-rcm vcm_s vcm 20
-vcmi vcmi_s 0 0.35
-rcmi vcmi_s vcmi 20
+.include bench/supplies.inc
 
 * ENABLE, CLOCKS AND BIAS CURRENT FROM 1 US
 ven en_s 0 pwl(0 0 1u 0 1.0005u {vddd})
