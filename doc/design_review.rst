@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reviewers who had only the requirements and the
-plan. They worked failing cases through it by hand and with short runs of the ideal loop. A second
-reading of the plan added S1 and S2. Each finding below was fixed in the plan or in the circuit, and
+The architecture was reviewed before any circuit work by reviewers who had only the requirements
+and the architecture. They worked failing cases through it by hand and with short runs of the ideal loop. A second
+reading of the architecture added S1 and S2. Each finding below was fixed in the architecture or in the circuit, and
 each names the test or run that covers it. "Now" means that the test exists and runs in CI or was
 run by hand as stated. "Waits" means that the part it needs is not built yet, and the case stands in
 ``signoff/pending``.
@@ -89,7 +89,7 @@ run by hand as stated. "Waits" means that the part it needs is not built yet, an
        the highest min(d, db).
    * - DR10
      - low
-     - The plan claimed that a linearised prediction with unit quantizer gain reads about 10 dB
+     - The architecture claimed that a linearised prediction with unit quantizer gain reads about 10 dB
        low. It reads 1 to 3 dB low.
      - The claim is removed. The known-answer check uses the quantizer gain measured in the run.
      - Waits: ``model_known_answer``.

@@ -42,8 +42,8 @@ make check       # the Python tests, then signoff run on the whole configuration
 ## Results
 
 Every figure below is from the schematic with estimated wire loads. Unless stated otherwise it comes
-from the whole `signoff run signoff/demwake.toml` made on 2026-12-23 on this tree, whose table is left
-in `build/signoff/demwake/spec/table.md`.
+from the `signoff run signoff/demwake.toml` that `.ci/run` made in a clean clone on 2026-12-23, whose
+table a run leaves in `build/signoff/demwake/spec/table.md`.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -63,6 +63,9 @@ in `build/signoff/demwake/spec/table.md`.
 | power | 350 uW | 145 | | |
 | convert_loop_equations, swing_loop_equations (own rows) | 0 cycles | 0 | 0 | 0 |
 
+The planted fault `tests/faults/cs2_phase_slip.patch`, which clocks Cs2's switch to OTA2 on p1, was
+caught by convert_loop_equations with 192 to 255 missed cycles over the three corners.
+
 The mean error at the corners is 0 because the loop settles into the four-cycle pattern 1, 1, 1, -1
 at exactly half scale. The mismatch sample that misses it by 1/128 shows that mismatch acts, and the
 sampled OTA1 mean moves from -6.3 mV to 7.5 mV over the five samples. The model rows and the logic
@@ -77,7 +80,8 @@ the loop equations hold in every counted cycle of these runs.
 Power at tt is 137.6 uW from vdda and 7.5 uW from the references and iref, 145.2 uW in all. OTA1 alone
 draws 79 uA at tt (the ota1_dc bench), and the whole macro 127 uA from vdda at ff_hot while running.
 
-The comparator's own rows come from `bench/comp.sp`, run by hand with `signoff sim` on 2026-12-23:
+The comparator's rows are the project's own (`comp_decision`, `comp_hold_high`, `comp_hold_low` and
+`comp_never_both_high`), from `bench/comp.sp` in the same run:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -114,8 +118,9 @@ the capacitance it drives. The budget is 8 ns at ss_cold.
 ### Run time
 
 The first whole-circuit run through `signoff`, the convert bench at tt, took 2.4 s of CPU per clock
-cycle (634 s for 260 cycles, with 228 MOS devices and a 2 ns step limit). The whole `signoff run` took 21 min 36 s
-of wall time on 8 cores and 8,266 s of CPU.
+cycle (634 s for 260 cycles, with 228 MOS devices and a 2 ns step limit). In the clean-clone CI run
+the whole `signoff run` took 33 min 50 s of wall time on 8 cores and 10,600 s of CPU: 22.5 minutes
+for the rows and 11.3 minutes for the planted fault, which reruns the convert bench at three corners.
 
 ## Blocks
 
@@ -143,7 +148,10 @@ of wall time on 8 cores and 8,266 s of CPU.
 The macro's en, rst_n and valid pins, and vddd and vssd, belong to the sequencer. Its pd and rst
 outputs drive the analog top level's pins of the same names.
 
-## Departures from the plan
+## Departures from the architecture
+
+These differ from the Demwake architecture document (sections Blocks, Sleep and wake, Benches and CPU
+time), each for the reason given.
 
 - OTA1 has a 0.43 pF capacitor joined across its outputs in p1 only. It brings the holding phase's
   crossover down to that of the integrating phase (37 and 41 MHz at tt), which leaves room for long
@@ -166,7 +174,8 @@ outputs drive the analog top level's pins of the same names.
 ## Open items
 
 `signoff/pending` lists what is not met or not built: the model and its three rows, the sequencer's
-bench, reset test and flow, the OTA1 layout, and the four planted faults. OTA1's flicker noise
+bench, reset test and flow, the OTA1 layout, and three of the four planted faults (the model's, the
+layout's and the logic's). OTA1's flicker noise
 estimate is over its budget and is carried into the model's SNDR row once the model exists. The
 review cases and what covers each are in `doc/design_review.rst`, and each design failure met so far
 has a note in `doc/failures/`.
@@ -176,7 +185,7 @@ has a note in `doc/failures/`.
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
-| `bench/` | plain ngspice decks, and `running.inc` and `sequencer.inc` that several decks share |
+| `bench/` | plain ngspice decks, and the `.inc` fragments (supplies, running clocks, sequencer) that several decks share |
 | `rtl/` | the sequencer and its make fragment |
 | `tools/measure.py` | figures of the whole-circuit benches from their waveforms, tested in `tests/` |
 | `signoff/` | the configuration, the locked limits' copy, and the pending list |
