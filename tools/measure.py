@@ -184,12 +184,11 @@ def swing_figures(wave):
     return figures
 
 
-def sampled_settle(edges, samples, band, start):
-    """Settling time after start of a quantity sampled at the falls of p1, against its final samples."""
+def final_value(samples):
+    """Mean of the last samples of a quantity sampled at the falls of p1."""
     if samples.size <= FINAL_SAMPLES:
         raise MeasureError("too few samples to settle")
-    final = samples[-FINAL_SAMPLES:].mean()
-    return settle_time(edges, samples, final, band(final)) - start, final
+    return samples[-FINAL_SAMPLES:].mean()
 
 
 def wake_figures(wave):
@@ -207,15 +206,15 @@ def wake_figures(wave):
     current = sample(time, wave["ibias"], edges)
     common1 = 0.5 * sample(time, wave["xdut.x1p"] + wave["xdut.x1n"], edges)
     common2 = 0.5 * sample(time, wave["xdut.x2p"] + wave["xdut.x2n"], edges)
-    bias_settle, bias_final = sampled_settle(edges, current, lambda final: BIAS_BAND * abs(final), start)
-    if bias_final <= 0:
+    bias = final_value(current)
+    if bias <= 0:
         raise MeasureError("no bias current at the end of the run")
     return {
-        "bias_settle_us": bias_settle * 1e6,
-        "cm1_settle_us": sampled_settle(edges, common1, lambda final: CM_BAND, start)[0] * 1e6,
-        "cm2_settle_us": sampled_settle(edges, common2, lambda final: CM_BAND, start)[0] * 1e6,
+        "bias_settle_us": (settle_time(edges, current, bias, BIAS_BAND * bias) - start) * 1e6,
+        "cm1_settle_us": (settle_time(edges, common1, final_value(common1), CM_BAND) - start) * 1e6,
+        "cm2_settle_us": (settle_time(edges, common2, final_value(common2), CM_BAND) - start) * 1e6,
         "valid_us": (valid[0] - start) * 1e6,
-        "bias_final_ua": bias_final * 1e6,
+        "bias_final_ua": bias * 1e6,
     }
 
 
