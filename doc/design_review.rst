@@ -2,11 +2,11 @@ Design review
 =============
 
 The architecture was reviewed before any circuit work by reviewers who had only the requirements
-and the architecture. They worked failing cases through it by hand and with short runs of the ideal loop. A second
-reading of the architecture added S1 and S2. Each finding below was fixed in the architecture or in the circuit, and
-each names the test or run that covers it. "Now" means that the test exists and runs in CI or was
-run by hand as stated. "Waits" means that the part it needs is not built yet, and the case stands in
-``signoff/pending``.
+and the architecture. They worked failing cases through it by hand and with short runs of the ideal
+loop. A second reading of the architecture added S1 and S2. Each finding below was fixed in the
+architecture or in the circuit, and each names the test or run that covers it. "Now" means that the
+test exists and runs in CI or was run by hand as stated. "Waits" means that the part it needs is not
+built yet, and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
