@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/demwake.toml
 
-.PHONY: all test signoff check convert switches clean
+.PHONY: all test signoff check convert switches crossings layout clean
 
 all: rtl
 
@@ -23,6 +23,22 @@ convert: rtl
 switches:
 	signoff sim $(CONFIG) switches --corner ss_cold
 	signoff sim $(CONFIG) switches --corner ff_hot --at vdd=1.08
+
+# OTA1 drawn from the kit's PCells into build/layout/ota1.gds
+layout:
+	$(PYTHON) layout/ota1.py
+
+# each block's shortest bench once at the corners of bench/crossings.toml, outside CI
+CROSSINGS := bench/crossings.toml
+CROSSING_BENCHES := ota1_dc stability settling comp comp_offset switches wake
+
+crossings: rtl
+	@mkdir -p build/crossings
+	echo "row,where,value,unit,netlist" > build/crossings/values.csv
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim $(CROSSINGS) $$bench --samples 0 | tee build/crossings/$$bench.txt; \
+		tail -n +2 build/signoff/crossings.sim.$$bench/spec/values.csv >> build/crossings/values.csv || exit 1; \
+	done
 
 clean:
 	rm -rf build

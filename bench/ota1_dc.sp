@@ -12,6 +12,8 @@ vpd pdsrc 0 PWL(0 {vdd} 350n {vdd} 350.5n 0)
 rpd pdsrc pd 50
 
 * BIAS
+* The bias block is included here because the configuration of the drawn OTA1 lists OTA1 alone.
+.include cells/bias.sp
 xbias vdd 0 iref pd vbp1 vbp2 vbpc bias
 
 * CLOCKS

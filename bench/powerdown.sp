@@ -26,6 +26,10 @@ rinn inn_s inn 1k
 xdut vdda 0 inp inn vrefp vrefn vcm vcmi iref p1 p1d p2 p2d pd rst dout demwake
 cdout dout 0 20f
 
+* The operating point has pd and rst low from d_cosim, so the CMFB nodes there have no DC path and
+* it failed at tt. 1 Tohm from every node gives them one, at about 1 pA each.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 save i(vdda) iref pd rst valid

@@ -5,8 +5,10 @@ Demwake wake: from power-down, en, the clocks and iref start together at 1 us
 .include bench/supplies.inc
 
 * ENABLE, CLOCKS AND BIAS CURRENT FROM 1 US
+* d_cosim holds pd low for the operating point, so iref flows there too and stops 20 ns after pd has
+* risen. With iref off at the operating point the unbiased circuit did not converge at tt.
 ven en_s 0 pwl(0 0 1u 0 1.0005u {vddd})
-iiref 0 iref pwl(0 0 1u 0 1.0005u 10u)
+iiref 0 iref pwl(0 10u 20n 10u 20.5n 0 1u 0 1.0005u 10u)
 * The clocks are stopped with p1 and p1d high, as the operating point needs.
 vp1 p1_s 0 pulse({vdd} 0 1.09u 0.5n 0.5n 104.8125n 195.3125n)
 rp1 p1_s p1 50
@@ -24,6 +26,10 @@ vinn inn_s 0 0.55
 rinn inn_s inn 1k
 xdut vdda 0 inp inn vrefp vrefn vcm vcmi iref p1 p1d p2 p2d pd rst dout demwake
 cdout dout 0 20f
+
+* With pd and rst low at the operating point the CMFB nodes have no DC path. 1 Tohm from every node
+* gives them one, at about 1 pA each.
+.options rshunt=1e12
 
 .control
 set num_threads=1

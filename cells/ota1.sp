@@ -1,37 +1,44 @@
 .subckt ota1 vdd vss inp inn outp outn vcm vbp vbpc vbnc p1 p1b p2 p2b pd cmfb cmctl rst rstb
 
 * TAIL
-xtail tail vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8                     ; eight bias units, 20 uA
+xtail tail vbp vdd vdd sg13_lv_pmos w=144u l=0.5u ng=36                   ; 36 bias units, 90 uA
 
 * INPUT PAIR
 * The pair has a well of its own, tied to the tail, so that body effect doesn't eat the tail's headroom at ss_cold.
-xinp dp inp tail tail sg13_lv_pmos w=80u l=1u ng=20                       ; area for flicker noise
-xinn dn inn tail tail sg13_lv_pmos w=80u l=1u ng=20
+xinp dp inp tail tail sg13_lv_pmos w=320u l=1u ng=80                      ; weak inversion, area for flicker noise
+xinn dn inn tail tail sg13_lv_pmos w=320u l=1u ng=80
 
 * NMOS MIRRORS
-xdp dp dp vss vss sg13_lv_nmos w=4u l=1u ng=2
-xdn dn dn vss vss sg13_lv_nmos w=4u l=1u ng=2
-xmp sp dp vss vss sg13_lv_nmos w=12u l=1u ng=6                             ; B = 3
-xmn sn dn vss vss sg13_lv_nmos w=12u l=1u ng=6
+* B = 1 with 45 uA in each branch. For a given crossover and mirror pole the mirror's input-referred
+* flicker noise grows about as B*(1 + B), so the slew current comes from the tail, not from the ratio.
+xdp dp dp vss vss sg13_lv_nmos w=16u l=2.5u ng=8                         ; long and narrow: low gm for noise, small area for the mirror pole
+xdn dn dn vss vss sg13_lv_nmos w=16u l=2.5u ng=8
+xmp sp dp vss vss sg13_lv_nmos w=16u l=2.5u ng=8                         ; B = 1
+xmn sn dn vss vss sg13_lv_nmos w=16u l=2.5u ng=8
 xcasnp outp vbnc sp vss sg13_lv_nmos w=40u l=0.7u ng=8                    ; wide, to keep sp high at ff_hot
 xcasnn outn vbnc sn vss sg13_lv_nmos w=40u l=0.7u ng=8
 
 * PMOS SOURCES
 * cmfb and cmctl are joined outside the cell. Keeping them apart lets a testbench open the common-mode loop
 * at the pins, which an extracted netlist still has.
-xsrcp tp cmctl vdd vdd sg13_lv_pmos w=80u l=1u ng=20                      ; 30 uA near cmctl = vbp, long for flicker noise
-xsrcn tn cmctl vdd vdd sg13_lv_pmos w=80u l=1u ng=20
+xsrcp tp cmctl vdd vdd sg13_lv_pmos w=296u l=2.5u ng=74                   ; 45 uA near cmctl = vbp, long for flicker noise
+xsrcn tn cmctl vdd vdd sg13_lv_pmos w=296u l=2.5u ng=74
 xcaspp outp vbpc tp vdd sg13_lv_pmos w=48u l=0.5u ng=12
 xcaspn outn vbpc tn vdd sg13_lv_pmos w=48u l=0.5u ng=12
 
 * CMFB SENSE
-xccp outp cmfb cap_cmim w=9u l=9u
-xccn outn cmfb cap_cmim w=9u l=9u
+* The sources' gates put several pF on cmfb, so the sense capacitors are large enough to keep the
+* common-mode loop near 5 MHz in p2. With 0.12 pF the DAC's common-mode kick was still recovering at the
+* fall of p2 at ff_hot.
+xccp outp cmfb cap_cmim w=22u l=22u                                      ; 0.73 pF
+xccn outn cmfb cap_cmim w=22u l=22u
 
 * CMFB SWITCHED CAPACITORS
 * Each is refreshed to vcm - vbp in p2 and shared with the sense capacitors in p1, while OTA1 only holds.
-xcsp ap bp cap_cmim w=9u l=9u
-xcsn an bn cap_cmim w=9u l=9u
+* The 1 um gates take about 24 ns of R*C at ss_cold, which slows only the CMFB's convergence over cycles.
+* 2 and 3 um gates coupled more of each p2 edge into cmfb and left OTA1 short of settling at ff_hot.
+xcsp ap bp cap_cmim w=16u l=16u
+xcsn an bn cap_cmim w=16u l=16u
 xsapn ap p1 outp vss sg13_lv_nmos w=1u l=0.13u
 xsapp ap p1b outp vdd sg13_lv_pmos w=1u l=0.13u
 xsbpn bp p1 cmfb vss sg13_lv_nmos w=1u l=0.13u
@@ -56,7 +63,7 @@ xhpn outp p1 hp vss sg13_lv_nmos w=20u l=0.13u                            ; wide
 xhpp outp p1b hp vdd sg13_lv_pmos w=20u l=0.13u
 xhnn outn p1 hn vss sg13_lv_nmos w=20u l=0.13u
 xhnp outn p1b hn vdd sg13_lv_pmos w=20u l=0.13u
-xch hp hn cap_cmim w=17u l=17u                                            ; 0.43 pF
+xch hp hn cap_cmim w=14u l=14u                                            ; 0.29 pF
 
 * CMFB PRESET
 * While the integrators are reset their outputs are held at vcm, which hides the common-mode error from the

@@ -3,7 +3,8 @@ Design review
 
 The architecture was reviewed before any circuit work by reviewers who had only the requirements
 and the architecture. They worked failing cases through it by hand and with short runs of the ideal
-loop. A second reading of the architecture added S1 and S2. Each finding below was fixed in the
+loop. A second reading of the architecture added S1 and S2, and a review of the first whole circuit
+added DR11 to DR14. Each finding below was fixed in the
 architecture or in the circuit, and each names the test or run that covers it. "Now" means that the
 test exists and runs in CI or was run by hand as stated. "Waits" means that the part it needs is not
 built yet, and the case stands in ``signoff/pending``.
@@ -48,8 +49,9 @@ built yet, and the case stands in ``signoff/pending``.
        time constants to settle, which costs 1 to 4 dB of SNDR.
      - OTA1 carries 80 uA (tail 20 uA, B = 3). A settling bench measures the residual at the fall
        of p2, and the model carries it.
-     - Waits: the settling bench (residual at most 1e-4 of the worst DAC step at ss_cold) and the
-       model's SNDR with and without the settling term.
+     - Now: ``bench/settling.sp`` drives the largest DAC step in both directions at every corner,
+       and the row ``ota1_settling`` holds the residual at the fall of p2 to 1e-4 of the step.
+       Waits: the model's SNDR with and without the settling term.
    * - DR5
      - medium
      - Two closed loops with different noise diverge within a few cycles, so a closed-loop rms
@@ -111,3 +113,37 @@ built yet, and the case stands in ``signoff/pending``.
      - ``mean_error_fs``, ``qnoise_error_db`` and ``ota1_rms_error_pct`` are absolute values.
      - Now: ``mean_error_fs`` is absolute, with unit tests of errors of both signs. Waits: the two
        model figures.
+   * - DR11
+     - high
+     - OTA1's input-referred noise from ``.noise`` was 21.5 to 24.6 uV in the band, mostly from the
+       NMOS mirror, against 10 uV in the noise budget. That leaves the 78 dB model row about 0.5 dB
+       of margin instead of 3 dB.
+     - OTA1 was resized: B = 1 with 45 uA a branch, long mirror devices, a 320/1 um pair and
+       296/2.5 um sources, and larger CMFB sense capacitors to keep the common-mode loop fast
+       against the sources' gates. ``doc/failures/ota1-flicker-noise.md`` has the attempts.
+     - Now: the row ``ota1_noise`` holds ``stability.ota1_noise_uv`` to 10 uV at every corner, an
+       estimate from ``.noise``. Waits: the model's SNDR with each noise term removed in turn.
+   * - DR12
+     - high
+     - A whole-circuit run takes about 490 time points a cycle, set by the clock edges, and CI took
+       10,600 s of CPU before the model, the agreement run, the drawn OTA1 and the flow, near the
+       12,000 s that a 2-core machine allows.
+     - The planted circuit fault reruns a 40-cycle loop bench instead of the 260-cycle convert
+       bench. Relaxed tolerances were tried on convert and swing at tt and ss_cold and not adopted,
+       since they moved the sampled peaks by up to 8%.
+     - Now: ``.ci/run`` prints the CPU and wall time of the whole test command, and the README
+       records them.
+   * - DR13
+     - medium
+     - Only the switch bench had been run at the crossings that the ranges allow. The bias
+       resistor sets the NMOS cascodes' headroom, so ss with res bcs and ff with res wcs move it
+       where no locked corner looks.
+     - Each block's shortest bench is run once at fast and hot with 1.08 V, at ss with bcs
+       passives and at ff with wcs passives.
+     - Now: ``make crossings`` (corners in ``bench/crossings.toml``) and its table in the README.
+   * - DR14
+     - medium
+     - The DAC step kicks OTA1's output before it slews back, and no bench measured the residual at
+       the fall of p2, so lowering OTA1's crossover for DR11 could break settling unseen.
+     - The settling bench of DR4. It set OTA1's final current and CMFB capacitors in DR11.
+     - Now: the row ``ota1_settling`` at every corner.

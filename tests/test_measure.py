@@ -243,3 +243,73 @@ def test_wrong_decisions_are_counted():
     clear = np.where(np.abs(total) > 1.0)[0][:5]
     stream[clear] = -stream[clear]
     assert measure.equation_misses(inputs, stream, x1, x2)[2] == 5
+
+
+# CYCLE COUNT
+
+def stepped_run(inputs, stream, x1, x2, cycles_reset=4, vref=0.8):
+    """A run whose sampled states are x1[n] and x2[n] at the n-th counted fall of p1.
+
+    The states step 50 ns after each fall, as the integrators do in p2, so that no sample lies on a step.
+    """
+    wave = loop_run(stream, inputs, cycles_reset=cycles_reset, vref=vref)
+    time = wave["time"]
+    cycle = np.floor((time - 140e-9) / PERIOD).astype(int) - cycles_reset + 1
+    index = np.clip(cycle, 0, len(stream) - 1)
+    for name, states in (("x1", x1), ("x2", x2)):
+        held = np.asarray(states)[index] * vref
+        wave[f"xdut.{name}p"] = 0.55 + held / 2
+        wave[f"xdut.{name}n"] = 0.55 - held / 2
+    return wave
+
+
+def loop_bench_run(count=40, inputs=-0.375, dead_second=False):
+    stream, x1, x2 = ideal_loop(np.full(count, inputs), dead_second=dead_second)
+    return stepped_run(inputs, stream, x1, x2), x1
+
+
+def test_loop_bench_holds_an_ideal_loop_over_40_cycles():
+    wave, x1 = loop_bench_run()
+    figures = measure.loop_bench_figures(wave, cycles=40)
+    assert figures["decisions"] == 40
+    assert figures["input_fs"] == pytest.approx(-0.375)
+    assert figures["equation_misses"] == 0
+    assert figures["x2_step_mean"] == pytest.approx(np.mean(np.abs(0.5 * x1[:-1])), rel=1e-6)
+    assert figures["x2_step_mean"] > 0.05
+
+
+def test_loop_bench_catches_a_dead_second_integrator_in_40_cycles():
+    wave, x1 = loop_bench_run(dead_second=True)
+    figures = measure.loop_bench_figures(wave, cycles=40)
+    assert figures["integrator1_misses"] == 0
+    assert figures["integrator2_misses"] >= 30
+    assert figures["x2_step_mean"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_cycle_count_takes_only_the_first_decisions():
+    # 40 decisions at half scale, then 20 at -1 FS that a longer count would see
+    wave = loop_run([1, 1, 1, -1] * 10 + [-1] * 20, 0.5)
+    assert measure.convert_figures(wave, cycles=40)["bits_mean_fs"] == pytest.approx(0.5)
+    assert measure.convert_figures(wave, cycles=60)["bits_mean_fs"] == pytest.approx(0.0)
+    with pytest.raises(measure.MeasureError, match="only 61 decisions"):
+        measure.convert_figures(wave)
+
+
+def test_main_takes_the_cycle_count(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_run(tmp_path / "loop.txt", loop_bench_run()[0], measure.BENCHES["loop"][1])
+    assert measure.main(["measure.py", "loop", "--cycles", "40"]) == 0
+    out = capsys.readouterr().out
+    assert "decisions = 40\n" in out
+    assert "equation_misses = 0\n" in out
+    assert measure.main(["measure.py", "loop"]) == 1
+    assert "only 41 decisions after the reset, 256 needed" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("arguments", [["loop", "--cycles", "forty"], ["loop", "--cycles", "4.5"],
+                                       ["loop", "--cycles", "0"], ["loop", "--cycles", "-40"],
+                                       ["loop", "--cycles"], ["wake", "--cycles", "40"], ["loops"]])
+def test_garbled_arguments_fail(arguments):
+    with pytest.raises(SystemExit) as failure:
+        measure.main(["measure.py"] + arguments)
+    assert failure.value.code == 2

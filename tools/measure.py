@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
+import argparse
 import math
 import os
 import sys
 
 import numpy as np
 
-CYCLES = 256                # decisions counted after the reset is released
+CYCLES = 256                # decisions counted after the reset is released, unless --cycles says
 BIT_DELAY = 50e-9           # d is read this long after the fall of p1, well after the decision
 CM_BAND = 10e-3
 BIAS_BAND = 0.01
@@ -134,8 +135,8 @@ def equation_misses(inputs, stream, x1, x2):
     return int(miss1.sum()), int(miss2.sum()), int(sign.sum())
 
 
-def loop_figures(wave, inputs_from):
-    edges = decisions(wave)
+def loop_figures(wave, inputs_from, cycles):
+    edges = decisions(wave, cycles)
     vref = reference(wave, edges)
     inputs = differential(wave, inputs_from[0], inputs_from[1], edges) / vref
     stream = bits(wave, edges)
@@ -150,8 +151,8 @@ def loop_figures(wave, inputs_from):
     }
 
 
-def convert_figures(wave):
-    edges, vref, inputs, stream, x1, x2, misses = loop_figures(wave, ("inp_s", "inn_s"))
+def convert_figures(wave, cycles=CYCLES):
+    edges, vref, inputs, stream, x1, x2, misses = loop_figures(wave, ("inp_s", "inn_s"), cycles)
     figures = {
         "mean_error_fs": abs(stream.mean() - inputs.mean()),
         "bits_mean_fs": stream.mean(),
@@ -168,8 +169,8 @@ def peak_ratio(wave, plus, minus, edges):
     return np.max(np.abs(differential(wave, plus, minus, edges) / reference(wave, edges)))
 
 
-def swing_figures(wave):
-    edges, vref, inputs, stream, x1, x2, misses = loop_figures(wave, ("inp_s", "inn_s"))
+def swing_figures(wave, cycles=CYCLES):
+    edges, vref, inputs, stream, x1, x2, misses = loop_figures(wave, ("inp_s", "inn_s"), cycles)
     inside = (wave["time"] >= edges[0]) & (wave["time"] <= edges[-1])
     figures = {
         "ota1_peak_ratio": peak_ratio(wave, "xdut.x1p", "xdut.x1n", edges),
@@ -181,6 +182,18 @@ def swing_figures(wave):
         trace = wave["xdut." + node][inside]
         figures[node + "_max_v"] = trace.max()
         figures[node + "_min_v"] = trace.min()
+    return figures
+
+
+def loop_bench_figures(wave, cycles=CYCLES):
+    edges, vref, inputs, stream, x1, x2, misses = loop_figures(wave, ("inp_s", "inn_s"), cycles)
+    figures = {
+        "decisions": float(edges.size),
+        "input_fs": inputs.mean(),
+        "x1_step_mean": np.mean(np.abs(np.diff(x1))),
+        "x2_step_mean": np.mean(np.abs(np.diff(x2))),
+    }
+    figures.update(misses)
     return figures
 
 
@@ -218,28 +231,48 @@ def wake_figures(wave):
     }
 
 
+LOOP_NODES = ["time", "p1", "rst", "dout", "inp_s", "inn_s", "vrefp_s", "vrefn_s",
+              "xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n"]
+
 BENCHES = {
-    "convert": (convert_figures, ["time", "p1", "rst", "dout", "inp_s", "inn_s", "vrefp_s", "vrefn_s",
-                                  "xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n"]),
-    "swing": (swing_figures, ["time", "p1", "rst", "dout", "inp_s", "inn_s", "vrefp_s", "vrefn_s",
-                              "xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n", "xdut.v1p", "xdut.v1n"]),
+    "convert": (convert_figures, LOOP_NODES),
+    "loop": (loop_bench_figures, LOOP_NODES),
+    "swing": (swing_figures, LOOP_NODES + ["xdut.v1p", "xdut.v1n"]),
     "wake": (wake_figures, ["time", "p1", "en", "valid", "ibias", "xdut.x1p", "xdut.x1n",
                             "xdut.x2p", "xdut.x2n"]),
 }
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: {argv[0]} {'|'.join(BENCHES)}", file=sys.stderr)
-        return 2
-    bench = argv[1]
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    figures, names = BENCHES[bench]
+def cycle_count(text):
     try:
-        results = figures(read_waveforms(os.path.join(folder, bench + ".txt"), names))
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a whole number: {text}")
+    if count < 2:
+        raise argparse.ArgumentTypeError(f"at least 2 cycles are needed, not {count}")
+    return count
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog=os.path.basename(argv[0]))
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--cycles", type=cycle_count, help=f"counted decisions (default {CYCLES})")
+    args = parser.parse_args(argv[1:])
+    bench = args.bench
+    figures, names = BENCHES[bench]
+    options = {}
+    if args.cycles is not None:
+        if bench == "wake":
+            parser.error("the wake bench counts no decisions")
+        options["cycles"] = args.cycles
+
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        results = figures(read_waveforms(os.path.join(folder, bench + ".txt"), names), **options)
     except MeasureError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
+
     for name, value in results.items():
         if not math.isfinite(value):
             print(f"{bench}: {name} is not finite", file=sys.stderr)
