@@ -1,7 +1,9 @@
 PYTHON ?= python3
+# the layout script needs an interpreter with the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/demwake.toml
 
-.PHONY: all test signoff check convert switches crossings layout clean
+.PHONY: all test signoff check convert switches crossings layout extracted clean
 
 all: rtl
 
@@ -10,8 +12,9 @@ include rtl/Makefile.inc
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl extracted
 	signoff run $(CONFIG)
+	signoff run signoff/ota1.toml
 
 check: test signoff
 
@@ -26,7 +29,12 @@ switches:
 
 # OTA1 drawn from the kit's PCells into build/layout/ota1.gds
 layout:
-	$(PYTHON) layout/ota1.py
+	$(LAYOUT_PYTHON) layout/ota1.py
+
+# OTA1 extracted by Magic through signoff, with its parallel fingers merged for simulation
+extracted: layout
+	signoff extract layout/extract.toml ota1
+	$(PYTHON) tools/merge_fingers.py build/extracted/ota1.spice build/extracted/ota1_merged.spice
 
 # each block's shortest bench once at the corners of bench/crossings.toml, outside CI
 CROSSINGS := bench/crossings.toml
