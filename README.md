@@ -25,75 +25,144 @@ The loop is v[n] = sign(u + 10*x1 + 10*x2), x1 += 0.2*(u - v), x2 += 0.5*x1, in 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the build machine. It runs every bench
-of `signoff/demwake.toml` at the typical, slow-cold and fast-hot corners, with a fixed-seed mismatch run
-of the convert bench, and holds each figure to the specification's locked limits. Only a last line of
+of `signoff/demwake.toml` at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch runs
+of the convert and comparator offset benches, and holds each figure to the specification's locked
+limits. `signoff/ota1.toml` judges the drawn OTA1 alone: DRC, LVS and its extracted DC gain. Only a last line of
 SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
 On a fresh machine:
 
 ```
 make convert     # the main job at tt: bitstream mean against the +0.5 FS input, with its 5 mismatch samples
-make check       # the Python tests, then signoff run on the whole configuration
+make check       # the Python tests, then signoff run on both configurations
+make crossings   # outside CI: each block's shortest bench at the corners of bench/crossings.toml
 ```
 
-`bash .ci/run` installs what it needs, builds the sequencer from source, runs `make check` and prints
+`bash .ci/run` installs what it needs, builds the sequencer from source, runs `make check` (which
+draws and extracts OTA1 first), prints its wall and CPU time, and prints
 `signoff/pending`.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads. Unless stated otherwise it comes
-from the `signoff run signoff/demwake.toml` that `.ci/run` made in a clean clone on 2026-12-23, whose
-table a run leaves in `build/signoff/demwake/spec/table.md`.
+Every figure below is from the schematic with estimated wire loads, except where a row names the
+extracted OTA1. Unless stated otherwise it comes from the `signoff run` of both configurations that
+`.ci/run` made in a clean clone on 2026-12-23, whose tables a run leaves in
+`build/signoff/demwake/spec/table.md` and `build/signoff/ota1/spec/table.md`.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | convert_dc_typical, convert_dc: mean error, +0.5 FS | 0.02 FS | 0.0000 | 0.0000 | 0.0000 |
-| convert_dc_mismatch, 5 samples at tt, worst | 0.02 FS | 0.0078 | | |
-| ota1_swing: sampled peak over Vref, -3 dBFS | 0.5 | 0.282 | 0.309 | 0.291 |
-| ota1_dc_gain (schematic; the row is for the extracted OTA1) | 40 dB | 54.0 | 53.5 | 53.6 |
-| ota1_phase_margin, lower phase | 60 deg | 68.3 | 74.3 | 65.0 |
+| convert_dc_mismatch, 5 samples at tt, worst | 0.02 FS | 0.0000 | | |
+| ota1_swing: sampled peak over Vref, -3 dBFS | 0.5 | 0.280 | 0.309 | 0.307 |
+| ota1_dc_gain, schematic | 40 dB | 51.8 | 54.4 | 48.6 |
+| ota1_dc_gain_extracted (`signoff/ota1.toml`), extracted | 40 dB | 51.0 | 54.5 | 47.9 |
+| ota1_phase_margin, lower phase | 60 deg | 67.6 | 70.3 | 66.0 |
 | ota2_phase_margin, lower phase | 60 deg | 81.7 | 96.7 | 78.6 |
-| ota1_cm_phase_margin | 45 deg | 81.1 | 79.0 | 83.1 |
-| ota2_cm_phase_margin | 45 deg | 85.4 | 92.4 | 85.4 |
-| wake_bias | 10 us | 1.26 | 3.61 | 1.07 |
-| wake_cm1 | 10 us | 0.09 | 4.00 | 0.09 |
+| ota1_cm_phase_margin | 45 deg | 70.8 | 68.8 | 75.6 |
+| ota2_cm_phase_margin | 45 deg | 85.4 | 92.3 | 85.4 |
+| wake_bias | 10 us | 3.61 | 3.61 | 3.41 |
+| wake_cm1 | 10 us | 4.39 | 3.61 | 4.19 |
 | wake_cm2 | 10 us | 0.09 | 3.80 | 0.09 |
 | wake_valid | 10 us | 6.64 | 6.64 | 6.64 |
-| powerdown_current | 2 uA | | | 0.37 |
-| power | 350 uW | 145 | | |
-| convert_loop_equations, swing_loop_equations (own rows) | 0 cycles | 0 | 0 | 0 |
+| powerdown_current | 2 uA | | | 0.40 |
+| power | 350 uW | 267 | | |
+| ota1_noise (own row, estimate from `.noise`) | 10 uV | 8.10 | 7.58 | 8.70 |
+| ota1_settling (own row) | 1e-4 | 5.1e-5 | 9.5e-5 | 9.3e-5 |
+| ota1_settling_low_supply (own row, ff at 1.08 V) | 1e-4 | | | 2.0e-4, missed |
+| comp_offset (own row), 5 samples at tt, worst | 10 mV | 2.44 | | |
+| convert_, swing_ and loop_equations (own rows) | 0 cycles | 0 | 0 | 0 |
 
-The planted fault `tests/faults/cs2_phase_slip.patch`, which clocks Cs2's switch to OTA2 on p1, was
-caught by convert_loop_equations with 192 to 255 missed cycles over the three corners.
+The planted fault `tests/faults/cs2_phase_slip.patch`, which clocks Cs2's switch to OTA2 on p1, is
+aimed at the 40-cycle loop bench and was caught by loop_equations with 31 to 39 of 39 missed
+cycles over the three corners. The planted layout fault `tests/faults/ota1_plate_via.patch`, which
+drops the Via4 of every MIM bottom-plate tab in OTA1, was caught by LVS.
 
-The mean error at the corners is 0 because the loop settles into the four-cycle pattern 1, 1, 1, -1
-at exactly half scale. The mismatch sample that misses it by 1/128 shows that mismatch acts, and the
-sampled OTA1 mean moves from -6.3 mV to 7.5 mV over the five samples. The model rows and the logic
-rows are not built yet, and the stretch rows are not met: powerdown_current_stretch reads 0.37 uA
-against 0.2 uA, and model_sndr_stretch has no model yet.
+The mean error is 0 at every corner and in every mismatch sample, because the loop settles into the
+four-cycle pattern 1, 1, 1, -1 at exactly half scale. The bench also prints the sampled OTA1 mean,
+which moves from -6.5 mV to 7.7 mV over the five samples and shows that mismatch acts.
 
-Headroom of the swing run at tt (waveform extremes, not sampled): OTA1's outputs reach 0.047 to
-0.97 V during the DAC kicks, and its virtual grounds -0.096 to 0.68 V. At ss_cold the virtual grounds
-dip to -0.108 V. Charge is conserved at the virtual ground only while no junction there conducts, and
-the loop equations hold in every counted cycle of these runs.
+The model rows and the logic rows are not built yet, and the stretch rows are not met:
+powerdown_current_stretch reads 0.40 uA against 0.2 uA, and model_sndr_stretch has no model yet.
 
-Power at tt is 137.6 uW from vdda and 7.5 uW from the references and iref, 145.2 uW in all. OTA1 alone
-draws 79 uA at tt (the ota1_dc bench), and the whole macro 127 uA from vdda at ff_hot while running.
+Power at tt is 267 uW in all, of which 7.5 uW comes from the references and iref. OTA1 alone
+draws 157 to 189 uA over the corners (the ota1_dc bench), against 79 uA before its noise was lowered.
 
-The comparator's rows are the project's own (`comp_decision`, `comp_hold_high`, `comp_hold_low` and
-`comp_never_both_high`), from `bench/comp.sp` in the same run:
+The comparator's rows (`comp_decision`, `comp_hold_high`, `comp_hold_low` and `comp_never_both_high`)
+are unchanged by this work. The comparator offset, the input at which the decision flips, is 0 mV at
+every corner without mismatch. With mismatch at tt the five samples read +2.35, +1.55, -0.13, -2.44
+and +1.82 mV (signs from `signoff sim signoff/demwake.toml comp_offset --corner tt`), so the row
+comp_offset (at most 10 mV) is met with 2.44 mV.
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| decision after the fall of p1, 1 mV | 0.89 ns | 1.38 ns | 0.69 ns |
-| lowest d after a +1 mV decision | 1.190 V | 1.071 V | 1.312 V |
-| highest d after a -1 mV decision | 0.3 mV | 0.7 mV | 0.2 mV |
-| highest min(d, db) | 0.145 V | 0.081 V | 0.247 V |
-| supply | 1.8 uW | 1.2 uW | 2.9 uW |
+### OTA1 noise and settling
 
-OTA1's input-referred noise in the 20 kHz band, an estimate from `.noise` in the stability bench, is
-23.1 uV rms at tt, 21.5 uV at ss_cold and 24.6 uV at ff_hot, against 10 uV in the noise budget (see
-`doc/failures/ota1-flicker-noise.md`).
+OTA1 was resized to bring its flicker noise within its 10 uV share of the noise budget
+(`doc/failures/ota1-flicker-noise.md`). Its mirror ratio is now 1, with 45 uA in each branch, long
+mirror devices, a 320/1 um input pair and 296/2.5 um output sources. The input-referred noise, 20 Hz
+to 20 kHz, is an estimate from `.noise` in the stability bench, since ngspice has no periodic noise
+analysis. The settling bench drives the largest DAC step, k1*(u - v) with |u - v| = 2, in both
+directions, and compares x1 at the fall of p2 with the value that the same cycle settles to when p2
+is held for 1.5 us.
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ota1_noise, uV rms | 10 | 8.10 | 7.58 | 8.70 |
+| ota1_settling, residual over the step | 1e-4 | 5.1e-5 | 9.5e-5 | 9.3e-5 |
+| OTA1 crossover in p1 and p2, MHz | | 26.5, 28.3 | 31.5, 29.7 | 22.8, 24.9 |
+| OTA1 common-mode crossover in p2, MHz | | 5.7 | 6.3 | 5.0 |
+
+The crossover figures come from `signoff sim signoff/demwake.toml stability` on 2026-12-23. The
+residual at ss_cold and ff_hot is within 10% of its limit, and at ff, 85 C and 1.08 V it misses (see
+Crossings).
+
+### OTA1 layout
+
+`layout/ota1.py` draws OTA1 with its CMFB from the kit's PCells (`make layout`), and `layout/plot.py`
+made `doc/ota1-layout.png` from the GDS. The input pair is spread common-centroid over four rows in
+its own n-well, with a dummy at each end of every row. The mirrors are common-centroid with 2 um
+fingers throughout, the CMFB and holding capacitors are placed symmetrically below the devices, and
+each group has its guard ring, with tap lines between rows for the latch-up rule. `signoff/ota1.toml` judges the
+drawn cell alone: zero DRC errors in the kit's KLayout deck, an LVS match in Magic and netgen, and the
+row ota1_dc_gain_extracted at every corner. signoff reports an area of 19,353 um2 (90.2 x 214.6 um)
+and 1,707.5 fF of wiring capacitance.
+
+Magic extracts OTA1 finger by finger, 538 devices against the schematic's 38. A whole-circuit run
+with that netlist was three times slower (the loop bench at tt took 293 s against 91 s), so
+`make extracted` merges the parallel fingers of Magic's netlist into multi-finger devices with
+`tools/merge_fingers.py`, keeping every extracted capacitor, and both configurations simulate the
+merged netlist. On 2026-12-23 the extracted ota1_dc gain read 47.903 to 54.49 dB from Magic's own
+netlist and 47.925 to 54.514 dB from the merged one.
+
+The whole-circuit benches of `signoff/demwake.toml` still simulate OTA1's schematic. With the
+extracted OTA1 in place, ota1_settling read 1.3e-4 at ff_hot and the stability bench's operating
+point failed at ss_cold, so that step stands in `signoff/pending`.
+
+### Crossings
+
+`make crossings` runs each block's shortest bench once at the corners of `bench/crossings.toml`, on
+the schematic. It was run on 2026-12-23 with the final OTA1. Besides the three sign-off corners these
+are ff, 85 C at 1.08 V (ff_hot_low), ss, -20 C, 1.08 V with res and cap bcs (ss_passives_bcs), and ff,
+85 C, 1.32 V with res and cap wcs (ff_passives_wcs).
+
+| row | limit | ff_hot_low | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|
+| ota1_dc_gain, dB | 40 | 48.5 | 54.5 | 50.2 |
+| ota1_phase_margin, deg | 60 | 66.4 | 67.9 | 67.6 |
+| ota2_phase_margin, deg | 60 | 80.7 | 95.3 | 80.1 |
+| ota1_cm_phase_margin, deg | 45 | 73.6 | 65.5 | 74.2 |
+| ota2_cm_phase_margin, deg | 45 | 85.4 | 88.9 | 85.7 |
+| ota1_noise, uV | 10 | 8.70 | 7.59 | 8.62 |
+| ota1_settling | 1e-4 | **2.0e-4, missed** | 8.1e-5 | 4.4e-5 |
+| comp_decision, ns | 2 | 0.95 | 1.38 | 0.69 |
+| comp_never_both_high, V | 0.4 | 0.148 | 0.081 | 0.247 |
+| wake_bias, us | 10 | 3.61 | 3.61 | 3.41 |
+| wake_cm1, us | 10 | 4.39 | 4.58 | 4.00 |
+| wake_cm2, us | 10 | 0.09 | 3.80 | 0.09 |
+| wake_valid, us | 10 | 6.64 | 6.64 | 6.64 |
+
+The switch bench gave at most 3.5 ns of R*C at ss_passives_bcs, the same as at ss_cold, and at most
+0.37 ns at the two fast crossings. The miss at ff_hot_low is kept as the row
+ota1_settling_low_supply (`at = {vdd = 1.08}` at ff_hot) and stands in `signoff/pending` with its
+figure.
 
 ### Switches
 
@@ -115,19 +184,42 @@ the capacitance it drives. The budget is 8 ns at ss_cold.
 | Cf1 and Cf2 to vcm, gates 8 um | 0.55 V | 3.85 ns | 0.29 ns |
 | summer node to vcmi, NMOS 4 um | 0.35 V | 1.11 ns | 0.59 ns |
 
+### Headroom
+
+In the swing run, which CI makes, OTA1's outputs reach 0.24 to 0.84 V during the DAC kicks at tt,
+and its virtual grounds fall to 0.074 V at tt and 0.045 V at ss_cold (waveform extremes, not
+samples). They no longer dip below ground as they did with the smaller input pair, so no junction at
+the virtual ground conducts, and the loop equations hold in every counted cycle.
+
 ### Run time
 
-The first whole-circuit run through `signoff`, the convert bench at tt, took 2.4 s of CPU per clock
-cycle (634 s for 260 cycles, with 228 MOS devices and a 2 ns step limit). In the clean-clone CI run
-the whole `signoff run` took 33 min 50 s of wall time on 8 cores and 10,600 s of CPU: 22.5 minutes
-for the rows and 11.3 minutes for the planted fault, which reruns the convert bench at three corners.
+In the clean-clone CI run of 2026-12-23 on 8 cores, `make check` took 1,321 s of wall time and
+8,811 s of CPU (user plus system), as `.ci/run` prints them: the Python tests, drawing and extracting
+OTA1, and the whole `signoff run` of both configurations with their planted faults. The planted
+circuit fault now reruns the 40-cycle loop bench at three corners (about 290 s of CPU) instead of
+the 260-cycle convert bench (about 1,900 s). The budget for CI is 12,000 s of CPU, which keeps a
+2-core machine within 120 minutes.
+
+A whole-circuit run spends about 480 time points a clock cycle, about 75% of them at the clock
+edges, so the 2 ns step limit does not set its cost. Relaxed tolerances were tried once on convert
+and swing at tt and ss_cold (scratch configurations outside the tree, OTA1 before and after its
+resizing):
+
+| setting | CPU of one convert or swing run | largest change against reltol = 1e-4 |
+|---|---|---|
+| reltol = 1e-4 (kept) | 545 to 550 s | |
+| reltol = 3e-4 | 445 to 450 s | swing ota2_peak_ratio +8.1%, comp both_high_max_v -25% |
+| reltol = 1e-3 | 260 to 290 s | swing ota1_peak_ratio +6.3%, waveform extremes up to 8% |
+
+Mean errors and loop-equation misses did not move, but x2 gathered a charge error of up to 12 mV over
+100 cycles at ss_cold, so neither setting was adopted.
 
 ## Blocks
 
 | block | file | contents |
 |---|---|---|
-| ota1 | `cells/ota1.sp` | current-mirror OTA, PMOS input pair, B = 3, NMOS and PMOS output cascodes, SC CMFB, holding load, CMFB preset and power-down pull |
-| ota2 | `cells/ota2.sp` | the same topology at about 19 uA, without the holding load |
+| ota1 | `cells/ota1.sp` | current-mirror OTA, PMOS input pair, B = 1 with 45 uA a branch, NMOS and PMOS output cascodes, SC CMFB, holding load, CMFB preset and power-down pull; drawn in `layout/ota1.py` |
+| ota2 | `cells/ota2.sp` | the same topology with B = 3 at about 19 uA, without the holding load |
 | swnet | `cells/swnet.sp` | Cs1, Ci1, Cs2, Ci2, Cf0 to Cf2, switches, clock buffers and complements, DAC gating, integrator reset, dout buffer |
 | comp | `cells/comp.sp` | PMOS-input StrongARM clocked by p1, outputs reset low, buffered into a NOR SR latch |
 | bias | `cells/bias.sp` | cascoded mirror from iref with a resistor-set cascode bias, decoupled outputs, power-down pulls and iref shunt |
@@ -153,9 +245,13 @@ outputs drive the analog top level's pins of the same names.
 These differ from the Demwake architecture document (sections Blocks, Sleep and wake, Benches and CPU
 time), each for the reason given.
 
-- OTA1 has a 0.43 pF capacitor joined across its outputs in p1 only. It brings the holding phase's
-  crossover down to that of the integrating phase (37 and 41 MHz at tt), which leaves room for long
-  mirror devices. It floats in p2 and keeps its charge.
+- OTA1's mirror ratio is 1, not 3, with a 90 uA tail and 45 uA sources, so OTA1 draws about 175 uA
+  at tt instead of the planned 80 uA and the macro 267 uW instead of 180 uW. The mirror's flicker
+  noise was more than twice its budget at B = 3 (`doc/failures/ota1-flicker-noise.md`).
+- OTA1 has a 0.29 pF capacitor joined across its outputs in p1 only. It brings the holding phase's
+  crossover down towards that of the integrating phase (26.5 and 28.3 MHz at tt). It floats in p2
+  and keeps its charge.
+- OTA1's CMFB sense capacitors are 0.73 pF, because its long sources put several pF on the CMFB node.
 - Each OTA's CMFB node (cmfb) and its output sources' gate (cmctl) are separate pins, joined in the
   top level, so that the stability bench can open the common-mode loop at the pins.
 - The OTAs take rst and rstb. While rst is high a switch holds the CMFB node at vbp, because the
@@ -166,6 +262,9 @@ time), each for the reason given.
   step kicked vbp1 by 0.2 V through OTA1's tail.
 - The benches start p1 and p1d high, because the operating point fails at ss_cold with every CMFB
   switch open. The wake and powerdown benches stop the clocks with p1 high for the same reason.
+- The wake and powerdown benches add 1 Tohm from every node to ground (`rshunt`), and the wake bench
+  lets iref flow at the operating point, because d_cosim holds pd and rst low there and leaves the
+  CMFB nodes with no DC path (`doc/failures/sequencer-bench-operating-point.md`).
 - The bias current in the wake bench is the current of OTA1's bias diode, sampled at the falls of p1
   like the common modes, because the DAC steps disturb it within each cycle.
 - The sequencer's Verilog time precision is 1 ns, so that ngspice's small steps back in time are not
@@ -174,11 +273,10 @@ time), each for the reason given.
 ## Open items
 
 `signoff/pending` lists what is not met or not built: the model and its three rows, the sequencer's
-bench, reset test and flow, the OTA1 layout, and three of the four planted faults (the model's, the
-layout's and the logic's). OTA1's flicker noise
-estimate is over its budget and is carried into the model's SNDR row once the model exists. The
-review cases and what covers each are in `doc/design_review.rst`, and each design failure met so far
-has a note in `doc/failures/`.
+bench, reset test and flow, two of the four planted faults (the model's and the logic's), the
+settling row at ff, 85 C and 1.08 V, and the whole-circuit benches on the extracted OTA1. The review
+cases and what covers each are in `doc/design_review.rst`, and each design failure met so far has a
+note in `doc/failures/`.
 
 ## Layout of the repository
 
@@ -187,6 +285,8 @@ has a note in `doc/failures/`.
 | `cells/` | one SPICE subcircuit a block |
 | `bench/` | plain ngspice decks, and the `.inc` fragments (supplies, running clocks, sequencer) that several decks share |
 | `rtl/` | the sequencer and its make fragment |
+| `layout/` | the OTA1 layout script, its plot script, and the configuration through which `make extracted` runs Magic |
 | `tools/measure.py` | figures of the whole-circuit benches from their waveforms, tested in `tests/` |
-| `signoff/` | the configuration, the locked limits' copy, and the pending list |
-| `doc/` | the review table and the failure notes |
+| `tools/merge_fingers.py` | merges the parallel fingers of an extracted netlist, tested in `tests/` |
+| `signoff/` | the two configurations, the locked limits' copies, and the pending list |
+| `doc/` | the review table, the failure notes and the OTA1 layout plot |
