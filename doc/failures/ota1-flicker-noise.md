@@ -32,7 +32,9 @@ Attempt 4 met the noise and phase-margin rows, but the settling bench then showe
 common-mode kick still recovering at the fall of p2 at ff_hot. The sources' gates put several pF on
 the CMFB node against 0.12 pF sense capacitors, so the common-mode loop had fallen to 1.3 MHz in p2.
 Attempt 5 enlarged the sense capacitors to 0.73 pF (5 to 6 MHz in p2) and raised the current to
-recover the differential speed that they cost. Its phase margins are 67.6, 70.3 and 66.0 deg and its
+recover the differential speed that they cost. Wider CMFB switches (2 and 3 um, for R*C at ss_cold)
+were tried with it and made the residual at ff_hot worse (1.1e-4 and 1.4e-4), because they couple
+more of each p2 edge into cmfb, so the switches stayed at 1 um. Its phase margins are 67.6, 70.3 and 66.0 deg and its
 settling residuals 5.1e-5, 9.5e-5 and 9.3e-5 of the step.
 
 ## What it cost
