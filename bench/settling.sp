@@ -60,10 +60,6 @@ xcomp vdda 0 sp sn ckc dq dqb comp
 cdout dout 0 20f
 
 * WIRE LOADS
-cw_x1p x1p 0 60f
-cw_x1n x1n 0 60f
-cw_v1p v1p 0 20f
-cw_v1n v1n 0 20f
 cw_x2p x2p 0 30f
 cw_x2n x2n 0 30f
 cw_v2p v2p 0 10f

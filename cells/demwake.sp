@@ -18,10 +18,6 @@ xcomp vdda vssa sp sn ckc d db comp
 
 * WIRE LOADS
 * Estimates until the core is drawn: routing plus the Metal5 plate of each MIM stack to substrate.
-cw_x1p x1p vssa 60f
-cw_x1n x1n vssa 60f
-cw_v1p v1p vssa 20f
-cw_v1n v1n vssa 20f
 cw_x2p x2p vssa 30f
 cw_x2n x2n vssa 30f
 cw_v2p v2p vssa 10f

@@ -27,11 +27,13 @@ xcaspp outp vbpc tp vdd sg13_lv_pmos w=48u l=0.5u ng=12
 xcaspn outn vbpc tn vdd sg13_lv_pmos w=48u l=0.5u ng=12
 
 * CMFB SENSE
-* The sources' gates put several pF on cmfb, so the sense capacitors are large enough to keep the
-* common-mode loop near 5 MHz in p2. With 0.12 pF the DAC's common-mode kick was still recovering at the
-* fall of p2 at ff_hot.
-xccp outp cmfb cap_cmim w=22u l=22u                                      ; 0.73 pF
-xccn outn cmfb cap_cmim w=22u l=22u
+* The sources' gates put about 10 pF on cmfb, and in p2 the sense capacitors alone close the common-mode
+* loop, through their divider with that gate load. After each DAC step OTA1's output common mode recovers
+* at that loop's speed, and at 85 C the differential gain at the largest output moves with the common mode.
+* 0.73 pF left 1.3e-4 of the step unsettled at the fall of p2 at ff_hot (extracted) and 2.6e-4 at 1.08 V;
+* 2.2 pF doubles the loop's p2 crossover to 10 MHz and brings both within 5e-5.
+xccp outp cmfb cap_cmim w=38u l=38u                                      ; 2.2 pF
+xccn outn cmfb cap_cmim w=38u l=38u
 
 * CMFB SWITCHED CAPACITORS
 * Each is refreshed to vcm - vbp in p2 and shared with the sense capacitors in p1, while OTA1 only holds.

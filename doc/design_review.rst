@@ -145,5 +145,9 @@ built yet, and the case stands in ``signoff/pending``.
      - medium
      - The DAC step kicks OTA1's output before it slews back, and no bench measured the residual at
        the fall of p2, so lowering OTA1's crossover for DR11 could break settling unseen.
-     - The settling bench of DR4. It set OTA1's final current and CMFB capacitors in DR11.
-     - Now: the row ``ota1_settling`` at every corner.
+     - The settling bench of DR4. It set OTA1's final current and CMFB capacitors in DR11. With
+       the extracted OTA1 the residual at ff, 85 C read 1.3e-4 (2.6e-4 at 1.08 V), set by the slow
+       recovery of the output common mode; 2.2 pF sense capacitors doubled the common-mode
+       loop's speed in p2 (``doc/failures/settling-low-supply.md``).
+     - Now: the row ``ota1_settling`` at every corner and ``ota1_settling_low_supply`` at ff, 85 C
+       and 1.08 V, on the extracted OTA1.

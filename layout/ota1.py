@@ -56,8 +56,8 @@ DEVICES = {
 
 #         top   bottom  w (um) l (um)
 CAPS = {
-    "xccp": ("outp", "cmfb", 22, 22),
-    "xccn": ("outn", "cmfb", 22, 22),
+    "xccp": ("outp", "cmfb", 38, 38),
+    "xccn": ("outn", "cmfb", 38, 38),
     "xcsp": ("ap", "bp", 16, 16),
     "xcsn": ("an", "bn", 16, 16),
     "xch": ("hp", "hn", 14, 14),

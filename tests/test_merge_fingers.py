@@ -37,6 +37,18 @@ def test_two_fingers_with_swapped_ends_become_one_device():
     assert float(sizes["ps"]) == pytest.approx(6e-6 + 8e-6)
 
 
+def test_unread_parameter_is_left_out_and_others_kept():
+    lines = [HEADER,
+             "X1 a b c vss sg13_lv_nmos w=2u l=0.5u pre_layout=0 trise=1",
+             "X2 a b c vss sg13_lv_nmos w=2u l=0.5u pre_layout=0 trise=1",
+             ".ends cell"]
+    [device] = devices(merge_fingers.merge(lines))
+    sizes = params(device)
+    assert "pre_layout" not in sizes
+    assert sizes["trise"] == "1"
+    assert sizes["ng"] == "2"
+
+
 def test_other_gate_or_length_stays_apart():
     lines = [HEADER,
              "X1 a b c vss sg13_lv_nmos w=2u l=0.5u",

@@ -6,6 +6,10 @@ import sys
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 SUMMED = ("w", "ad", "as", "pd", "ps")
+# Magic writes pre_layout=0 on every device. The kit's MOS wrappers declare it and never read it, so it is
+# left out. With it kept, the stability deck's operating point at ss_cold failed where the same circuit
+# without it converged: the parameter changes only how ngspice expands and orders the devices.
+UNREAD = ("pre_layout",)
 
 
 class MergeError(Exception):
@@ -52,7 +56,7 @@ def merge(lines):
         params = device["params"]
         drain, source = sorted((device["drain"], device["source"]))
         swapped = drain != device["drain"]
-        fixed = tuple(sorted((k, v) for k, v in params.items() if k not in SUMMED + ("ng", "m")))
+        fixed = tuple(sorted((k, v) for k, v in params.items() if k not in SUMMED + UNREAD + ("ng", "m")))
         key = (device["model"], device["gate"], device["bulk"], drain, source, fixed)
         if key not in groups:
             groups[key] = {name: 0.0 for name in SUMMED}
