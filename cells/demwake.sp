@@ -17,7 +17,8 @@ xswnet vdda vssa inp inn x1p x1n x2p x2n v1p v1n v2p v2n sp sn vrefp vrefn vcm v
 xcomp vdda vssa sp sn ckc d db comp
 
 * WIRE LOADS
-* Estimates until the core is drawn: routing plus the Metal5 plate of each MIM stack to substrate.
+* Estimates until the core is drawn: routing plus the Metal5 plate of each MIM stack to substrate. x1 and
+* OTA1's inputs have none, because the extracted OTA1 carries its own wiring on them.
 cw_x2p x2p vssa 30f
 cw_x2n x2n vssa 30f
 cw_v2p v2p vssa 10f

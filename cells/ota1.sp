@@ -31,7 +31,7 @@ xcaspn outn vbpc tn vdd sg13_lv_pmos w=48u l=0.5u ng=12
 * loop, through their divider with that gate load. After each DAC step OTA1's output common mode recovers
 * at that loop's speed, and at 85 C the differential gain at the largest output moves with the common mode.
 * 0.73 pF left 1.3e-4 of the step unsettled at the fall of p2 at ff_hot (extracted) and 2.6e-4 at 1.08 V;
-* 2.2 pF doubles the loop's p2 crossover to 10 MHz and brings both within 5e-5.
+* 2.2 pF doubles the loop's p2 crossover, to 8 to 10 MHz, and brings both within 1e-4.
 xccp outp cmfb cap_cmim w=38u l=38u                                      ; 2.2 pF
 xccn outn cmfb cap_cmim w=38u l=38u
 

@@ -126,9 +126,8 @@ OTA1 and 0.73 pF CMFB sense capacitors the residual read 1.3e-4 at ff_hot and 2.
 where the differential gain at the largest output moves with the common mode. The sense capacitors,
 which alone close the common-mode loop in p2 against about 10 pF of source gate, are now 2.2 pF, which
 doubled that loop's crossover (`doc/failures/settling-low-supply.md`). The low-supply case read
-5.0e-5 in a scratch run before the CI run and 8.1e-5 in it; the two runs differ in the extracted
-netlist's device parameters (see the note on operating points below) and in how each found its
-operating point, so its margin is the thinner one.
+5.0e-5 in a scratch run whose netlist still carried Magic's `pre_layout=0` (see below) and 8.1e-5 in
+the CI run, so its margin is the thinner one.
 
 ### OTA1 layout
 
@@ -207,8 +206,8 @@ the capacitance it drives. The budget is 8 ns at ss_cold.
 
 ### Headroom
 
-In the swing run of the earlier CI run (OTA1's schematic, 0.73 pF sense capacitors), OTA1's outputs reach 0.24 to 0.84 V during the DAC kicks at tt,
-and its virtual grounds fall to 0.074 V at tt and 0.045 V at ss_cold (waveform extremes, not
+In the swing run of the earlier CI run (OTA1's schematic, 0.73 pF sense capacitors), OTA1's
+outputs reach 0.24 to 0.84 V during the DAC kicks at tt, and its virtual grounds fall to 0.074 V at tt and 0.045 V at ss_cold (waveform extremes, not
 samples). They no longer dip below ground as they did with the smaller input pair, so no junction at
 the virtual ground conducts, and the loop equations hold in every counted cycle.
 
@@ -219,8 +218,8 @@ check` took 1,770 s of wall time and 11,519 s of CPU (user plus system), as `.ci
 Python tests, drawing and extracting OTA1, and the whole `signoff run` of both configurations with
 their planted faults. The earlier run with OTA1's schematic in the whole-circuit benches took 1,321 s
 and 8,811 s, so the extracted OTA1 with its larger sense capacitors costs about 30% more CPU; how
-the two changes share it was not measured. The planted circuit fault reruns the 40-cycle loop bench at three corners (185 s of wall time in this run) instead of the
-260-cycle convert bench. The budget for CI is 12,000 s of CPU, which keeps a 2-core machine within 120
+the two changes share it was not measured. The planted circuit fault reruns the 40-cycle loop bench
+at three corners (185 s of wall time in this run) instead of the 260-cycle convert bench. The budget for CI is 12,000 s of CPU, which keeps a 2-core machine within 120
 minutes, so the model, the agreement run and the flow still to come have under 500 s between them
 unless a whole-circuit bench is made cheaper.
 
