@@ -186,8 +186,8 @@ ota1_settling_low_supply (`at = {vdd = 1.08}` at ff_hot) of `signoff/demwake.tom
 
 ### Switches
 
-`make switches` runs `bench/switches.sp` outside CI. It was run once on 2026-12-23 at ss_cold and at
-ff, 85 C, 1.08 V. Each figure is the switch's worst on-resistance over the voltages it passes, times
+`make switches` runs `bench/switches.sp` outside CI, on the switch network's schematic. It was run once
+on 2026-12-23 at ss_cold and at ff, 85 C, 1.08 V. Each figure is the switch's worst on-resistance over the voltages it passes, times
 the capacitance it drives. The budget is 8 ns at ss_cold.
 
 | switch | passes | ss_cold | ff, 85 C, 1.08 V |
@@ -225,7 +225,7 @@ unless a whole-circuit bench is made cheaper.
 
 A whole-circuit run spends about 480 time points a clock cycle, about 75% of them at the clock
 edges, so the 2 ns step limit does not set its cost. Relaxed tolerances were tried once on convert
-and swing at tt and ss_cold (scratch configurations outside the tree, OTA1 before and after its
+and swing at tt and ss_cold (scratch configurations outside the tree, on the schematic, OTA1 before and after its
 resizing):
 
 | setting | CPU of one convert or swing run | largest change against reltol = 1e-4 |
