@@ -3,7 +3,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/demwake.toml
 
-.PHONY: all test signoff check convert switches crossings layout extracted clean
+.PHONY: all test signoff check convert switches crossings layout extracted model seq flow sweep plots clean
 
 all: rtl
 
@@ -47,6 +47,27 @@ crossings: rtl
 		signoff sim $(CROSSINGS) $$bench --samples 0 | tee build/crossings/$$bench.txt; \
 		tail -n +2 build/signoff/crossings.sim.$$bench/spec/values.csv >> build/crossings/values.csv || exit 1; \
 	done
+
+# the model at the typical corner, its parameters fitted from that corner's block simulations
+model: rtl extracted
+	signoff sim $(CONFIG) model --corner tt
+
+# the sequencer's self-checking bench and reset test in Icarus
+seq:
+	$(PYTHON) tools/seq_bench.py
+	$(PYTHON) tools/seq_reset.py
+
+# the sequencer through the kit's stock OpenROAD flow, timed at its slow and fast corners
+flow:
+	$(PYTHON) flow/run.py
+
+# the model's SNDR against input level at tt, outside CI, into doc/sweep.csv with its date
+sweep: rtl extracted
+	$(PYTHON) model/run.py sweep --output doc/sweep.csv
+
+# the datasheet's plots from the runs in build/signoff, outside CI
+plots:
+	$(PYTHON) tools/plots.py
 
 clean:
 	rm -rf build
