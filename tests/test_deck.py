@@ -1,0 +1,58 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import deck  # noqa: E402
+
+
+def test_deck_reads_in_relative_includes(tmp_path):
+    path = deck.write_deck(str(tmp_path), "convert", "/abs/header.spice", "/abs/cells.spice", relaxed=True)
+    text = open(path).read()
+    assert ".include /abs/header.spice" in text and ".include /abs/cells.spice" in text
+    assert ".include cells/demwake.sp" not in text and ".subckt demwake" in text
+    assert ".include bench/running.inc" not in text
+    assert text.count(deck.RELAXED) == 1
+    assert text.index(deck.RELAXED) < text.index(".control")
+
+
+def test_tight_deck_has_no_relaxed_tolerance(tmp_path):
+    path = deck.write_deck(str(tmp_path), "convert", "/abs/header.spice", "/abs/cells.spice", relaxed=False)
+    assert "trtol" not in open(path).read()
+
+
+def test_collapse_is_read_from_the_log(tmp_path):
+    (tmp_path / "a.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 4.54e-05\n")
+    (tmp_path / "b.log").write_text("Error: unknown subckt: demwake\n")
+    assert deck.collapsed(str(tmp_path), "a.log")
+    assert not deck.collapsed(str(tmp_path), "b.log")
+    assert not deck.collapsed(str(tmp_path), "missing.log")
+
+
+def test_rerun_only_on_a_collapse(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(folder, path, log_name):
+        calls.append(log_name)
+        if log_name.endswith("relaxed.log"):
+            (tmp_path / log_name).write_text(message)
+            raise deck.blocks.BlockError("ngspice reported an error")
+        return ""
+
+    monkeypatch.setattr(deck.blocks, "run_ngspice", fake)
+    message = "Timestep too small"
+    assert deck.run(str(tmp_path), "convert", "/h", "/n") == 1
+    assert calls == ["convert_relaxed.log", "convert_tight.log"]
+
+    calls.clear()
+    message = "Error: unknown subckt"
+    with pytest.raises(deck.blocks.BlockError):
+        deck.run(str(tmp_path), "convert", "/h", "/n")
+    assert calls == ["convert_relaxed.log"]
+
+
+def test_main_fails_without_the_environment(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert deck.main(["deck.py", "convert"]) == 1
+    assert deck.main(["deck.py", "swing"]) == 2
