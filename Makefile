@@ -65,9 +65,10 @@ flow:
 sweep: rtl extracted
 	$(PYTHON) model/run.py sweep --output doc/sweep.csv
 
-# the datasheet's plots from the runs in build/signoff, outside CI
+# the datasheet's plots, outside CI, from the signoff sim runs that tools/plots.py names or, with
+# PLOT_RUN=build/signoff/demwake, from a whole signoff run
 plots:
-	$(PYTHON) tools/plots.py
+	$(PYTHON) tools/plots.py $(if $(PLOT_RUN),--run $(PLOT_RUN))
 
 clean:
 	rm -rf build

@@ -51,14 +51,16 @@ built yet, and the case stands in ``signoff/pending``.
        of p2, and the model carries it.
      - Now: ``bench/settling.sp`` drives the largest DAC step in both directions at every corner,
        and the row ``ota1_settling`` holds the residual at the fall of p2 to 1e-4 of the step.
-       Waits: the model's SNDR with and without the settling term.
+       The model carries the residual bound of 1e-4, growing with the step, and the model bench
+       prints its SNDR without the settling term (``model.sndr_without_settling_db``) at every corner.
    * - DR5
      - medium
      - Two closed loops with different noise diverge within a few cycles, so a closed-loop rms
        comparison differs by about 3% between equal loops and would fail the 10% row now and then.
      - The model replays the transistor run's u[n] and v[n] through its integrator equations.
-     - Waits: the agreement command, and a test that compares the model with a copy of itself
-       offset by 1e-4 (under 1%).
+     - Now: ``model/run.py agreement``, the row ``model_agreement`` at every corner. Tests in
+       ``tests/test_model.py`` replay a copy of the model whose sampled x1 is offset by 1e-4 Vref, and
+       a copy whose comparator is offset by 1e-4 V and so makes its own bitstream: both read under 1%.
    * - DR6
      - medium
      - In power-down the bench kept sourcing iref into an isolated pin, which ran away until a
@@ -74,7 +76,10 @@ built yet, and the case stands in ``signoff/pending``.
      - en low clears pd, rst, valid and the counter asynchronously. Only the release is
        synchronised.
      - Now: the powerdown bench enters sleep from running with the clocks stopped on the edge on
-       which en falls. Waits: the self-checking sequencer bench with the same case.
+       which en falls. The self-checking sequencer bench (``bench/seq/seq_tb.sv``, row
+       ``seq_bench``) stops the clock on the rising and on the falling edge on which en falls, and
+       the planted fault ``tests/faults/seq_sync_clear.patch``, a synchronous clear on en, must fail
+       it.
    * - DR8
      - medium
      - In p1 OTA1 drives Cs2 and the summer with beta near 1, so its crossover is about twice that
@@ -94,7 +99,8 @@ built yet, and the case stands in ``signoff/pending``.
      - The architecture claimed that a linearised prediction with unit quantizer gain reads about 10 dB
        low. It reads 1 to 3 dB low.
      - The claim is removed. The known-answer check uses the quantizer gain measured in the run.
-     - Waits: ``model_known_answer``.
+     - Now: ``model_known_answer`` holds ``model_ideal.qnoise_error_db`` to 3 dB, with the quantizer
+       gain measured in the run.
    * - S1
      - high
      - If Cs2 passes no charge, x2 stays at 0 and the loop becomes first order. Convert, swing and
@@ -104,15 +110,16 @@ built yet, and the case stands in ``signoff/pending``.
      - Now: ``convert.equation_misses`` and ``swing.equation_misses`` are rows of the project's own
        configuration. Unit tests show that a dead second integrator and a doubled k1 are caught,
        and the planted fault ``tests/faults/cs2_phase_slip.patch``, which clocks Cs2's switch to
-       OTA2 on the wrong phase, must fail ``convert_loop_equations``. Waits: the same check in the
-       agreement command, which must also compare x2.
+       OTA2 on the wrong phase, must fail ``convert_loop_equations``. The agreement command holds
+       every counted cycle of its swing run to the same three equations and fails on any miss.
    * - S2
      - high
      - A signed error with only an upper limit passes any large negative error, such as a latch
        stuck low (-1.5 FS) or a model whose noise is 10 dB under the prediction.
      - ``mean_error_fs``, ``qnoise_error_db`` and ``ota1_rms_error_pct`` are absolute values.
-     - Now: ``mean_error_fs`` is absolute, with unit tests of errors of both signs. Waits: the two
-       model figures.
+     - Now: ``mean_error_fs``, ``qnoise_error_db`` and ``ota1_rms_error_pct`` are absolute, with
+       unit tests of errors of both signs (``tests/test_measure.py``, ``tests/test_spectrum.py``,
+       ``tests/test_model.py``).
    * - DR11
      - high
      - OTA1's input-referred noise from ``.noise`` was 21.5 to 24.6 uV in the band, mostly from the
@@ -122,15 +129,20 @@ built yet, and the case stands in ``signoff/pending``.
        296/2.5 um sources, and larger CMFB sense capacitors to keep the common-mode loop fast
        against the sources' gates. ``doc/failures/ota1-flicker-noise.md`` has the attempts.
      - Now: the row ``ota1_noise`` holds ``stability.ota1_noise_uv`` to 10 uV at every corner, an
-       estimate from ``.noise``. Waits: the model's SNDR with each noise term removed in turn.
+       estimate from ``.noise``. The model bench prints its SNDR with each noise term removed in
+       turn at every corner.
    * - DR12
      - high
      - A whole-circuit run takes about 490 time points a cycle, set by the clock edges, and CI took
        10,600 s of CPU before the model, the agreement run, the drawn OTA1 and the flow, near the
        12,000 s that a 2-core machine allows.
-     - The planted circuit fault reruns a 40-cycle loop bench instead of the 260-cycle convert
-       bench. Relaxed tolerances were tried on convert and swing at tt and ss_cold and not adopted,
-       since they moved the sampled peaks by up to 8%.
+     - The planted circuit faults rerun the 40-cycle loop bench and the model instead of the
+       260-cycle convert bench. Relaxed reltol was tried on convert and swing at tt and ss_cold and
+       not adopted, since it moved the sampled peaks by up to 8%. The convert bench and the agreement
+       command's run of the swing deck use trtol = 25 through ``tools/deck.py``, which runs a deck
+       again at the default where the relaxed step collapses; it was checked once against the tight
+       run (README, Run time). The swing bench stays tight, because trtol = 30 moved its sampled
+       peak at ss_cold by 2.2%.
      - Now: ``.ci/run`` prints the CPU and wall time of the whole test command, and the README
        records them.
    * - DR13

@@ -27,16 +27,29 @@ The loop is v[n] = sign(u + 10*x1 + 10*x2), x1 += 0.2*(u - v), x2 += 0.5*x1, in 
 The project needs `signoff`, the sign-off command installed on the build machine. It runs every bench
 of `signoff/demwake.toml` at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch runs
 of the convert and comparator offset benches, and holds each figure to the specification's locked
-limits. `signoff/ota1.toml` judges the drawn OTA1 alone: DRC, LVS and its extracted DC gain. Only a last line of
-SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+limits: the whole circuit on transistors, the model fitted at each corner, the sequencer's RTL bench
+and reset test in Icarus, and the sequencer through the kit's stock OpenROAD flow. It also applies
+each planted fault to a copy and requires the row it names to fail. `signoff/ota1.toml` judges the
+drawn OTA1 alone: DRC, LVS and its extracted DC gain. Only a last line of SIGNOFF PASS is signed off.
+While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+
+The Python packages are NumPy, SciPy and pytest (and Matplotlib for `make plots`); Yosys, OpenROAD
+with OpenSTA and the flow scripts in `$FLOW_HOME` come with the machine.
 
 On a fresh machine:
 
 ```
 make convert     # the main job at tt: bitstream mean against the +0.5 FS input, with its 5 mismatch samples
+make model       # the model at tt, fitted from that corner's block simulations
+make seq         # the sequencer's self-checking bench and reset test in Icarus
+make flow        # the sequencer through the stock OpenROAD flow, slack at its slow and fast corners
 make check       # the Python tests, then signoff run on both configurations
 make crossings   # outside CI: each block's shortest bench at the corners of bench/crossings.toml
+make sweep       # outside CI: the model's SNDR against input level at tt, into doc/sweep.csv
+make plots       # outside CI: the datasheet's plots from the runs that the comments in tools/plots.py name
 ```
+
+The datasheet is `doc/datasheet.md`.
 
 `bash .ci/run` installs what it needs, builds the sequencer from source, runs `make check` (which
 draws and extracts OTA1 first), prints its wall and CPU time, and prints
@@ -46,61 +59,124 @@ draws and extracts OTA1 first), prints its wall and CPU time, and prints
 
 Every bench simulates OTA1's extracted netlist (capacitance only, fingers merged) and the other
 blocks' schematics with estimated wire loads; signoff's tables call such a figure "on the schematic",
-because not every block is drawn. Unless stated otherwise each figure comes from the `signoff run` of
-both configurations that `.ci/run` made in a clean clone on 2026-12-23 (commit "Extracted OTA1 in
-every bench"), whose tables a run leaves in `build/signoff/demwake/spec/table.md` and
-`build/signoff/ota1/spec/table.md`.
+because not every block is drawn. Model figures come from `model/demwake.py` with its parameters
+fitted at the same corner in the same run. Unless stated otherwise each figure comes from the
+`signoff run` of both configurations that `.ci/run` made in a clean clone on 2026-12-23 (commit
+"Convert and the agreement's swing run through tools/deck.py"), whose tables a run leaves in
+`build/signoff/demwake/spec/table.md` and `build/signoff/ota1/spec/table.md`. The datasheet
+(`doc/datasheet.md`) gives the same figures with the model's parameters and noise budget.
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| convert_dc_typical, convert_dc: mean error, +0.5 FS | 0.02 FS | 0.0000 | 0.0000 | 0.0000 |
-| convert_dc_mismatch, 5 samples at tt, worst | 0.02 FS | 0.0000 | | |
-| ota1_swing: sampled peak over Vref, -3 dBFS | 0.5 | 0.288 | 0.350 | 0.294 |
-| ota1_dc_gain | 40 dB | 50.0 | 53.3 | 47.0 |
-| ota1_dc_gain_extracted (`signoff/ota1.toml`) | 40 dB | 50.0 | 53.3 | 47.0 |
-| ota1_phase_margin, lower phase | 60 deg | 71.2 | 73.0 | 70.1 |
-| ota2_phase_margin, lower phase | 60 deg | 81.7 | 96.7 | 78.6 |
-| ota1_cm_phase_margin | 45 deg | 69.7 | 71.4 | 72.7 |
-| ota2_cm_phase_margin | 45 deg | 85.4 | 92.2 | 85.4 |
-| wake_bias | 10 us | 3.61 | 3.80 | 3.61 |
-| wake_cm1 | 10 us | 4.00 | 7.12 | 3.80 |
-| wake_cm2 | 10 us | 0.09 | 3.80 | 0.09 |
-| wake_valid | 10 us | 6.64 | 6.64 | 6.64 |
-| powerdown_current | 2 uA | | | 0.40 |
-| power | 350 uW | 268 | | |
-| ota1_noise (own row, estimate from `.noise`) | 10 uV | 8.11 | 7.59 | 8.70 |
-| ota1_settling (own row) | 1e-4 | 2.0e-5 | 3.4e-5 | 1.3e-5 |
-| ota1_settling_low_supply (own row, ff at 1.08 V) | 1e-4 | | | 8.1e-5 |
-| comp_offset (own row), 5 samples at tt, worst | 10 mV | 2.44 | | |
-| convert_, swing_ and loop_equations (own rows) | 0 cycles | 0 | 0 | 0 |
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| convert_dc_typical, convert_dc: mean error, +0.5 FS | 0.02 FS | 0.0000 | 0.0000 | 0.0000 | transistors |
+| convert_dc_mismatch, 5 samples at tt, worst | 0.02 FS | 0.0000 | | | transistors |
+| ota1_swing: sampled peak over Vref, -3 dBFS | 0.5 | 0.288 | 0.350 | 0.294 | transistors |
+| ota1_dc_gain | 40 dB | 50.0 | 53.3 | 47.0 | transistors |
+| ota1_dc_gain_extracted (`signoff/ota1.toml`) | 40 dB | 50.0 | 53.3 | 47.0 | extracted |
+| ota1_phase_margin, lower phase | 60 deg | 71.2 | 73.0 | 70.1 | transistors |
+| ota2_phase_margin, lower phase | 60 deg | 81.7 | 96.7 | 78.6 | transistors |
+| ota1_cm_phase_margin | 45 deg | 69.7 | 71.4 | 72.7 | transistors |
+| ota2_cm_phase_margin | 45 deg | 85.4 | 92.2 | 85.4 | transistors |
+| model_sndr: -6 dBFS, 1 kHz | 78 dB | 82.6 | 83.2 | 82.7 | model |
+| model_sndr_stretch (gates nothing) | 86 dB | 82.6 | 83.2 | 82.7 | model, missed |
+| model_agreement: rms of sampled x1 | 10% | 0.20 | 0.059 | 0.10 | model against transistors |
+| model_known_answer | 3 dB | 0.55 | | | model, ideal |
+| wake_bias | 10 us | 3.61 | 3.80 | 3.61 | transistors |
+| wake_cm1 | 10 us | 4.00 | 7.12 | 3.80 | transistors |
+| wake_cm2 | 10 us | 0.09 | 3.80 | 0.09 | transistors |
+| wake_valid | 10 us | 6.64 | 6.64 | 6.64 | transistors |
+| powerdown_current | 2 uA | | | 0.40 | transistors |
+| powerdown_current_stretch (gates nothing) | 0.2 uA | | | 0.40 | transistors, missed |
+| power | 350 uW | 268 | | | transistors |
+| seq_bench: failures against the reference model | 0 | 0 | | | RTL, Icarus |
+| seq_reset: unknown outputs after reset | 0 | 0 | | | RTL, Icarus |
+| flow_violations: detailed-route violations | 0 | 0 | | | stock OpenROAD flow |
+| flow_slack_slow, flow_slack_fast: worst slack, 5% derate | 0 ns | 0.296 (slow), 0.125 (fast) | | | stock OpenROAD flow |
+| ota1_noise (own row, estimate from `.noise`) | 10 uV | 8.11 | 7.59 | 8.70 | transistors |
+| ota1_settling (own row) | 1e-4 | 2.0e-5 | 3.4e-5 | 1.3e-5 | transistors |
+| ota1_settling_low_supply (own row, ff at 1.08 V) | 1e-4 | | | 8.1e-5 | transistors |
+| comp_decision (own row) | 2 ns | 0.89 | 1.38 | 0.69 | transistors |
+| comp_offset (own row), 5 samples at tt, worst | 10 mV | 2.44 | | | transistors |
+| convert_, swing_ and loop_equations (own rows) | 0 cycles | 0 | 0 | 0 | transistors |
 
-The planted fault `tests/faults/cs2_phase_slip.patch`, which clocks Cs2's switch to OTA2 on p1, is
-aimed at the 40-cycle loop bench and was caught by loop_equations with 33 to 39 missed cycles over
-the three corners. The planted layout fault `tests/faults/ota1_plate_via.patch`, which
-drops the Via4 of every MIM bottom-plate tab in OTA1, was caught by LVS.
+All four planted faults were caught in that run: `tests/faults/cs2_phase_slip.patch` (Cs2's switch
+to OTA2 clocked on p1) by loop_equations with 33 to 39 missed cycles over the corners,
+`tests/faults/ota1_plate_via.patch` (no Via4 on OTA1's MIM bottom-plate tabs) by LVS,
+`tests/faults/cf2_unit_size.patch` (Cf2's units a quarter of their area, so c2 falls from 10 to about
+2.5) by model_sndr with 69.0 to 69.6 dB, and `tests/faults/seq_sync_clear.patch` (en clears the
+sequencer only on the next clock edge) by seq_bench with 2,787 failures.
 
-The mean error is 0 at every corner and in every mismatch sample, because the loop settles into the
-four-cycle pattern 1, 1, 1, -1 at exactly half scale. The bench also prints the sampled OTA1 mean,
-which moves from -6.7 mV to 7.8 mV over the five samples and shows that mismatch acts.
+The mean error is 0 at every corner and in every mismatch sample. With u = 0.5 FS, 256 times the
+error is the whole number sum(u - v), which equals the change of x1 over the count divided by k1 =
+0.2; it reads 0 when x1 ends the count within 0.2 Vref of where it started, and otherwise moves in
+steps of 1/256 = 0.0039 FS. The bench also prints the sampled OTA1 mean, which moves by several mV
+over the five samples and shows that mismatch acts.
 
-wake_cm1 at ss_cold read 7.12 us, against 3.61 us before OTA1's CMFB sense capacitors grew from 0.73 to
-2.2 pF and OTA1 was simulated extracted. The cause was not run down; the row is met with 2.9 us to spare.
+wake_cm1 at ss_cold reads 7.12 us, against 3.61 us before OTA1's CMFB sense capacitors grew from
+0.73 to 2.2 pF and OTA1 was simulated extracted. The cause was not run down; the row is met with 2.9
+us to spare.
 
-signoff noted that the operating points of the convert, swing, wake and settling benches converged
-only through ngspice's transient fallback. Each of these benches runs several cycles (the wake bench
-a power-down of about 1 us) before anything is measured.
-
-The model rows and the logic rows are not built yet, and the stretch rows are not met:
-powerdown_current_stretch reads 0.40 uA against 0.2 uA, and model_sndr_stretch has no model yet.
+signoff noted that the operating points of the swing, wake, power, loop and settling benches
+converged only through ngspice's transient fallback. Each of these benches runs several cycles (the
+wake bench a power-down of about 1 us) before anything is measured. The convert deck's operating point
+converged the same way (its log in that run says "Transient op finished successfully"), but it runs
+as a command bench (`tools/deck.py`), whose logs signoff does not read for that note.
 
 Power at tt is 268 uW in all, of which 7.5 uW comes from the references and iref. OTA1 alone
 draws 157 to 189 uA over the corners (the ota1_dc bench), against 79 uA before its noise was lowered.
 
-The comparator's rows (`comp_decision`, `comp_hold_high`, `comp_hold_low` and `comp_never_both_high`)
-are met at every corner (decision at most 1.38 ns at ss_cold). The comparator offset, the input at which the decision flips, is 0 mV at
-every corner without mismatch. With mismatch at tt the five samples read +2.35, +1.55, -0.13, -2.44
-and +1.82 mV (signs from `signoff sim signoff/demwake.toml comp_offset --corner tt`), so the row
-comp_offset (at most 10 mV) is met with 2.44 mV.
+The comparator's offset, the input at which the decision flips, is 0 mV at every corner without
+mismatch. With mismatch at tt the five samples read +2.35, +1.55, -0.13, -2.44 and +1.82 mV (signs
+from `signoff sim signoff/demwake.toml comp_offset --corner tt`), so the row comp_offset (at most 10
+mV) is met with 2.44 mV, and the model applies 2.44 mV with both signs.
+
+### Model
+
+The model bench (`model/run.py model`) fits the corner's OTA gains, reads its capacitors and noise,
+and runs a -6 dBFS, 1 kHz tone over 2^17 samples with both signs of the comparator offset. Its
+figures at tt, ss_cold and ff_hot, from the same CI run:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sndr_db, the worse offset sign | 82.63 | 83.21 | 82.75 |
+| with +2.44 mV and with -2.44 mV of comparator offset | 82.63, 83.10 | 83.21, 84.41 | 83.54, 82.75 |
+| without kT/C | 83.00 | 83.87 | 83.13 |
+| without OTA1's noise | 84.84 | 83.67 | 82.89 |
+| without OTA2's noise | 83.56 | 84.23 | 82.97 |
+| without OTA1's settling residual | 82.55 | 83.05 | 81.93 |
+| without the OTAs' finite gain | 83.53 | 83.72 | 82.94 |
+| sqnr_db: ideal OTAs, no noise, no offset | 85.05 | 85.05 | 85.05 |
+| kT/C in band at the input, uV | 6.52 | 5.71 | 7.51 |
+| OTA1's noise in band at the input, uV | 9.18 | 8.25 | 10.32 |
+| all injected noise in band at the input, uV | 11.44 | 10.19 | 12.97 |
+| OTA1 A0 fitted, dB | 50.02 | 52.46 | 47.07 |
+| OTA2 A0 fitted, dB | 49.01 | 49.50 | 48.67 |
+
+The stretch of 86 dB is out of reach of this loop as built: its SQNR with ideal OTAs, no noise and no
+offset is 85.05 dB at -6 dBFS, as the Demwake architecture document (section Budgets) expected.
+Circuit noise and offset cost 1.8 to 2.4 dB of that. The removal figures rest on one fixed seed, so each can move by about 1
+dB either way; the in-band noise rows are the steadier reading.
+
+`make sweep`, outside CI, gave a dynamic range of 89.6 dB, a peak SNDR of 84.3 dB at -2.5 dBFS, x2 beyond OTA2's fitted range from -1.5 dBFS and
+overload (the states run away) at 0 dBFS (`doc/sweep.csv`, run on 2026-12-23, model at tt).
+
+The agreement command replays each corner's transistor run of the swing stimulus through the
+model's first integrator: the rms of the sampled x1 differs by 0.20% at tt, 0.059% at ss_cold and 0.10% at ff_hot, and
+no counted cycle breaks the loop equations. Its known answer, with ideal OTAs and no noise, reads
+the in-band quantization noise 15.85 uV against 16.88 uV predicted by the linearized loop with the
+measured quantizer gain of 0.626, 0.55 dB apart.
+
+### Sequencer and flow
+
+The sequencer's bench (`bench/seq/seq_tb.sv`) checks pd, rst and valid against a reference model
+after every event over four seeds of 5000 cycles, with random en toggles, en pulsed low mid-wake,
+rst_n, and the clock stopped on the rising and on the falling edge on which en falls. It reads 0
+failures, and the reset test 0 unknown outputs. `flow/run.py` takes the sequencer through the
+kit's stock OpenROAD flow with CORNERS = slow fast and a 5% derate: no detailed-route violation,
+and worst slacks of 0.296 ns at the slow corner (1.08 V, 125 C) and 0.125 ns at the fast corner
+(1.32 V, -40 C), both hold (setup has 18.7 and 19.2 ns). The flow's final report gives 733.0 um2 of
+standard cells, 43 cells, without the fill cells, on a 93.12 x 95.76 um die whose core is 57.6 x
+60.48 um; the stock power grid sets that size. Timing uses one nominal RC extraction.
 
 ### OTA1 noise and settling
 
@@ -213,29 +289,41 @@ the virtual ground conducts, and the loop equations hold in every counted cycle.
 
 ### Run time
 
-In the clean-clone CI run of 2026-12-23 on 8 cores with the extracted OTA1 in every bench, `make
-check` took 1,770 s of wall time and 11,519 s of CPU (user plus system), as `.ci/run` prints them: the
-Python tests, drawing and extracting OTA1, and the whole `signoff run` of both configurations with
-their planted faults. The earlier run with OTA1's schematic in the whole-circuit benches took 1,321 s
-and 8,811 s, so the extracted OTA1 with its larger sense capacitors costs about 30% more CPU; how
-the two changes share it was not measured. The planted circuit fault reruns the 40-cycle loop bench
-at three corners (185 s of wall time in this run) instead of the 260-cycle convert bench. The budget for CI is 12,000 s of CPU, which keeps a 2-core machine within 120
-minutes, so the model, the agreement run and the flow still to come have under 500 s between them
-unless a whole-circuit bench is made cheaper.
+In the clean-clone CI run named above, on 8 cores, `make check` took 1,568 s of wall time and 10,416 s of
+CPU (user plus system), as `.ci/run` prints them: the Python tests, drawing and extracting OTA1, and
+the whole `signoff run` of both configurations with their four planted faults. The budget is 12,000
+s of CPU, which keeps a 2-core machine within 120 minutes. Two earlier CI runs of 2026-12-23 on one
+commit, before the model, the agreement run and the flow, took 10,539 and 11,519 s of CPU, so one
+run's CPU can differ from another's by about 10% on this machine, and this run leaves 13% of the
+budget.
+
+The planted circuit faults rerun short benches: the Cs2 phase slip the 40-cycle loop bench, and the
+Cf2 unit size the model bench, at three corners each.
 
 A whole-circuit run spends about 480 time points a clock cycle, about 75% of them at the clock
-edges, so the 2 ns step limit does not set its cost. Relaxed tolerances were tried once on convert
-and swing at tt and ss_cold (scratch configurations outside the tree, on the schematic, OTA1 before and after its
-resizing):
+edges, so the 2 ns step limit does not set its cost. Relaxed tolerances were tried on convert and
+swing (scratch runs outside the tree, each ngspice run on one thread, so its wall time and CPU
+nearly agree; the reltol rows on the schematic before OTA1 was drawn, the trtol rows with OTA1
+extracted):
 
-| setting | CPU of one convert or swing run | largest change against reltol = 1e-4 |
-|---|---|---|
-| reltol = 1e-4 (kept) | 545 to 550 s | |
-| reltol = 3e-4 | 445 to 450 s | swing ota2_peak_ratio +8.1%, comp both_high_max_v -25% |
-| reltol = 1e-3 | 260 to 290 s | swing ota1_peak_ratio +6.3%, waveform extremes up to 8% |
+| setting | run | time of one run | largest change against the tight run |
+|---|---|---|---|
+| reltol = 1e-4, trtol = 7 (the default) | | 545 to 550 s, 663 s with OTA1 extracted | |
+| reltol = 3e-4 | convert, swing | 445 to 450 s | swing ota2_peak_ratio +8.1%, comp both_high_max_v -25% |
+| reltol = 1e-3 | convert, swing | 260 to 290 s | swing ota1_peak_ratio +6.3%, waveform extremes up to 8% |
+| trtol = 30 | swing, ss_cold | 471 s against 698 s | ota1_peak_ratio 0.3427 against 0.3502 (-2.2%) |
+| trtol = 30 | convert, tt, mismatch sample 2 | | the time step collapsed at 45.4 us |
+| trtol = 25 (kept for convert) | convert, tt, mismatch sample 2 | 496 s against 663 s | same mean error and equation checks; x2 within 9.6 mV until a bit flipped at cycle 117 |
 
-Mean errors and loop-equation misses did not move, but x2 gathered a charge error of up to 12 mV over
-100 cycles at ss_cold, so neither setting was adopted.
+Mean errors and loop-equation misses moved under none of these settings. The reltol settings were
+not adopted because they moved the swing and comparator figures. A change of 1e-6 in the swing
+input's amplitude left the tight swing run's peak at 0.3502, so the 2.2% that trtol = 30 moved it
+is the tolerance's doing, and the swing bench stays tight. The convert rows read only the
+bitstream's mean and the per-cycle equations, which the x2 charge error of trtol = 25 does not
+reach (the equation band is 0.01 Vref plus 10% of each step), so the convert bench runs at trtol =
+25 through `tools/deck.py`, which runs the deck again at the default where the relaxed step
+collapses and prints tolerance_reruns. The agreement command runs the swing deck the same way,
+since it compares the model with that very run.
 
 ## Blocks
 
@@ -297,10 +385,12 @@ time), each for the reason given.
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built: the model and its three rows, the sequencer's
-bench, reset test and flow, and two of the four planted faults (the model's and the logic's). The review
-cases and what covers each are in `doc/design_review.rst`, and each design failure met so far has a
-note in `doc/failures/`.
+`signoff/pending` is empty: every row of the specification is built and met. The two stretch rows,
+which gate nothing, are missed: model_sndr_stretch (86 dB) reads 82.6 dB at tt, below the loop's
+ideal SQNR of 85.05 dB at -6 dBFS, and powerdown_current_stretch (0.2 uA) reads 0.40 uA. Only OTA1
+is drawn; the other blocks are simulated from their schematics. The review cases and what covers
+each are in `doc/design_review.rst`, and each design failure met so far has a note in
+`doc/failures/`.
 
 ## Layout of the repository
 
@@ -309,8 +399,15 @@ note in `doc/failures/`.
 | `cells/` | one SPICE subcircuit a block |
 | `bench/` | plain ngspice decks, and the `.inc` fragments (supplies, running clocks, sequencer) that several decks share |
 | `rtl/` | the sequencer and its make fragment |
+| `bench/seq/` | the sequencer's self-checking SystemVerilog bench and its reset test |
+| `model/` | the cycle model (`demwake.py`), its block simulations and fits (`blocks.py`, `gain.sp`, `noise.sp`), the FFT and SNDR code (`spectrum.py`) and the model's benches (`run.py`) |
+| `flow/` | the stock OpenROAD flow's configuration for the sequencer, its constraints, and `run.py`, which runs it and times both corners |
 | `layout/` | the OTA1 layout script, its plot script, and the configuration through which `make extracted` runs Magic |
 | `tools/measure.py` | figures of the whole-circuit benches from their waveforms, tested in `tests/` |
 | `tools/merge_fingers.py` | merges the parallel fingers of an extracted netlist, tested in `tests/` |
+| `tools/deck.py` | runs a whole-circuit deck as a command bench at the relaxed time-step tolerance |
+| `tools/seq_bench.py`, `tools/seq_reset.py` | run the sequencer's bench and reset test in Icarus and print their figures |
+| `tools/plots.py` | the datasheet's plots, drawn from the runs' files (outside CI) |
 | `signoff/` | the two configurations, the locked limits' copies, and the pending list |
-| `doc/` | the review table, the failure notes and the OTA1 layout plot |
+| `doc/` | the datasheet and its plots, the level sweep, the review table and the failure notes |
+| `tests/` | unit tests of the Python code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

@@ -1,0 +1,265 @@
+# Demwake datasheet
+
+Demwake is a duty-cycled audio delta-sigma modulator, a hard macro on IHP SG13G2. It is a
+second-order, 1-bit, fully differential switched-capacitor loop at 5.12 MHz (OSR 128, 20 kHz band),
+feedforward with a unity signal transfer function: the input reaches the quantizer through a passive
+summer, so the integrators carry mainly shaped quantization noise. A wake-up sequencer in
+SystemVerilog releases the bias, holds the integrators in reset and then raises valid. The macro is
+built on sg13_lv devices and cap_cmim.
+
+The loop is v[n] = sign(u + 10*x1 + 10*x2), x1 += 0.2*(u - v), x2 += 0.5*x1, in units of the 0.8 V
+differential reference, with a noise transfer function of (1 - z^-1)^2.
+
+## Pins
+
+| pin | direction | level |
+|---|---|---|
+| vdda, vssa | supply | 1.08 to 1.32 V, analog |
+| vddd, vssd | supply | the sequencer's digital supply, moved with vdda in every run |
+| inp, inn | input | common mode 0.55 V, full scale 0.8 V differential peak, each driven through 1 kohm |
+| vrefp, vrefn | input | 0.95 V and 0.15 V (Vref = 0.8 V), through 20 ohm in the benches |
+| vcm | input | 0.55 V, the signal and OTA output common mode |
+| vcmi | input | 0.35 V, the OTA and comparator input common mode |
+| iref | input | 10 uA sunk by the bias block; switch it off while en is low |
+| p1, p1d, p2, p2d | input | 5.12 MHz non-overlapping phases at the supply swing, delayed phases about 2 ns late |
+| en | input | enable, asynchronous: en low powers the macro down at once, with or without a clock |
+| rst_n | input | power-on reset of the sequencer |
+| dout | output | bitstream, d read after the fall of p1 |
+| valid | output | high once the loop has run VALID_CYCLES = 16 cycles out of reset |
+
+The analog top level (`cells/demwake.sp`) has the pins vdda vssa inp inn vrefp vrefn vcm vcmi iref p1
+p1d p2 p2d pd rst dout; the sequencer (`rtl/demwake_seq.sv`) drives its pd and rst from en and rst_n.
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | -20 to 85 C |
+| sample rate | 5.12 MHz, band 20 kHz (OSR 128) |
+| corners judged | tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, res, cap and hbt wcs), ff_hot (ff, 1.32 V, 85 C, bcs) |
+| reference current | 10 uA |
+| source impedance | 1 kohm on each input, 50 ohm and 0.5 ns edges on each clock |
+
+## Sources of the figures
+
+Every figure below comes from the `signoff run` of both configurations that `.ci/run` made in a
+clean clone on 2026-12-23 at commit "Convert and the agreement's swing run through tools/deck.py",
+unless a row says otherwise. That run ended in SIGNOFF PASS for both configurations. Its
+sources are:
+
+- **transistors**: the whole circuit or a block in ngspice, with OTA1's extracted netlist
+  (capacitance only, parallel fingers merged) and the other blocks' schematics with estimated wire
+  loads. signoff's tables call these figures "on the schematic", because not every block is drawn.
+- **extracted**: OTA1 alone in `signoff/ota1.toml`, its netlist extracted by Magic from the drawn cell.
+- **model**: `model/demwake.py`, a cycle model whose every parameter comes from block simulations at
+  the same corner in the same run (`model/run.py`).
+- **RTL** and **flow**: the sequencer in Icarus, and through the kit's stock OpenROAD flow.
+
+In-band noise figures are estimates from `.noise` and kT/C, since ngspice has no periodic noise
+analysis and its devices are silent in transient.
+
+The spectrum, the sampled OTA1 output and the wake-up plots were drawn by `tools/plots.py` from the
+files of that run (`make plots PLOT_RUN=build/signoff/demwake`); the level curve from
+`doc/sweep.csv`; the OTA1 layout by `layout/plot.py` from the drawn GDS.
+
+## Conversion on transistors
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| convert_dc_typical, convert_dc: bitstream mean over 256 cycles minus the +0.5 FS input | 0.02 FS | 0.0000 | 0.0000 | 0.0000 | transistors |
+| convert_dc_mismatch, 5 samples at tt, worst | 0.02 FS | 0.0000 | | | transistors |
+| ota1_swing: OTA1 output sampled at the fall of p1, peak over Vref, -3 dBFS 20 kHz | 0.5 | 0.288 | 0.350 | 0.294 | transistors |
+| convert_, swing_ and loop_equations: counted cycles that break the loop equations | 0 | 0 | 0 | 0 | transistors |
+
+The convert bench runs at a relaxed time-step tolerance (trtol = 25) and again at ngspice's default
+where the step collapses; the swing bench runs at the default (README, Run time).
+
+## Model
+
+The model (`model/demwake.py`) takes, at each corner and in the same run:
+
+- the capacitors from an AC run of each cap_cmim unit size in the switch network's netlist;
+- OTA1's (extracted) and OTA2's gain A0(1 + b1*vo + b2*vo^2), fitted to a slow ramp of each OTA with
+  its CMFB clocked, sampled at the end of each p2 over the output range that the swing reaches;
+- each OTA's input noise from `.noise` (flicker and white, as a spectrum, folded at fs), and kT/C of
+  Cs1, Cs2 and the summer at the corner's temperature, injected with a fixed seed;
+- the comparator offset, 2.44 mV, the worst of the five mismatch samples of the comp_offset row (CI
+  run of 2026-12-23), applied with both signs, the worse one counting;
+- OTA1's settling residual, the ota1_settling limit of 1e-4 of the largest DAC step.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| model_sndr: -6 dBFS, 1 kHz, 2^17 samples, 20 kHz | 78 dB | 82.6 dB | 83.2 dB | 82.7 dB |
+| model_sndr_stretch | 86 dB | missed | missed | missed |
+| model_agreement: rms of sampled x1, model replaying the transistor run | 10% | 0.20% | 0.059% | 0.10% |
+| model_known_answer: in-band quantization noise against the linearized prediction | 3 dB | 0.55 dB | | |
+
+The stretch of 86 dB is out of reach of this loop: its ideal SQNR at -6 dBFS is 85.05 dB in the model
+run (sqnr_db, no noise, no offset, ideal gains), before any circuit noise.
+
+### Fitted parameters
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| OTA1 A0 (extracted), dB | 50.02 | 52.46 | 47.07 |
+| OTA1 b1, b2 (1/V, 1/V^2) | 0.056, -0.133 | 0.220, -0.414 | 0.048, -0.274 |
+| OTA1 gain at the edge of its fit (0.4 V), dB | 49.63 | 51.01 | 46.51 |
+| OTA2 A0, dB | 49.01 | 49.50 | 48.67 |
+| OTA2 b1, b2 (1/V, 1/V^2) | 0.019, -0.153 | 0.021, -0.184 | 0.039, -0.402 |
+| OTA2 gain at the edge of its fit (0.48 V), dB | 48.61 | 49.03 | 47.65 |
+| Cs1, Ci1, pF | 1.503, 7.514 | 1.652, 8.262 | 1.353, 6.767 |
+| Cs2, Ci2, pF | 0.2497, 0.4995 | 0.2745, 0.5489 | 0.2250, 0.4500 |
+| Cf0, Cf1, Cf2, pF | 0.0605, 0.605, 0.605 | 0.0665, 0.665, 0.665 | 0.0546, 0.546, 0.546 |
+| k1, k2 | 0.2, 0.5 | 0.2, 0.5 | 0.2, 0.5 |
+| OTA1 input noise in band, own and folded, uV | 8.11, 10.71 | 7.59, 9.74 | 8.71, 11.88 |
+| OTA2 input noise in band, own and folded, uV | 79.1, 84.8 | 73.0, 78.6 | 85.3, 92.2 |
+
+The gain fit spans the output range that the swing run reaches (OTA1 0.5 Vref, OTA2 0.6 Vref), and
+the model bench fails if a state of its run leaves it; at -6 dBFS x1 peaks at 0.35 to 0.36 Vref and
+x2 at 0.31 Vref. OTA2's noise enters behind the first integrator, whose gain in the band makes it
+small at the input although its own figure is large.
+
+### Noise budget as the model's run reads it
+
+The model bench prints the SNDR with each term removed in turn, and each source's in-band noise at
+the input (20 Hz to 20 kHz, without the bins below 312 Hz that the SNDR also leaves out), an
+estimate from `.noise` and kT/C. The signal is 283.5 mV rms.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sndr_db, the worse offset sign, dB | 82.63 | 83.21 | 82.75 |
+| with +2.44 mV and with -2.44 mV of offset, dB | 82.63, 83.10 | 83.21, 84.41 | 83.54, 82.75 |
+| without kT/C, dB | 83.00 | 83.87 | 83.13 |
+| without OTA1's noise, dB | 84.84 | 83.67 | 82.89 |
+| without OTA2's noise, dB | 83.56 | 84.23 | 82.97 |
+| without OTA1's settling residual, dB | 82.55 | 83.05 | 81.93 |
+| without the OTAs' finite gain, dB | 83.53 | 83.72 | 82.94 |
+| sqnr_db: ideal OTAs, no noise, no offset, dB | 85.05 | 85.05 | 85.05 |
+| kT/C in band at the input, uV | 6.52 | 5.71 | 7.51 |
+| OTA1's noise in band at the input, uV | 9.18 | 8.25 | 10.32 |
+| all injected noise in band at the input, uV | 11.44 | 10.19 | 12.97 |
+
+One fixed seed drives every noise source, so removing a term that is small against quantization
+noise can move the SNDR either way by up to about 1 dB (ff_hot reads higher with the settling term
+than without). The in-band noise rows and the SQNR are the steadier reading: at tt quantization
+noise is about 15.8 uV and the injected noise 11.4 uV.
+
+### Level sweep
+
+`make sweep` (outside CI) runs the model at tt from -100 dBFS upwards with both signs of the
+comparator offset (`doc/sweep.csv`, run on 2026-12-23, model). Over the worse offset sign:
+
+| figure | value |
+|---|---|
+| dynamic range: median of SNDR minus level over -80 to -20 dBFS | 89.6 dB |
+| peak SNDR, inside the fitted range | 84.3 dB at -2.5 dBFS |
+| x2 beyond OTA2's fitted range (0.6 Vref) | from -1.5 dBFS |
+| overload: the states run away | 0 dBFS |
+
+Between -1.5 and -0.25 dBFS the loop still converts (83 to 73 dB), but x2 peaks at 0.62 to 2.1 Vref,
+beyond the range over which OTA2's gain was fitted, so those figures are left out of the curve and
+the figures in the table. The SNDR crosses 0 dB near -91 dBFS.
+
+![Model spectrum at tt](model-spectrum.png)
+
+![Model SNDR against input level at tt](model-sndr-level.png)
+
+### Agreement with the transistors
+
+The agreement command runs the swing deck on transistors at the corner, replays the run's sampled
+input u[n] and bitstream v[n] through the model's first integrator with the corner's fitted OTA1
+gain and settling, and compares the rms of x1 sampled at the fall of p1. It fails on any cycle that
+breaks x1[n+1] = x1[n] + k1*(u - v), x2[n+1] = x2[n] + k2*x1[n] or v[n] = sign(u + c1*x1 + c2*x2)
+outside the band of the loop-equation rows, so a dead second integrator cannot pass. At tt the
+replay drifts by up to about 4.5 mV from the transistors over the period, following the integral of
+the tone, as a small error in k1*u would; the rms differs by 0.20%.
+
+![OTA1 sampled output, transistors and model, at tt](ota1-sampled.png)
+
+## OTAs, comparator and settling, on transistors
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ota1_dc_gain: OTA1 with its CMFB, DC gain at its output common mode | 40 dB | 50.0 | 53.3 | 47.0 |
+| ota1_dc_gain_extracted, OTA1 alone in `signoff/ota1.toml` (extracted) | 40 dB | 50.0 | 53.3 | 47.0 |
+| ota1_phase_margin, lower of the two phases | 60 deg | 71.2 | 73.0 | 70.1 |
+| ota2_phase_margin, lower of the two phases | 60 deg | 81.7 | 96.7 | 78.6 |
+| ota1_cm_phase_margin | 45 deg | 69.7 | 71.4 | 72.7 |
+| ota2_cm_phase_margin | 45 deg | 85.4 | 92.2 | 85.4 |
+| ota1_noise: input-referred, 20 Hz to 20 kHz, estimate from `.noise` | 10 uV | 8.11 | 7.59 | 8.70 |
+| ota1_settling: residual at the fall of p2, share of the largest DAC step | 1e-4 | 2.0e-5 | 3.4e-5 | 1.3e-5 |
+| ota1_settling_low_supply: the same at ff, 85 C, 1.08 V | 1e-4 | | | 8.1e-5 |
+| comp_decision: from the fall of p1, 1 mV input | 2 ns | 0.89 | 1.38 | 0.69 |
+| comp_hold_high: lowest d after a +1 mV decision | 0.97 V | 1.190 | 1.071 | 1.312 |
+| comp_hold_low: highest d after a -1 mV decision | 0.1 V | 0.0003 | 0.0007 | 0.0002 |
+| comp_never_both_high: highest min(d, db) | 0.4 V | 0.145 | 0.081 | 0.247 |
+| comp_offset: 5 mismatch samples at tt, worst | 10 mV | 2.44 | | |
+
+The ota1_noise, settling and comparator rows are the project's own, beside the specification's. Each
+comes from the block's own bench in `bench/`, with OTA1's extracted netlist where OTA1 takes part.
+
+## Power, wake and power-down, on transistors
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| power: all that the supplies, references and iref deliver, 1.2 V, 27 C | 350 uW | 268 | | |
+| powerdown_current: vdda, clocks and iref stopped, 85 C | 2 uA | | | 0.40 |
+| powerdown_current_stretch | 0.2 uA | | | 0.40, missed |
+| wake_bias: from en until the bias current stays within 1% | 10 us | 3.61 | 3.80 | 3.61 |
+| wake_cm1: until OTA1's output common mode stays within 10 mV | 10 us | 4.00 | 7.12 | 3.80 |
+| wake_cm2: the same for OTA2 | 10 us | 0.09 | 3.80 | 0.09 |
+| wake_valid: until valid rises | 10 us | 6.64 | 6.64 | 6.64 |
+
+Power at tt is the whole of what the bench's supplies, references and reference current deliver
+with the modulator running. The power-down current is vdda's, with the clocks and iref stopped,
+entered from running with the clocks stopped on the edge on which en falls. The power-down stretch
+of 0.2 uA is missed.
+
+![Wake-up at tt](wake.png)
+
+## Sequencer
+
+| row | limit | figure | source |
+|---|---|---|---|
+| seq_bench: failures of the self-checking bench against its reference model, 4 seeds of 5000 cycles | 0 | 0 | RTL, Icarus |
+| seq_reset: outputs unknown after power-on reset | 0 | 0 | RTL, Icarus |
+| flow_violations: detailed-route violations in the kit's stock OpenROAD flow | 0 | 0 | flow |
+| flow_slack_slow: worst setup or hold slack, slow corner (1.08 V, 125 C), 5% derate | 0 ns | 0.296 ns (hold) | flow |
+| flow_slack_fast: worst setup or hold slack, fast corner (1.32 V, -40 C), 5% derate | 0 ns | 0.125 ns (hold) | flow |
+
+The bench toggles en at random, pulses it low in the middle of a wake, applies rst_n, and stops the
+clock on the rising and on the falling edge on which en falls. The flow's worst slack is hold at
+both corners, which its repair holds 0.1 ns above zero. The timing uses one nominal RC extraction.
+
+## Area
+
+| part | area | source |
+|---|---|---|
+| OTA1 with its CMFB, drawn | 24,813 um2 (107.6 x 230.6 um) | as signoff reports for the drawn cell |
+| sequencer, standard cells | 733.0 um2 in 43 cells; die 93.12 x 95.76 um, core 57.6 x 60.48 um, which the stock power grid sets | as the flow's final report gives it, without fill |
+
+The other blocks are not drawn yet, so the macro's area is not known.
+
+![OTA1 layout](ota1-layout.png)
+
+## Planted faults
+
+Each is a patch that CI applies to a copy, and must fail the named row:
+
+| fault | slip | must fail | caught in CI |
+|---|---|---|---|
+| `tests/faults/cs2_phase_slip.patch` | Cs2's switch to OTA2 clocked on p1 | loop_equations | yes, 33 to 39 missed cycles |
+| `tests/faults/ota1_plate_via.patch` | the Via4 of every MIM bottom-plate tab in OTA1 left out | LVS of `signoff/ota1.toml` | yes, LVS mismatch |
+| `tests/faults/cf2_unit_size.patch` | Cf2's ten units drawn 3.15 um square, c2 falls from 10 to about 2.5 | model_sndr | yes, 69.0 to 69.6 dB |
+| `tests/faults/seq_sync_clear.patch` | en clears the sequencer on the next clock edge | seq_bench | yes, 2,787 failures |
+
+## What was not run
+
+- No block but OTA1 is drawn, so no whole-macro layout, DRC, LVS or extraction; the other blocks'
+  figures come from schematics with estimated wire loads.
+- The model is fitted at each corner without mismatch; mismatch enters it only as the comparator
+  offset. No model figure comes from a mismatch sample.
+- Noise is an estimate from `.noise` and kT/C: ngspice has no periodic noise analysis and its devices
+  are silent in transient, so no transistor run carries noise.
+- The flow's timing uses one nominal RC corner; no GDS of the sequencer is streamed.
