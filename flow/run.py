@@ -131,8 +131,8 @@ def main():
     cores = min(2, len(os.sched_getaffinity(0)))
     # A make above this script (make flow, make check) must not pass its flags or print its folders.
     flow_env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    make = ["make", "--no-print-directory", "-f", str(Path(flow_home, "Makefile")), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-            f"WORK_HOME={work}", f"NUM_CORES={cores}"]
+    make = ["make", "--no-print-directory", "-f", str(Path(flow_home, "Makefile")),
+            f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}", f"NUM_CORES={cores}"]
     variant = f"{PLATFORM}/{DESIGN}/base"
     logs, reports, results = work / "logs" / variant, work / "reports" / variant, work / "results" / variant
 

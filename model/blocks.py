@@ -316,6 +316,14 @@ def characterise(folder, header, netlist, temperature):
     return loop, info
 
 
+def environment(name):
+    """A variable that signoff sets for a command bench."""
+    value = os.environ.get(name)
+    if not value:
+        raise BlockError(f"{name} is not set")
+    return value
+
+
 def corner_temperature():
     text = os.environ.get("SIGNOFF_TEMP")
     if text is None:

@@ -29,13 +29,6 @@ class RunError(Exception):
     pass
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise RunError(f"{name} is not set")
-    return value
-
-
 def print_figures(figures):
     for name, value in figures.items():
         if not math.isfinite(value):
@@ -57,9 +50,9 @@ def sndr(loop, level_dbfs=LEVEL_DBFS, seed=SEED, record=RECORD):
 # MODEL AT THE CORNER
 
 def model_bench():
-    folder = environment("SIGNOFF_DIR")
-    loop, info = blocks.characterise(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                                     blocks.corner_temperature())
+    folder = blocks.environment("SIGNOFF_DIR")
+    header, netlist = blocks.environment("SIGNOFF_HEADER"), blocks.environment("SIGNOFF_NETLIST")
+    loop, info = blocks.characterise(folder, header, netlist, blocks.corner_temperature())
 
     # Both signs of the comparator offset, the worse one counts
     readings = {}
@@ -156,9 +149,9 @@ def agreement_figures(loop, wave, record=None):
 
 
 def agreement_bench():
-    folder = environment("SIGNOFF_DIR")
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
+    folder = blocks.environment("SIGNOFF_DIR")
+    header = blocks.environment("SIGNOFF_HEADER")
+    netlist = blocks.environment("SIGNOFF_NETLIST")
     loop, info = blocks.characterise(folder, header, netlist, blocks.corner_temperature())
     # The swing deck at the relaxed tolerance of tools/deck.py. The figure compares the model with this
     # very run, so a trajectory that parts from the tight run's after a flipped bit moves no comparison.

@@ -313,3 +313,9 @@ def test_garbled_arguments_fail(arguments):
     with pytest.raises(SystemExit) as failure:
         measure.main(["measure.py"] + arguments)
     assert failure.value.code == 2
+
+
+def test_print_figures(capsys):
+    assert measure.print_figures("convert", {"mean_error_fs": 0.0125, "decisions": 256.0}) == 0
+    assert capsys.readouterr().out == "mean_error_fs = 0.0125\ndecisions = 256\n"
+    assert measure.print_figures("convert", {"mean_error_fs": float("nan")}) == 1

@@ -14,7 +14,6 @@ against the tight run, on convert at tt with mismatch sample 2 (seed 2), run sta
   against 0.3502, while a change of 1e-6 in the input amplitude left the tight run at 0.3502. The
   agreement command runs the swing deck relaxed, because it compares the model with that very run.
 """
-import math
 import os
 import re
 import sys
@@ -26,10 +25,6 @@ import measure  # noqa: E402
 
 RELAXED = ".options trtol=25"
 COLLAPSE = "Timestep too small"
-
-
-class DeckError(Exception):
-    pass
 
 
 def expand(lines):
@@ -84,33 +79,21 @@ def run(folder, bench, header, netlist):
     return 1
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise DeckError(f"{name} is not set")
-    return value
-
-
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("convert",):
         print("usage: tools/deck.py convert", file=sys.stderr)
         return 2
     bench = argv[1]
     try:
-        folder = environment("SIGNOFF_DIR")
-        reruns = run(folder, bench, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+        folder = blocks.environment("SIGNOFF_DIR")
+        reruns = run(folder, bench, blocks.environment("SIGNOFF_HEADER"), blocks.environment("SIGNOFF_NETLIST"))
         figures, names = measure.BENCHES[bench]
         results = figures(measure.read_waveforms(os.path.join(folder, f"{bench}.txt"), names))
-    except (DeckError, blocks.BlockError, measure.MeasureError, OSError) as error:
+    except (blocks.BlockError, measure.MeasureError, OSError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
     results["tolerance_reruns"] = float(reruns)
-    for name, value in results.items():
-        if not math.isfinite(value):
-            print(f"{bench}: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures(bench, results)
 
 
 if __name__ == "__main__":

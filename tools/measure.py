@@ -273,6 +273,11 @@ def main(argv):
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
 
+    return print_figures(bench, results)
+
+
+def print_figures(bench, results):
+    """Print each figure as 'name = value'; 1 if one is not finite, 0 otherwise."""
     for name, value in results.items():
         if not math.isfinite(value):
             print(f"{bench}: {name} is not finite", file=sys.stderr)
