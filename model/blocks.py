@@ -3,14 +3,16 @@ import glob
 import os
 import re
 import subprocess
+import sys
 from dataclasses import replace
 
 import numpy as np
 from scipy.optimize import least_squares
 
-import demwake
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import demwake  # noqa: E402
+import measure  # noqa: E402
 
 # FIT RANGES
 # Sampled x1 peaks near 0.35 Vref at -3 dBFS and x2 near 0.4 Vref at -6 dBFS, so OTA1's fit spans the
@@ -164,23 +166,11 @@ def run_ngspice(folder, deck, log_name):
 
 
 def read_columns(path, names):
-    """Named columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise BlockError(f"{path}: not written")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.array([[float(field) for field in line.split()] for line in handle if line.strip()])
-        except ValueError as error:
-            raise BlockError(f"{path}: {error}")
-    if data.ndim != 2 or data.shape[0] < 1 or data.shape[1] != len(header):
-        raise BlockError(f"{path}: unexpected shape")
-    if not np.all(np.isfinite(data)):
-        raise BlockError(f"{path}: a value is not finite")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise BlockError(f"{path}: no column {', '.join(missing)}")
-    return {name: data[:, header.index(name)] for name in names}
+    """Named columns of an ngspice wrdata file, through the bench figures' reader."""
+    try:
+        return measure.read_table(path, names)
+    except measure.MeasureError as error:
+        raise BlockError(str(error))
 
 
 # GAIN FIT

@@ -30,10 +30,8 @@ class RunError(Exception):
 
 
 def print_figures(figures):
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise RunError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    if measure.print_figures("model", figures):
+        raise RunError("a figure is not finite")
 
 
 def amplitude(level_dbfs):
@@ -117,9 +115,10 @@ def ideal_bench():
 
 # AGREEMENT WITH THE TRANSISTORS
 
-def agreement(loop, inputs, stream, x1):
+def agreement(loop, inputs, stream, x1, model_x1=None):
     """OTA1's sampled output replayed by the model from a run's input and bitstream, against the run's."""
-    model_x1 = demwake.replay(loop, inputs, stream, x1_start=x1[0])
+    if model_x1 is None:
+        model_x1 = demwake.replay(loop, inputs, stream, x1_start=x1[0])
     transistor_rms = float(np.sqrt(np.mean(x1 ** 2)))
     model_rms = float(np.sqrt(np.mean(model_x1 ** 2)))
     return {
@@ -138,11 +137,11 @@ def refuse_misses(figures):
 
 def agreement_figures(loop, wave, record=None):
     edges, vref, inputs, stream, x1, x2, misses = measure.loop_figures(wave, ("inp_s", "inn_s"), measure.CYCLES)
-    figures = agreement(loop, inputs, stream, x1)
+    model_x1 = demwake.replay(loop, inputs, stream, x1_start=x1[0])
+    figures = agreement(loop, inputs, stream, x1, model_x1)
     figures.update(misses)
     if record:
         # the samples behind the figure, for the datasheet's plot
-        model_x1 = demwake.replay(loop, inputs, stream, x1_start=x1[0])
         np.savetxt(record, np.column_stack([np.arange(inputs.size), inputs, stream, x1, model_x1]),
                    header="n u v x1_transistor x1_model (units of vref)", fmt="%.8g")
     return figures
@@ -207,17 +206,13 @@ def sweep_summary(rows):
 
 
 def sweep(output):
+    # signoff sim writes the tt header and netlist, which the sweep's own characterisation reads
     folder = os.path.join(ROOT, "build", "model", "sweep")
     os.makedirs(folder, exist_ok=True)
-    header = os.path.join(folder, "header.spice")
-    netlist = os.path.join(folder, "cells.spice")
     subprocess.run(["signoff", "sim", "signoff/demwake.toml", "model", "--corner", "tt", "--samples", "0"],
                    cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
     run = os.path.join(ROOT, "build", "signoff", "demwake.sim.model", "spec", "model", "tt")
-    for name, target in (("header.spice", header), ("cells.spice", netlist)):
-        with open(os.path.join(run, name)) as source, open(target, "w") as copy:
-            copy.write(source.read())
-    loop, _ = blocks.characterise(folder, header, netlist, 27.0)
+    loop, _ = blocks.characterise(folder, os.path.join(run, "header.spice"), os.path.join(run, "cells.spice"), 27.0)
     table = ["level_dbfs,offset,sndr_db,x1_peak_ratio,x2_peak_ratio,note"]
     rows = []
     for level in SWEEP_LEVELS:

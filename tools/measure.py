@@ -28,7 +28,7 @@ class MeasureError(Exception):
 
 # WAVEFORM FILES
 
-def read_waveforms(path, names):
+def read_table(path, names, least_rows=1):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
@@ -45,8 +45,8 @@ def read_waveforms(path, names):
                 rows.append([float(field) for field in fields])
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: no waveform")
+    if len(rows) < least_rows:
+        raise MeasureError(f"{path}: {len(rows)} rows of data, at least {least_rows} needed")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
@@ -54,6 +54,12 @@ def read_waveforms(path, names):
     missing = [name for name in names if name not in columns]
     if missing:
         raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
+    return columns
+
+
+def read_waveforms(path, names):
+    """Columns of a transient run's wrdata file, whose time increases."""
+    columns = read_table(path, names, least_rows=2)
     if np.any(np.diff(columns["time"]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
     return columns

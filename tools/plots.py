@@ -90,7 +90,7 @@ def sndr_level():
 def ota1_sampled():
     data = np.loadtxt(run_file("agreement", "agreement.txt"))
     n, x1, model = data[:, 0], data[:, 3], data[:, 4]
-    error = 100 * abs(np.sqrt(np.mean(model ** 2)) - np.sqrt(np.mean(x1 ** 2))) / np.sqrt(np.mean(x1 ** 2))
+    error = spectrum.abs_error_pct(np.sqrt(np.mean(model ** 2)), np.sqrt(np.mean(x1 ** 2)))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True,
                                          gridspec_kw={"height_ratios": [3, 1]})
     top.plot(n, x1, ".-", markersize=3, linewidth=0.6, label="transistors (OTA1 extracted)")
