@@ -62,7 +62,7 @@ blocks' schematics with estimated wire loads; signoff's tables call such a figur
 because not every block is drawn. Model figures come from `model/demwake.py` with its parameters
 fitted at the same corner in the same run. Unless stated otherwise each figure comes from the
 `signoff run` of both configurations that `.ci/run` made in a clean clone on 2026-12-24 (commit
-"One figure printer and one environment reader for the command benches"), whose tables a run leaves in
+"Failure note: the flow's Liberty query under a nested make"), whose tables a run leaves in
 `build/signoff/demwake/spec/table.md` and `build/signoff/ota1/spec/table.md`. The datasheet
 (`doc/datasheet.md`) gives the same figures with the model's parameters and noise budget.
 
@@ -289,14 +289,14 @@ the virtual ground conducts, and the loop equations hold in every counted cycle.
 
 ### Run time
 
-In the clean-clone CI run named above, on 8 cores, `make check` took 1,489 s of wall time and 10,166 s of
+In the clean-clone CI run named above, on 8 cores, `make check` took 1,468 s of wall time and 9,965 s of
 CPU (user plus system), as `.ci/run` prints them: the Python tests, drawing and extracting OTA1, and
 the whole `signoff run` of both configurations with their four planted faults. The budget is 12,000
 s of CPU, which keeps a 2-core machine within 120 minutes. Two earlier CI runs of 2026-12-23 on one
 commit, before the model, the agreement run and the flow, took 10,539 and 11,519 s of CPU, so one
-run's CPU can differ from another's by about 10% on this machine, and this run leaves 15% of the
-budget. The run before it, on the commit before the last code change, gave the same
-figures with 1,568 s and 10,416 s.
+run's CPU can differ from another's by about 10% on this machine, and this run leaves 17% of the
+budget. Two runs before it, on earlier commits of this change with the same benches, gave the same
+figures with 1,568 s and 10,416 s, and 1,489 s and 10,166 s.
 
 The planted circuit faults rerun short benches: the Cs2 phase slip the 40-cycle loop bench, and the
 Cf2 unit size the model bench, at three corners each.

@@ -44,8 +44,8 @@ p1d p2 p2d pd rst dout; the sequencer (`rtl/demwake_seq.sv`) drives its pd and r
 ## Sources of the figures
 
 Every figure below comes from the `signoff run` of both configurations that `.ci/run` made in a
-clean clone on 2026-12-24 at commit "One figure printer and one environment reader for the command
-benches", unless a row says otherwise. That run ended in SIGNOFF PASS for both configurations. Its
+clean clone on 2026-12-24 at commit "Failure note: the flow's Liberty query under a nested make",
+unless a row says otherwise. That run ended in SIGNOFF PASS for both configurations. Its
 sources are:
 
 - **transistors**: the whole circuit or a block in ngspice, with OTA1's extracted netlist
