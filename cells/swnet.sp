@@ -90,6 +90,17 @@ xcs2p b2p a2p cap_cmim w=12.85u l=12.85u                 ; Cs2 0.25 pF
 xci2p0 v2p x2p cap_cmim w=12.85u l=12.85u               ; Ci2 two Cs2 units, k2 = 0.5
 xci2p1 v2p x2p cap_cmim w=12.85u l=12.85u
 
+* RESONATOR, P SIDE
+* Cg takes x2p in p1 and gives it to OTA1's n-side input in p2, so the sum crosses over and x1 falls with x2.
+* g = Cg/Ci1 = 4.0e-4 with k2 = 0.5 puts the NTF's zeros near 20 kHz/sqrt(3), the in-band optimum.
+xsgipn x2p ck1d agp vss sg13_lv_nmos w=0.5u l=0.13u
+xsgipp x2p ck1db agp vdd sg13_lv_pmos w=0.5u l=0.13u
+xsggp bgp ck1 vcmi vss sg13_lv_nmos w=0.5u l=0.13u
+xsgvp bgp ck2 v1n vss sg13_lv_nmos w=0.5u l=0.13u
+xsgcpn agp ck2d vcm vss sg13_lv_nmos w=0.5u l=0.13u
+xsgcpp agp ck2db vcm vdd sg13_lv_pmos w=0.5u l=0.13u
+xcgp bgp agp cap_cmim w=1.365u l=1.365u                   ; Cg 3.0 fF
+
 * SUMMER, P SIDE
 xf0ipn inp ck1d f0p vss sg13_lv_nmos w=2u l=0.13u
 xf0ipp inp ck1db f0p vdd sg13_lv_pmos w=2u l=0.13u
@@ -160,6 +171,15 @@ xs2cnp a2n ck2db vcm vdd sg13_lv_pmos w=5u l=0.13u
 xcs2n b2n a2n cap_cmim w=12.85u l=12.85u                 ; Cs2 0.25 pF
 xci2n0 v2n x2n cap_cmim w=12.85u l=12.85u               ; Ci2 two Cs2 units, k2 = 0.5
 xci2n1 v2n x2n cap_cmim w=12.85u l=12.85u
+
+* RESONATOR, N SIDE
+xsginn x2n ck1d agn vss sg13_lv_nmos w=0.5u l=0.13u
+xsginp x2n ck1db agn vdd sg13_lv_pmos w=0.5u l=0.13u
+xsggn bgn ck1 vcmi vss sg13_lv_nmos w=0.5u l=0.13u
+xsgvn bgn ck2 v1p vss sg13_lv_nmos w=0.5u l=0.13u
+xsgcnn agn ck2d vcm vss sg13_lv_nmos w=0.5u l=0.13u
+xsgcnp agn ck2db vcm vdd sg13_lv_pmos w=0.5u l=0.13u
+xcgn bgn agn cap_cmim w=1.365u l=1.365u                   ; Cg 3.0 fF
 
 * SUMMER, N SIDE
 xf0inn inn ck1d f0n vss sg13_lv_nmos w=2u l=0.13u

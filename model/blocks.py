@@ -1,7 +1,6 @@
 """Block simulations at one corner, and the model parameters fitted from them."""
 import glob
 import os
-import re
 import subprocess
 import sys
 from dataclasses import replace
@@ -13,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import demwake  # noqa: E402
 import measure  # noqa: E402
+import netlist as netlist_reader  # noqa: E402
 
 # FIT RANGES
 # Sampled x1 peaks near 0.35 Vref at -3 dBFS and x2 near 0.4 Vref at -6 dBFS, so OTA1's fit spans the
@@ -31,9 +31,7 @@ COMPARATOR_OFFSET = 2.44e-3
 # corner, so the model carries that bound, growing with the step as a slewing residual does.
 SETTLING = 1e-4
 
-CAPACITORS = ("cs1", "ci1", "cs2", "ci2", "cf0", "cf1", "cf2")
-UNIT = re.compile(r"^x(cs1|ci1|cs2|ci2|cf0|cf1|cf2)([pn])\d*\s+\S+\s+\S+\s+cap_cmim\s+(.*)$", re.IGNORECASE)
-SIZE = re.compile(r"\b([wl])\s*=\s*([0-9.eE+-]+)u\b")
+CAPACITORS = netlist_reader.CAPACITORS
 
 
 class BlockError(Exception):
@@ -44,27 +42,18 @@ class BlockError(Exception):
 
 def capacitor_units(netlist):
     """Each capacitor of the switch network as its list of cap_cmim units (w, l in um), per side."""
-    with open(netlist) as handle:
-        text = handle.read()
-    match = re.search(r"^\.subckt\s+swnet\b.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise BlockError(f"{netlist}: no swnet subcircuit")
-    units = {(name, side): [] for name in CAPACITORS for side in "pn"}
-    for line in match.group(0).splitlines():
-        found = UNIT.match(line.strip())
-        if not found:
-            continue
-        sizes = dict((key.lower(), float(value)) for key, value in SIZE.findall(found.group(3)))
-        if set(sizes) != {"w", "l"}:
-            raise BlockError(f"{netlist}: unread capacitor size in '{line.strip()}'")
-        units[(found.group(1).lower(), found.group(2).lower())].append((sizes["w"], sizes["l"]))
-    missing = [f"{name}{side}" for (name, side), found in units.items() if not found]
-    if missing:
-        raise BlockError(f"{netlist}: no units for {', '.join(missing)}")
-    for name in CAPACITORS:
-        if sorted(units[(name, "p")]) != sorted(units[(name, "n")]):
-            raise BlockError(f"{netlist}: {name} differs between the sides")
-    return {name: units[(name, "p")] for name in CAPACITORS}
+    try:
+        return netlist_reader.capacitor_units(netlist)
+    except netlist_reader.NetlistError as error:
+        raise BlockError(str(error))
+
+
+def resonator(netlist):
+    """Cg's units and its sign, from its connections in the switch network."""
+    try:
+        return netlist_reader.resonator(netlist)
+    except netlist_reader.NetlistError as error:
+        raise BlockError(str(error))
 
 
 # DECK
@@ -90,8 +79,10 @@ GAIN_STOP = 101 * PERIOD
 
 
 def write_deck(folder, name, title, template, header, netlist, control, extra=()):
-    with open(template) as handle:
-        body = handle.read()
+    body = ""
+    if template:
+        with open(template) as handle:
+            body = handle.read()
     lines = [title, f".include {header}", f".include {netlist}", body, *extra, ".control", "set num_threads=1",
              "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
     path = os.path.join(folder, name)
@@ -112,7 +103,7 @@ def gain_control():
     ]
 
 
-def noise_control(sizes):
+def noise_control():
     return [
         "noise v(x1ip,x1in) vd1ip dec 20 20 1e9",
         "setplot previous",
@@ -126,6 +117,11 @@ def noise_control(sizes):
         "noise v(x2np,x2nn) vd2np dec 20 20 5e6",
         "setplot previous",
         "wrdata ota2_input_noise.txt inoise_spectrum",
+    ]
+
+
+def capacitor_control(sizes):
+    return [
         "ac lin 1 1e6 1e6",
         *[f"let cap{index} = abs(imag(i(vcu{index})))/(2*pi*1e6)" for index in range(len(sizes))],
         "wrdata capacitors.txt " + " ".join(f"cap{index}" for index in range(len(sizes))),
@@ -242,21 +238,38 @@ def read_noise(path, vector, top):
 
 # CHARACTERISATION
 
-def characterise(folder, header, netlist, temperature):
-    """Model loop at the corner of header and netlist, with a dictionary of what was fitted."""
+def capacitances(folder, header, netlist):
+    """Each capacitor of the switch network at the corner, with Cg as cg, and Cg's sign."""
     units = capacitor_units(netlist)
-    sizes = sorted({size for found in units.values() for size in found})
-    deck = write_deck(folder, "noise.sp", "Demwake model: integrating-phase noise of both OTAs, capacitor units",
-                      NOISE_DECK, header, netlist, noise_control(sizes), capacitor_lines(sizes))
-    run_ngspice(folder, deck, "noise.log")
-    deck = write_deck(folder, "gain.sp", "Demwake model: OTA1 and OTA2 transfer with the CMFB clocked",
-                      GAIN_DECK, header, netlist, gain_control())
-    run_ngspice(folder, deck, "gain.log")
+    feedback = resonator(netlist)
+    sizes = sorted({size for found in (*units.values(), feedback.units) for size in found})
+    deck = write_deck(folder, "capacitors.sp", "Demwake model: capacitor units of the switch network", None,
+                      header, netlist, capacitor_control(sizes), capacitor_lines(sizes))
+    run_ngspice(folder, deck, "capacitors.log")
 
     names = [f"cap{index}" for index in range(len(sizes))]
     measured = read_columns(os.path.join(folder, "capacitors.txt"), names)
     unit_value = {size: float(measured[name][0]) for size, name in zip(sizes, names)}
     caps = {name: float(sum(unit_value[size] for size in found)) for name, found in units.items()}
+    caps["cg"] = float(sum(unit_value[size] for size in feedback.units))
+    return caps, feedback.sign
+
+
+def coefficient_loop(caps, sign):
+    """The ideal loop with the switch network's capacitors."""
+    return replace(demwake.ideal(), cs1=caps["cs1"], ci1=caps["ci1"], cs2=caps["cs2"], ci2=caps["ci2"],
+                   cf0=caps["cf0"], cf1=caps["cf1"], cf2=caps["cf2"], cg=caps["cg"], cg_sign=sign)
+
+
+def characterise(folder, header, netlist, temperature):
+    """Model loop at the corner of header and netlist, with a dictionary of what was fitted."""
+    caps, sign = capacitances(folder, header, netlist)
+    deck = write_deck(folder, "noise.sp", "Demwake model: integrating-phase noise of both OTAs",
+                      NOISE_DECK, header, netlist, noise_control())
+    run_ngspice(folder, deck, "noise.log")
+    deck = write_deck(folder, "gain.sp", "Demwake model: OTA1 and OTA2 transfer with the CMFB clocked",
+                      GAIN_DECK, header, netlist, gain_control())
+    run_ngspice(folder, deck, "gain.log")
 
     info = {}
     gains = {}
@@ -287,9 +300,8 @@ def characterise(folder, header, netlist, temperature):
         direct = own[0] <= 20e3
         info[f"{ota}_own_inband_uv"] = 1e6 * np.sqrt(np.trapezoid(own[1][direct], own[0][direct]))
 
-    loop = demwake.Loop(
-        cs1=caps["cs1"], ci1=caps["ci1"], cs2=caps["cs2"], ci2=caps["ci2"],
-        cf0=caps["cf0"], cf1=caps["cf1"], cf2=caps["cf2"],
+    loop = replace(
+        coefficient_loop(caps, sign),
         ota1=gains["ota1"], ota2=gains["ota2"],
         offset=COMPARATOR_OFFSET, settling=SETTLING, temperature=temperature,
         noise=demwake.Noise(
@@ -303,6 +315,7 @@ def characterise(folder, header, netlist, temperature):
         info[f"{name}_pf"] = 1e12 * value
     info["k1"] = loop.k1
     info["k2"] = loop.k2
+    info["g"] = loop.g
     return loop, info
 
 

@@ -46,6 +46,8 @@ class Loop:
     cf0: float = 60e-15
     cf1: float = 600e-15
     cf2: float = 600e-15
+    cg: float = 3.0e-15           # resonator, x2 into OTA1's input
+    cg_sign: int = 1              # +1 crossed over, so that x1 falls with x2
     ota1: Gain = field(default_factory=Gain)
     ota2: Gain = field(default_factory=Gain)
     offset: float = 0.0           # V at the comparator input
@@ -60,6 +62,10 @@ class Loop:
     @property
     def k2(self):
         return self.cs2 / self.ci2
+
+    @property
+    def g(self):
+        return self.cg_sign * self.cg / self.ci1
 
     @property
     def summer(self):
@@ -148,6 +154,7 @@ def simulate(loop, u, seed=1, x1_start=0.0, x2_start=0.0):
     comparator = (loop.offset + noise["ec"]) * loop.summer / (loop.cf0 * loop.vref)
     c1 = loop.cf1 / loop.cf0
     c2 = loop.cf2 / loop.cf0
+    resonance = loop.g / loop.k1     # Cg's charge in units of Cs1's
 
     v = np.empty(count)
     x1 = np.empty(count)
@@ -164,24 +171,27 @@ def simulate(loop, u, seed=1, x1_start=0.0, x2_start=0.0):
         # INTEGRATORS
         step = u[n] + e1[n] - v[n]
         step *= 1.0 - loop.settling * abs(step) / 2.0
+        charge = step - resonance * state2
         state2 = integrate(state2, state1 + e2[n], loop.k2, loop.ota2, loop.vref)
-        state1 = integrate(state1, step, loop.k1, loop.ota1, loop.vref)
+        state1 = integrate(state1, charge, loop.k1, loop.ota1, loop.vref)
     return {"v": v, "x1": x1, "x2": x2, "y": y}
 
 
-def replay(loop, u, v, x1_start=0.0):
-    """OTA1's sampled output when the loop is driven by a recorded input and bitstream, without noise."""
+def replay(loop, u, v, x2, x1_start=0.0):
+    """OTA1's sampled output when the loop is driven by a recorded input, bitstream and x2, without noise."""
     u = np.asarray(u, dtype=float)
     v = np.asarray(v, dtype=float)
-    if u.shape != v.shape or u.ndim != 1 or u.size < 2:
-        raise ValueError("u and v must be equal one-dimensional records")
+    x2 = np.asarray(x2, dtype=float)
+    if u.shape != v.shape or u.shape != x2.shape or u.ndim != 1 or u.size < 2:
+        raise ValueError("u, v and x2 must be equal one-dimensional records")
+    resonance = loop.g / loop.k1
     x1 = np.empty(u.size)
     state = x1_start
     for n in range(u.size):
         x1[n] = state
         step = u[n] - v[n]
         step *= 1.0 - loop.settling * abs(step) / 2.0
-        state = integrate(state, step, loop.k1, loop.ota1, loop.vref)
+        state = integrate(state, step - resonance * x2[n], loop.k1, loop.ota1, loop.vref)
     return x1
 
 

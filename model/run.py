@@ -22,6 +22,7 @@ TONE = 1e3
 LEVEL_DBFS = -6.0
 RECORD = 2 ** 17
 SEED = 1
+SEEDS = (1, 2, 3)
 TERMS = ("ktc", "ota1_noise", "ota2_noise", "settling", "gain")
 
 
@@ -47,50 +48,100 @@ def sndr(loop, level_dbfs=LEVEL_DBFS, seed=SEED, record=RECORD):
 
 # MODEL AT THE CORNER
 
+def noise_power(loop, level_dbfs, sndr_db):
+    """In-band noise and distortion at the input, V^2, from an SNDR and the tone's power."""
+    signal = (amplitude(level_dbfs) * loop.vref) ** 2 / 2
+    return signal / 10 ** (sndr_db / 10)
+
+
+def signed_uv(power):
+    """A noise power's share as a signed rms in uV, negative where removing the source raised the noise."""
+    return math.copysign(1e6 * math.sqrt(abs(power)), power)
+
+
 def model_bench():
     folder = blocks.environment("SIGNOFF_DIR")
     header, netlist = blocks.environment("SIGNOFF_HEADER"), blocks.environment("SIGNOFF_NETLIST")
     loop, info = blocks.characterise(folder, header, netlist, blocks.corner_temperature())
 
-    # Both signs of the comparator offset, the worse one counts
+    # Every seed with both signs of the comparator offset, the worst reading counts
     readings = {}
     runs = {}
-    for sign in (1, -1):
-        readings[sign], runs[sign] = sndr(blocks.with_offset(loop, sign))
-    worse = min(readings, key=readings.get)
-    # the worse sign's bitstream, for the datasheet's spectrum
-    np.savetxt(os.path.join(folder, "bitstream.txt"), runs[worse]["v"], fmt="%d")
-    figures = {"sndr_db": readings[worse], "sndr_offset_plus_db": readings[1], "sndr_offset_minus_db": readings[-1]}
+    for seed in SEEDS:
+        for sign in (1, -1):
+            readings[seed, sign], runs[seed, sign] = sndr(blocks.with_offset(loop, sign), seed=seed)
+    worst_seed, worse = min(readings, key=readings.get)
+    # the worst run's bitstream, for the datasheet's spectrum
+    np.savetxt(os.path.join(folder, "bitstream.txt"), runs[worst_seed, worse]["v"], fmt="%d")
+    figures = {
+        "sndr_db": readings[worst_seed, worse],
+        "sndr_best_db": max(readings.values()),
+        "sndr_offset_plus_db": min(readings[seed, 1] for seed in SEEDS),
+        "sndr_offset_minus_db": min(readings[seed, -1] for seed in SEEDS),
+        "worst_seed": float(worst_seed),
+    }
+    for seed in SEEDS:
+        figures[f"sndr_seed{seed}_db"] = min(readings[seed, 1], readings[seed, -1])
+
+    # NOISE BUDGET
+    # Each source's in-band noise at the input is what removing it takes from the noise power, averaged
+    # over the seeds with the worse offset sign; quantization is the bare loop's. An estimate from .noise
+    # and kT/C, since ngspice's devices are silent in transient.
     signed = blocks.with_offset(loop, worse)
-    for term in TERMS:
-        figures[f"sndr_without_{term}_db"] = sndr(demwake.without(signed, term))[0]
+    whole = np.mean([noise_power(loop, LEVEL_DBFS, readings[seed, worse]) for seed in SEEDS])
+    for term in TERMS + ("offset",):
+        without = [sndr(demwake.without(signed, term), seed=seed)[0] for seed in SEEDS]
+        figures[f"sndr_without_{term}_db"] = float(np.mean(without))
+        rest = np.mean([noise_power(loop, LEVEL_DBFS, value) for value in without])
+        figures[f"noise_{term}_uv"] = signed_uv(whole - rest)
     bare = signed
     for term in TERMS + ("offset",):
         bare = demwake.without(bare, term)
     figures["sqnr_db"] = sndr(bare)[0]
+    figures["noise_quantization_uv"] = signed_uv(noise_power(loop, LEVEL_DBFS, figures["sqnr_db"]))
+    figures["noise_total_uv"] = signed_uv(whole)
 
-    run = runs[worse]
+    run = runs[worst_seed, worse]
     figures["x1_peak_ratio"] = float(np.max(np.abs(run["x1"])))
     figures["x2_peak_ratio"] = float(np.max(np.abs(run["x2"])))
     figures["ota1_fit_span_ratio"] = blocks.OTA1_SPAN / loop.vref
     figures["ota2_fit_span_ratio"] = blocks.OTA2_SPAN / loop.vref
     for name in ("x1", "x2"):
         span = blocks.OTA1_SPAN if name == "x1" else blocks.OTA2_SPAN
-        if figures[f"{name}_peak_ratio"] * loop.vref > span:
+        peak = max(float(np.max(np.abs(result[name]))) for result in runs.values())
+        if peak * loop.vref > span:
             raise RunError(f"{name} leaves the range over which its OTA's gain was fitted")
 
-    # In-band noise of each source at the input, an estimate from .noise and kT/C
+    # Injected noise of the first integrator's input alone, from its sequences
     for term in ("ktc", "ota1_noise"):
         alone = demwake.without(loop, "ota1_noise" if term == "ktc" else "ktc")
-        sequence = demwake.noise_sequences(alone, RECORD, SEED)["e1"]
+        sequence = demwake.noise_sequences(alone, RECORD, SEEDS[0])["e1"]
         figures[f"{term}_inband_uv"] = 1e6 * math.sqrt(spectrum.inband_noise_power(sequence, loop.fs, None, BAND))
-    sequence = demwake.noise_sequences(loop, RECORD, SEED)["e1"]
+    sequence = demwake.noise_sequences(loop, RECORD, SEEDS[0])["e1"]
     figures["input_noise_inband_uv"] = 1e6 * math.sqrt(spectrum.inband_noise_power(sequence, loop.fs, None, BAND))
     signal = amplitude(LEVEL_DBFS) * loop.vref / math.sqrt(2)
     figures["signal_rms_mv"] = 1e3 * signal
     figures["comparator_offset_mv"] = 1e3 * blocks.COMPARATOR_OFFSET
     figures.update(info)
     print_figures(figures)
+
+
+# COEFFICIENTS OF THE NETLIST
+
+def coefficients_bench():
+    """The ideal loop with the switch network's capacitors and Cg's sign as wired."""
+    folder = blocks.environment("SIGNOFF_DIR")
+    caps, sign = blocks.capacitances(folder, blocks.environment("SIGNOFF_HEADER"), blocks.environment("SIGNOFF_NETLIST"))
+    loop = blocks.coefficient_loop(caps, sign)
+    print_figures({
+        "sqnr_db": sndr(loop)[0],
+        "g": loop.g,
+        "k1": loop.k1,
+        "k2": loop.k2,
+        "c1": loop.cf1 / loop.cf0,
+        "c2": loop.cf2 / loop.cf0,
+        "cg_ff": 1e15 * loop.cg,
+    })
 
 
 # KNOWN ANSWER
@@ -102,8 +153,8 @@ def ideal_bench():
     run = demwake.simulate(loop, u, seed=SEED)
     gain = spectrum.quantizer_gain(run["v"], run["y"])
     error = run["v"] - gain * run["y"]
-    predicted = spectrum.linearized_qnoise_power(np.var(error), gain, fs, BAND)
-    measured = spectrum.inband_noise_power(run["v"] - u, fs, None, BAND)
+    predicted = spectrum.linearized_qnoise_power(np.var(error), gain, fs, BAND, loop.g * loop.k2)
+    measured = spectrum.inband_noise_power(run["v"] - u, fs, TONE, BAND)
     print_figures({
         "qnoise_error_db": spectrum.abs_error_db(measured, predicted),
         "qnoise_measured_uv": 1e6 * loop.vref * math.sqrt(measured),
@@ -115,10 +166,10 @@ def ideal_bench():
 
 # AGREEMENT WITH THE TRANSISTORS
 
-def agreement(loop, inputs, stream, x1, model_x1=None):
-    """OTA1's sampled output replayed by the model from a run's input and bitstream, against the run's."""
+def agreement(loop, inputs, stream, x1, x2, model_x1=None):
+    """OTA1's sampled output replayed by the model from a run's input, bitstream and x2, against the run's."""
     if model_x1 is None:
-        model_x1 = demwake.replay(loop, inputs, stream, x1_start=x1[0])
+        model_x1 = demwake.replay(loop, inputs, stream, x2, x1_start=x1[0])
     transistor_rms = float(np.sqrt(np.mean(x1 ** 2)))
     model_rms = float(np.sqrt(np.mean(model_x1 ** 2)))
     return {
@@ -136,9 +187,9 @@ def refuse_misses(figures):
 
 
 def agreement_figures(loop, wave, record=None):
-    edges, vref, inputs, stream, x1, x2, misses = measure.loop_figures(wave, ("inp_s", "inn_s"), measure.CYCLES)
-    model_x1 = demwake.replay(loop, inputs, stream, x1_start=x1[0])
-    figures = agreement(loop, inputs, stream, x1, model_x1)
+    edges, vref, inputs, stream, x1, x2, misses = measure.loop_figures(wave, ("inp_s", "inn_s"), measure.CYCLES, loop.g)
+    model_x1 = demwake.replay(loop, inputs, stream, x2, x1_start=x1[0])
+    figures = agreement(loop, inputs, stream, x1, x2, model_x1)
     figures.update(misses)
     if record:
         # the samples behind the figure, for the datasheet's plot
@@ -237,7 +288,7 @@ def sweep(output):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="model/run.py")
-    parser.add_argument("bench", choices=("model", "model_ideal", "agreement", "sweep"))
+    parser.add_argument("bench", choices=("model", "model_ideal", "coefficients", "agreement", "sweep"))
     parser.add_argument("--output", default=os.path.join(ROOT, "doc", "sweep.csv"))
     args = parser.parse_args(argv[1:])
     try:
@@ -245,6 +296,8 @@ def main(argv):
             model_bench()
         elif args.bench == "model_ideal":
             ideal_bench()
+        elif args.bench == "coefficients":
+            coefficients_bench()
         elif args.bench == "agreement":
             agreement_bench()
         else:

@@ -173,17 +173,22 @@ def quantizer_gain(v, y):
     return float(gain)
 
 
-def ntf_power(omega, gain):
-    """|NTF_eff|^2 at omega (radians per sample) for 1/(1 + k*L), L = 2I + I^2, I = z^-1/(1 - z^-1)."""
+def ntf_power(omega, gain, resonance=0.0):
+    """|NTF_eff|^2 at omega (radians per sample) for 1/(1 + k*L), L = 2I + I^2, I = z^-1/(1 - z^-1).
+
+    resonance is g*k2 of the feedback from x2 into the first integrator, which moves the NTF's zeros
+    from DC to +-sqrt(g*k2) radians per sample.
+    """
     delay = np.exp(-1j * np.asarray(omega, dtype=float))
     difference = 1.0 - delay
 
     # Multiplied through by (1 - z^-1)^2 to avoid the pole of I at DC.
+    zeros = difference ** 2 + resonance * delay ** 2
     loop = 2.0 * delay * difference + delay ** 2
-    return np.abs(difference ** 2 / (difference ** 2 + gain * loop)) ** 2
+    return np.abs(zeros / (zeros + gain * loop)) ** 2
 
 
-def linearized_qnoise_power(error_variance, quantizer_gain, fs, band_hz):
+def linearized_qnoise_power(error_variance, quantizer_gain, fs, band_hz, resonance=0.0):
     """In-band power of white quantization error shaped by NTF_eff."""
     variance = _positive(error_variance, "error_variance")
     gain = _positive(quantizer_gain, "quantizer_gain")
@@ -196,7 +201,7 @@ def linearized_qnoise_power(error_variance, quantizer_gain, fs, band_hz):
 
     # The error's density is variance/(fs/2) per Hz, so over omega it is variance/pi per radian.
     edge = 2.0 * math.pi * band_hz / fs
-    shaped, _ = integrate.quad(ntf_power, 0.0, edge, args=(gain,), epsabs=0.0, epsrel=1e-10, limit=200)
+    shaped, _ = integrate.quad(ntf_power, 0.0, edge, args=(gain, resonance), epsabs=0.0, epsrel=1e-10, limit=200)
     return variance * shaped / math.pi
 
 

@@ -1,6 +1,8 @@
 import os
 import sys
 
+import shutil
+
 import numpy as np
 import pytest
 
@@ -8,6 +10,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import measure  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+SWNET = os.path.join(os.path.dirname(__file__), "..", "cells", "swnet.sp")
+G = 4e-4
 PERIOD = 195.3125e-9
 VDD = 1.2
 STEP = 0.5e-9
@@ -58,7 +62,7 @@ def write_run(path, wave, names):
 # CONVERT
 
 def test_mean_error_is_zero_for_a_matching_stream():
-    figures = measure.convert_figures(loop_run([1, 1, 1, -1] * 64, 0.5))
+    figures = measure.convert_figures(loop_run([1, 1, 1, -1] * 64, 0.5), G)
     assert figures["bits_mean_fs"] == pytest.approx(0.5)
     assert figures["input_fs"] == pytest.approx(0.5)
     assert figures["mean_error_fs"] == pytest.approx(0.0, abs=1e-9)
@@ -68,7 +72,7 @@ def test_mean_error_is_zero_for_a_matching_stream():
 @pytest.mark.parametrize("stream, error", [([1] * 256, 0.5), ([1, -1] * 128, 0.5), ([1, 1, -1, -1] * 64, 0.5),
                                            ([-1] * 256, 1.5)])
 def test_mean_error_is_absolute_for_both_signs(stream, error):
-    assert measure.convert_figures(loop_run(stream, 0.5))["mean_error_fs"] == pytest.approx(error)
+    assert measure.convert_figures(loop_run(stream, 0.5), G)["mean_error_fs"] == pytest.approx(error)
 
 
 def test_convert_counts_only_decisions_after_reset():
@@ -76,19 +80,19 @@ def test_convert_counts_only_decisions_after_reset():
     wave = loop_run(stream, 0.5)
     # a stuck-high dout during the reset must not be counted
     wave["dout"][wave["rst"] > 0.6] = VDD
-    assert measure.convert_figures(wave)["bits_mean_fs"] == pytest.approx(0.5)
+    assert measure.convert_figures(wave, G)["bits_mean_fs"] == pytest.approx(0.5)
 
 
 def test_convert_needs_256_decisions():
     with pytest.raises(measure.MeasureError, match="decisions"):
-        measure.convert_figures(loop_run([1, -1] * 100, 0.0))
+        measure.convert_figures(loop_run([1, -1] * 100, 0.0), G)
 
 
 def test_convert_reads_its_file(tmp_path):
     names = measure.BENCHES["convert"][1]
     write_run(tmp_path / "convert.txt", loop_run([1, 1, 1, -1] * 64, 0.5), names)
     wave = measure.read_waveforms(str(tmp_path / "convert.txt"), names)
-    assert measure.convert_figures(wave)["mean_error_fs"] == pytest.approx(0.0, abs=1e-9)
+    assert measure.convert_figures(wave, G)["mean_error_fs"] == pytest.approx(0.0, abs=1e-9)
 
 
 # SWING
@@ -106,7 +110,7 @@ def kicked_run(settled, kick):
 
 def test_swing_samples_the_settled_output_at_the_fall_of_p1():
     # the 1 Vref spike must not be seen; sampling at the rise of p1 would give 1.0
-    figures = measure.swing_figures(kicked_run(0.3, 1.0))
+    figures = measure.swing_figures(kicked_run(0.3, 1.0), G)
     assert figures["ota1_peak_ratio"] == pytest.approx(0.3)
     assert figures["x1p_max_v"] == pytest.approx(0.55 + 0.4)
 
@@ -114,7 +118,7 @@ def test_swing_samples_the_settled_output_at_the_fall_of_p1():
 @pytest.mark.parametrize("first, second", [(0.2, -0.4), (-0.4, 0.2), (0.4, -0.2), (-0.2, 0.4)])
 def test_swing_peak_is_the_largest_magnitude_in_either_order(first, second):
     wave = loop_run([1, -1] * 128, 0.0, x1=[first * 0.8] * 100 + [second * 0.8] * 156)
-    assert measure.swing_figures(wave)["ota1_peak_ratio"] == pytest.approx(0.4)
+    assert measure.swing_figures(wave, G)["ota1_peak_ratio"] == pytest.approx(0.4)
 
 
 # WAKE
@@ -195,6 +199,7 @@ def test_main_fails_without_a_file(tmp_path, monkeypatch, capsys):
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    shutil.copy(SWNET, tmp_path / "cells.spice")
     write_run(tmp_path / "convert.txt", loop_run([1, 1, 1, -1] * 64, 0.5), measure.BENCHES["convert"][1])
     assert measure.main(["measure.py", "convert"]) == 0
     assert "bits_mean_fs = 0.5\n" in capsys.readouterr().out
@@ -202,14 +207,14 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
 
 # LOOP EQUATIONS
 
-def ideal_loop(inputs, k1=0.2, k2=0.5, dead_second=False):
+def ideal_loop(inputs, k1=0.2, k2=0.5, g=G, dead_second=False):
     x1 = np.zeros(len(inputs))
     x2 = np.zeros(len(inputs))
     stream = np.zeros(len(inputs))
     for n, u in enumerate(inputs):
         stream[n] = 1.0 if u + 10 * x1[n] + 10 * x2[n] >= 0 else -1.0
         if n + 1 < len(inputs):
-            x1[n + 1] = x1[n] + k1 * (u - stream[n])
+            x1[n + 1] = x1[n] + k1 * (u - stream[n]) - g * x2[n]
             x2[n + 1] = 0.0 if dead_second else x2[n] + k2 * x1[n]
     return stream, x1, x2
 
@@ -220,19 +225,28 @@ def tone(count=256):
 
 def test_ideal_loop_breaks_no_equation():
     inputs = tone()
-    assert measure.equation_misses(inputs, *ideal_loop(inputs)) == (0, 0, 0)
+    assert measure.equation_misses(inputs, *ideal_loop(inputs), G) == (0, 0, 0)
+
+
+# g*x2 is far below the band at the design's g, so the resonator's term is tested at 0.3.
+@pytest.mark.parametrize("built, checked", [(0.3, 0.0), (0.3, -0.3), (0.3, 0.6), (-0.3, 0.3)])
+def test_resonator_term_is_held_with_its_sign_and_size(built, checked):
+    inputs = tone()
+    run = ideal_loop(inputs, g=built)
+    assert measure.equation_misses(inputs, *run, built)[0] == 0
+    assert measure.equation_misses(inputs, *run, checked)[0] > 20
 
 
 def test_dead_second_integrator_is_caught():
     inputs = tone()
-    miss1, miss2, sign = measure.equation_misses(inputs, *ideal_loop(inputs, dead_second=True))
+    miss1, miss2, sign = measure.equation_misses(inputs, *ideal_loop(inputs, dead_second=True), G)
     assert miss1 == 0
     assert miss2 > 100
 
 
 def test_doubled_first_integrator_gain_is_caught():
     inputs = tone()
-    miss1, miss2, sign = measure.equation_misses(inputs, *ideal_loop(inputs, k1=0.4))
+    miss1, miss2, sign = measure.equation_misses(inputs, *ideal_loop(inputs, k1=0.4), G)
     assert miss1 > 100
 
 
@@ -242,7 +256,7 @@ def test_wrong_decisions_are_counted():
     total = inputs + 10 * x1 + 10 * x2
     clear = np.where(np.abs(total) > 1.0)[0][:5]
     stream[clear] = -stream[clear]
-    assert measure.equation_misses(inputs, stream, x1, x2)[2] == 5
+    assert measure.equation_misses(inputs, stream, x1, x2, G)[2] == 5
 
 
 # CYCLE COUNT
@@ -270,7 +284,7 @@ def loop_bench_run(count=40, inputs=-0.375, dead_second=False):
 
 def test_loop_bench_holds_an_ideal_loop_over_40_cycles():
     wave, x1 = loop_bench_run()
-    figures = measure.loop_bench_figures(wave, cycles=40)
+    figures = measure.loop_bench_figures(wave, G, cycles=40)
     assert figures["decisions"] == 40
     assert figures["input_fs"] == pytest.approx(-0.375)
     assert figures["equation_misses"] == 0
@@ -280,7 +294,7 @@ def test_loop_bench_holds_an_ideal_loop_over_40_cycles():
 
 def test_loop_bench_catches_a_dead_second_integrator_in_40_cycles():
     wave, x1 = loop_bench_run(dead_second=True)
-    figures = measure.loop_bench_figures(wave, cycles=40)
+    figures = measure.loop_bench_figures(wave, G, cycles=40)
     assert figures["integrator1_misses"] == 0
     assert figures["integrator2_misses"] >= 30
     assert figures["x2_step_mean"] == pytest.approx(0.0, abs=1e-9)
@@ -289,14 +303,15 @@ def test_loop_bench_catches_a_dead_second_integrator_in_40_cycles():
 def test_cycle_count_takes_only_the_first_decisions():
     # 40 decisions at half scale, then 20 at -1 FS that a longer count would see
     wave = loop_run([1, 1, 1, -1] * 10 + [-1] * 20, 0.5)
-    assert measure.convert_figures(wave, cycles=40)["bits_mean_fs"] == pytest.approx(0.5)
-    assert measure.convert_figures(wave, cycles=60)["bits_mean_fs"] == pytest.approx(0.0)
+    assert measure.convert_figures(wave, G, cycles=40)["bits_mean_fs"] == pytest.approx(0.5)
+    assert measure.convert_figures(wave, G, cycles=60)["bits_mean_fs"] == pytest.approx(0.0)
     with pytest.raises(measure.MeasureError, match="only 61 decisions"):
-        measure.convert_figures(wave)
+        measure.convert_figures(wave, G)
 
 
 def test_main_takes_the_cycle_count(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    shutil.copy(SWNET, tmp_path / "cells.spice")
     write_run(tmp_path / "loop.txt", loop_bench_run()[0], measure.BENCHES["loop"][1])
     assert measure.main(["measure.py", "loop", "--cycles", "40"]) == 0
     out = capsys.readouterr().out
@@ -304,6 +319,21 @@ def test_main_takes_the_cycle_count(tmp_path, monkeypatch, capsys):
     assert "equation_misses = 0\n" in out
     assert measure.main(["measure.py", "loop"]) == 1
     assert "only 41 decisions after the reset, 256 needed" in capsys.readouterr().err
+
+
+def test_main_fails_without_a_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    write_run(tmp_path / "loop.txt", loop_bench_run()[0], measure.BENCHES["loop"][1])
+    assert measure.main(["measure.py", "loop", "--cycles", "40"]) == 1
+    assert "no netlist" in capsys.readouterr().err
+
+
+def test_main_reads_the_command_bench_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", SWNET)
+    write_run(tmp_path / "loop.txt", loop_bench_run()[0], measure.BENCHES["loop"][1])
+    assert measure.main(["measure.py", "loop", "--cycles", "40"]) == 0
 
 
 @pytest.mark.parametrize("arguments", [["loop", "--cycles", "forty"], ["loop", "--cycles", "4.5"],

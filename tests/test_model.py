@@ -77,7 +77,8 @@ def test_ideal_loop_obeys_difference_equations():
     loop = demwake.ideal()
     u = swing_tone(512)
     run_ = demwake.simulate(loop, u)
-    assert np.allclose(np.diff(run_["x1"]), loop.k1 * (u[:-1] - run_["v"][:-1]))
+    assert loop.g == pytest.approx(4e-4)
+    assert np.allclose(np.diff(run_["x1"]), loop.k1 * (u[:-1] - run_["v"][:-1]) - loop.g * run_["x2"][:-1])
     assert np.allclose(np.diff(run_["x2"]), loop.k2 * run_["x1"][:-1])
     y = u + 10 * run_["x1"] + 10 * run_["x2"]
     assert np.array_equal(np.where(y >= 0, 1.0, -1.0), run_["v"])
@@ -141,7 +142,7 @@ def test_agreement_copy_offset_by_1e4_reads_under_one_percent():
     loop = fitted_loop()
     u = swing_tone()
     recorded = demwake.simulate(loop, u)
-    figures = run.agreement(loop, u, recorded["v"], recorded["x1"] + 1e-4)
+    figures = run.agreement(loop, u, recorded["v"], recorded["x1"] + 1e-4, recorded["x2"])
     assert figures["ota1_rms_error_pct"] < 1.0
 
 
@@ -150,7 +151,7 @@ def test_agreement_copy_with_comparator_offset_1e4_reads_under_one_percent():
     loop = fitted_loop()
     u = swing_tone()
     copy = demwake.simulate(replace(loop, offset=loop.offset + 1e-4), u, seed=2)
-    figures = run.agreement(loop, u, copy["v"], copy["x1"])
+    figures = run.agreement(loop, u, copy["v"], copy["x1"], copy["x2"])
     assert figures["ota1_rms_error_pct"] < 1.0
 
 
@@ -158,15 +159,15 @@ def test_agreement_catches_doubled_k1():
     loop = fitted_loop()
     u = swing_tone()
     recorded = demwake.simulate(replace(loop, cs1=2 * loop.cs1), u)
-    assert run.agreement(loop, u, recorded["v"], recorded["x1"])["ota1_rms_error_pct"] > 10
+    assert run.agreement(loop, u, recorded["v"], recorded["x1"], recorded["x2"])["ota1_rms_error_pct"] > 10
 
 
 def test_agreement_error_is_absolute_both_ways():
     loop = demwake.ideal()
     u = swing_tone()
     recorded = demwake.simulate(loop, u)
-    high = run.agreement(loop, u, recorded["v"], 1.2 * recorded["x1"])["ota1_rms_error_pct"]
-    low = run.agreement(loop, u, recorded["v"], 0.7 * recorded["x1"])["ota1_rms_error_pct"]
+    high = run.agreement(loop, u, recorded["v"], 1.2 * recorded["x1"], recorded["x2"])["ota1_rms_error_pct"]
+    low = run.agreement(loop, u, recorded["v"], 0.7 * recorded["x1"], recorded["x2"])["ota1_rms_error_pct"]
     assert 0 < high < low and low > 10
 
 
@@ -178,7 +179,19 @@ def test_agreement_refuses_a_run_that_breaks_the_equations():
 
 def test_replay_refuses_unequal_records():
     with pytest.raises(ValueError):
-        demwake.replay(demwake.ideal(), np.zeros(10), np.ones(9))
+        demwake.replay(demwake.ideal(), np.zeros(10), np.ones(9), np.zeros(10))
+    with pytest.raises(ValueError):
+        demwake.replay(demwake.ideal(), np.zeros(10), np.ones(10), np.zeros(9))
+
+
+def test_replay_carries_the_resonator():
+    """A replay without x2 parts from the loop's own x1 by the resonator's drift."""
+    loop = replace(demwake.ideal(), cg=0.1 * demwake.ideal().ci1)
+    u = np.full(64, 0.25)
+    recorded = demwake.simulate(loop, u)
+    held = demwake.replay(loop, u, recorded["v"], recorded["x2"])
+    assert np.allclose(held, recorded["x1"])
+    assert not np.allclose(demwake.replay(loop, u, recorded["v"], np.zeros(64)), recorded["x1"], atol=1e-3)
 
 
 # CAPACITORS FROM THE NETLIST

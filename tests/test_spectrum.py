@@ -166,6 +166,17 @@ def test_lower_gain_raises_inband_noise():
     assert half / unity == pytest.approx(4.0, rel=0.02)
 
 
+def test_resonator_moves_the_zeros_into_the_band():
+    # zeros at 20 kHz/sqrt(3), the in-band optimum of a second-order NTF, which lowers the band's
+    # noise by 3.5 dB
+    resonance = (2 * math.pi * BAND / math.sqrt(3) / FS) ** 2
+    assert spectrum.ntf_power(math.sqrt(resonance), 1.0, resonance) < 1e-3 * spectrum.ntf_power(
+        math.sqrt(resonance), 1.0, 0.0)
+    plain = spectrum.linearized_qnoise_power(0.3, 1.0, FS, BAND)
+    optimum = spectrum.linearized_qnoise_power(0.3, 1.0, FS, BAND, resonance)
+    assert 10 * math.log10(plain / optimum) == pytest.approx(3.52, abs=0.05)
+
+
 @pytest.mark.parametrize("variance, gain", [(0.3, 1.5), (0.3, 0.0), (0.3, -1.0), (0.0, 1.0), (math.nan, 1.0)])
 def test_bad_prediction_inputs_fail(variance, gain):
     with pytest.raises(SpectrumError):

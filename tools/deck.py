@@ -86,9 +86,11 @@ def main(argv):
     bench = argv[1]
     try:
         folder = blocks.environment("SIGNOFF_DIR")
-        reruns = run(folder, bench, blocks.environment("SIGNOFF_HEADER"), blocks.environment("SIGNOFF_NETLIST"))
+        netlist = blocks.environment("SIGNOFF_NETLIST")
+        reruns = run(folder, bench, blocks.environment("SIGNOFF_HEADER"), netlist)
         figures, names = measure.BENCHES[bench]
-        results = figures(measure.read_waveforms(os.path.join(folder, f"{bench}.txt"), names))
+        wave = measure.read_waveforms(os.path.join(folder, f"{bench}.txt"), names)
+        results = figures(wave, measure.resonator_gain(netlist))
     except (blocks.BlockError, measure.MeasureError, OSError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1

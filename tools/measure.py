@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+import netlist as netlist_reader
+
 CYCLES = 256                # decisions counted after the reset is released, unless --cycles says
 BIT_DELAY = 50e-9           # d is read this long after the fall of p1, well after the decision
 CM_BAND = 10e-3
@@ -130,9 +132,12 @@ def differential(wave, plus, minus, edges):
     return sample(wave["time"], wave[plus] - wave[minus], edges)
 
 
-def equation_misses(inputs, stream, x1, x2):
-    """Cycles in which the sampled states break the loop's difference equations (all in Vref)."""
-    step1 = K1 * (inputs[:-1] - stream[:-1])
+def equation_misses(inputs, stream, x1, x2, g):
+    """Cycles in which the sampled states break the loop's difference equations (all in Vref).
+
+    g is the resonator's feedback from x2 into the first integrator, x1[n+1] - x1[n] = k1*(u - v) - g*x2.
+    """
+    step1 = K1 * (inputs[:-1] - stream[:-1]) - g * x2[:-1]
     step2 = K2 * x1[:-1]
     miss1 = np.abs(np.diff(x1) - step1) > STEP_TOLERANCE + STEP_SHARE * np.abs(step1)
     miss2 = np.abs(np.diff(x2) - step2) > STEP_TOLERANCE + STEP_SHARE * np.abs(step2)
@@ -141,14 +146,14 @@ def equation_misses(inputs, stream, x1, x2):
     return int(miss1.sum()), int(miss2.sum()), int(sign.sum())
 
 
-def loop_figures(wave, inputs_from, cycles):
+def loop_figures(wave, inputs_from, cycles, g):
     edges = decisions(wave, cycles)
     vref = reference(wave, edges)
     inputs = differential(wave, inputs_from[0], inputs_from[1], edges) / vref
     stream = bits(wave, edges)
     x1 = differential(wave, "xdut.x1p", "xdut.x1n", edges) / vref
     x2 = differential(wave, "xdut.x2p", "xdut.x2n", edges) / vref
-    miss1, miss2, sign = equation_misses(inputs, stream, x1, x2)
+    miss1, miss2, sign = equation_misses(inputs, stream, x1, x2, g)
     return edges, vref, inputs, stream, x1, x2, {
         "integrator1_misses": float(miss1),
         "integrator2_misses": float(miss2),
@@ -157,8 +162,8 @@ def loop_figures(wave, inputs_from, cycles):
     }
 
 
-def convert_figures(wave, cycles=CYCLES):
-    edges, vref, inputs, stream, x1, x2, misses = loop_figures(wave, ("inp_s", "inn_s"), cycles)
+def convert_figures(wave, g, cycles=CYCLES):
+    edges, vref, inputs, stream, x1, x2, misses = loop_figures(wave, ("inp_s", "inn_s"), cycles, g)
     figures = {
         "mean_error_fs": abs(stream.mean() - inputs.mean()),
         "bits_mean_fs": stream.mean(),
@@ -175,8 +180,8 @@ def peak_ratio(wave, plus, minus, edges):
     return np.max(np.abs(differential(wave, plus, minus, edges) / reference(wave, edges)))
 
 
-def swing_figures(wave, cycles=CYCLES):
-    edges, vref, inputs, stream, x1, x2, misses = loop_figures(wave, ("inp_s", "inn_s"), cycles)
+def swing_figures(wave, g, cycles=CYCLES):
+    edges, vref, inputs, stream, x1, x2, misses = loop_figures(wave, ("inp_s", "inn_s"), cycles, g)
     inside = (wave["time"] >= edges[0]) & (wave["time"] <= edges[-1])
     figures = {
         "ota1_peak_ratio": peak_ratio(wave, "xdut.x1p", "xdut.x1n", edges),
@@ -191,8 +196,8 @@ def swing_figures(wave, cycles=CYCLES):
     return figures
 
 
-def loop_bench_figures(wave, cycles=CYCLES):
-    edges, vref, inputs, stream, x1, x2, misses = loop_figures(wave, ("inp_s", "inn_s"), cycles)
+def loop_bench_figures(wave, g, cycles=CYCLES):
+    edges, vref, inputs, stream, x1, x2, misses = loop_figures(wave, ("inp_s", "inn_s"), cycles, g)
     figures = {
         "decisions": float(edges.size),
         "input_fs": inputs.mean(),
@@ -228,13 +233,16 @@ def wake_figures(wave):
     bias = final_value(current)
     if bias <= 0:
         raise MeasureError("no bias current at the end of the run")
-    return {
+    figures = {
         "bias_settle_us": (settle_time(edges, current, bias, BIAS_BAND * bias) - start) * 1e6,
         "cm1_settle_us": (settle_time(edges, common1, final_value(common1), CM_BAND) - start) * 1e6,
         "cm2_settle_us": (settle_time(edges, common2, final_value(common2), CM_BAND) - start) * 1e6,
         "valid_us": (valid[0] - start) * 1e6,
         "bias_final_ua": bias * 1e6,
     }
+    settled = max(figures["bias_settle_us"], figures["cm1_settle_us"], figures["cm2_settle_us"])
+    figures["valid_after_settled_us"] = figures["valid_us"] - settled
+    return figures
 
 
 LOOP_NODES = ["time", "p1", "rst", "dout", "inp_s", "inn_s", "vrefp_s", "vrefn_s",
@@ -247,6 +255,22 @@ BENCHES = {
     "wake": (wake_figures, ["time", "p1", "en", "valid", "ibias", "xdut.x1p", "xdut.x1n",
                             "xdut.x2p", "xdut.x2n"]),
 }
+
+
+def resonator_gain(path):
+    """g of the switch network in a netlist, at the kit's typical capacitance per area."""
+    try:
+        return netlist_reader.resonator_gain(path)
+    except (netlist_reader.NetlistError, OSError) as error:
+        raise MeasureError(str(error))
+
+
+def run_netlist(folder):
+    """The netlist that signoff simulated: a command bench's, or the cells of a deck's run folder."""
+    path = os.environ.get("SIGNOFF_NETLIST") or os.path.join(folder, "cells.spice")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no netlist to read the resonator from")
+    return path
 
 
 def cycle_count(text):
@@ -274,7 +298,10 @@ def main(argv):
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        results = figures(read_waveforms(os.path.join(folder, bench + ".txt"), names), **options)
+        wave = read_waveforms(os.path.join(folder, bench + ".txt"), names)
+        if bench != "wake":
+            options["g"] = resonator_gain(run_netlist(folder))
+        results = figures(wave, **options)
     except MeasureError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
