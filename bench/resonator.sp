@@ -46,11 +46,14 @@ rv2p vcmi v2p 1k
 rv2n vcmi v2n 1k
 
 * MACRO WITHOUT OTA2 AND ITS LATCH OUTPUTS
+* The comparator loads the summer with its clock held high, in reset. Clocked, it decides by x2's sign,
+* and its kickback reaches Cs1 through the summer and the input: a charge that follows v, which in the
+* loop is part of the DAC step but here read as 30% of g at ff_hot.
 xbias vdda 0 iref pd vbp1 vbp2 vbpc bias
 xota1 vdda 0 v1n v1p x1p x1n vcm vbp1 vbpc iref ck1 ck1b ck2 ck2b pd cm1 cm1 rsta rstb ota1
 xswnet vdda 0 inp inn x1p x1n x2p x2n v1p v1n v2p v2n sp sn vrefp vrefn vcm vcmi
 + p1 p1d p2 p2d d db rst rsta rstb ck1 ck1b ck2 ck2b ckc dout swnet
-xcomp vdda 0 sp sn ckc dq dqb comp
+xcomp vdda 0 sp sn vdda dq dqb comp
 cdout dout 0 20f
 
 * WIRE LOADS
