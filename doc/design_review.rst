@@ -3,8 +3,9 @@ Design review
 
 The architecture was reviewed before any circuit work by reviewers who had only the requirements
 and the architecture. They worked failing cases through it by hand and with short runs of the ideal
-loop. A second reading of the architecture added S1 and S2, and a review of the first whole circuit
-added DR11 to DR14. Each finding below was fixed in the
+loop. A second reading of the architecture added S1 and S2, a review of the first whole circuit
+added DR11 to DR14, and a review of the second plan (NTF zero, chopped OTA1, sleep and wake) added
+DR15 to DR21. Each finding below was fixed in the
 architecture or in the circuit, and each names the test or run that covers it. "Now" means that the
 test exists and runs in CI or was run by hand as stated. "Waits" means that the part it needs is not
 built yet, and the case stands in ``signoff/pending``.
@@ -163,3 +164,47 @@ built yet, and the case stands in ``signoff/pending``.
        loop's speed in p2 (``doc/failures/settling-low-supply.md``).
      - Now: the row ``ota1_settling`` at every corner and ``ota1_settling_low_supply`` at ff, 85 C
        and 1.08 V, on the extracted OTA1.
+   * - DR16
+     - high
+     - Nothing saw the resonator's sign. The model found capacitors by name, and g*x2 (about 2e-4
+       Vref a cycle) lies far below the loop-equation band. Cg wired on the same side gives real
+       NTF zeros and about 81 dB in the ideal loop, near the 78 dB model row once noise is added.
+     - The model takes Cg's size and sign from the switches on its plates (``tools/netlist.py``)
+       and fails on any other wiring. The loop equations of the model and of ``tools/measure.py``
+       carry -g*x2[n] with g from that reading.
+     - Now: the row ``model_ideal_sqnr`` holds the model's SQNR with the netlist's coefficients,
+       ideal OTAs, no noise and no offset to 86.5 dB, and the row ``resonator_gain`` holds g from
+       ``bench/resonator.sp`` on transistors to 3e-4 to 5e-4. The planted fault
+       ``tests/faults/cg_same_side.patch`` must fail ``model_ideal_sqnr``. Unit tests in
+       ``tests/test_netlist.py`` cover the crossed and same-side wiring and six other wirings.
+   * - DR17
+     - medium
+     - With OTA1 chopped at the start of p1, x1[n] and x1[n+1] lie in opposite chop states, so each
+       sampled step carries 1.8 times OTA1's offset with alternating sign, which a sound circuit with
+       a 7 mV offset would show as loop-equation misses.
+     - The loop-equation checks compare two-cycle sums, where the alternation cancels.
+     - Waits for the chopper.
+   * - DR18
+     - medium
+     - The plan's noise budget used tt's kT/C at ff_hot. With Cs1 at 1.5 pF the sum gives 86.3 dB at
+       ff_hot, and the model read up to 0.6 dB below its own sum with about 1 dB of seed spread.
+     - Cs1 about 1.9 pF and Ci1 about 9.5 pF come with the chopper. The model's figure is judged
+       over three seeds with each source's in-band noise printed.
+     - Now: the model bench runs seeds 1 to 3 with both comparator offset signs, reports the worst
+       as ``model.sndr_db``, and prints each source's in-band noise at the input by removal
+       (``model.noise_*_uv``). The larger Cs1 waits for the chopper.
+   * - DR19
+     - medium
+     - The chopper, the divider and Cg's switches add devices and a settling event to every
+       whole-circuit cycle, perhaps 20 to 30% of the CPU of a run, near the 12,000 s budget.
+     - The rate of one chopped 40-cycle loop run is measured before the chopper lands.
+     - Waits for the chopper. Cg's twelve switches left the 40-cycle loop run at tt at 104 s of
+       CPU against 105 s before.
+   * - DR20
+     - medium
+     - The chop clock's source and reset state were open. A divider that the operating point leaves
+       at mid-rail turns both chopper phases half on, and an unknown first state flips the sign of
+       the chopper bench's mean.
+     - A divide-by-two in the switch network, clocked by p1, held by rsta, with non-overlapping
+       phases, printed by the benches at the operating point, in power-down and in reset.
+     - Waits for the chopper.
