@@ -22,6 +22,11 @@ rpd pd_s pd 50
 vrst rst_s 0 pwl(0 {vdd} 778.25n {vdd} 778.75n 0)
 rrst rst_s rst 50
 
+* SUMMER START
+* The summer nodes start at vcmi, where each p2 leaves them. In p1 they reach only capacitors, the
+* comparator's gates and an open switch, so without this the operating point rests on picoamps of leakage.
+.ic v(xdut.sp)=0.35 v(xdut.sn)=0.35
+
 * MACRO
 rinp inp_s inp 1k
 rinn inn_s inn 1k
