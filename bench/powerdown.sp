@@ -30,6 +30,12 @@ cdout dout 0 20f
 * it failed at tt. 1 Tohm from every node gives them one, at about 1 pA each.
 .options rshunt=1e12
 
+* MACRO START
+* The same holds for the integrators' and the summer's plates, which reach only capacitors and open
+* switches. They start where the integrator reset holds them, at vcmi and vcm.
+.ic v(xdut.sp)=0.35 v(xdut.sn)=0.35 v(xdut.v1p)=0.35 v(xdut.v1n)=0.35 v(xdut.v2p)=0.35 v(xdut.v2n)=0.35
+.ic v(xdut.x1p)=0.55 v(xdut.x1n)=0.55 v(xdut.x2p)=0.55 v(xdut.x2n)=0.55
+
 .control
 set num_threads=1
 save i(vdda) iref pd rst valid

@@ -14,9 +14,3 @@ rpd pd_drive pd 2k
 rrst rst_drive rst 2k
 rvalid valid_drive valid 2k
 cvalid valid 0 10f
-
-* MACRO START
-* With pd and rst low at the operating point, the integrators' and the summer's plates reach only
-* capacitors and open switches. They start where the integrator reset holds them, at vcmi and vcm.
-.ic v(xdut.sp)=0.35 v(xdut.sn)=0.35 v(xdut.v1p)=0.35 v(xdut.v1n)=0.35 v(xdut.v2p)=0.35 v(xdut.v2n)=0.35
-.ic v(xdut.x1p)=0.55 v(xdut.x1n)=0.55 v(xdut.x2p)=0.55 v(xdut.x2n)=0.55
