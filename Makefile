@@ -38,7 +38,7 @@ extracted: layout
 
 # each block's shortest bench once at the corners of bench/crossings.toml, outside CI
 CROSSINGS := bench/crossings.toml
-CROSSING_BENCHES := ota1_dc stability settling comp comp_offset switches wake loop
+CROSSING_BENCHES := ota1_dc stability settling comp comp_offset switches resonator wake loop
 
 crossings: rtl
 	@mkdir -p build/crossings

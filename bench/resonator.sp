@@ -71,8 +71,9 @@ cw_ck1 ck1 0 50f
 cw_ck2 ck2 0 50f
 cw_ckc ckc 0 10f
 
-* LATCH START
-.ic v(dq)=0 v(dqb)={vdd}
+* LATCH AND SUMMER START
+* The summer nodes reach only capacitors and open switches in p1, so they start at vcmi, where p2 leaves them.
+.ic v(dq)=0 v(dqb)={vdd} v(sp)=0.35 v(sn)=0.35
 
 .control
 set num_threads=1
