@@ -36,7 +36,7 @@ xccp outp cmfb cap_cmim w=38u l=38u                                      ; 2.2 p
 xccn outn cmfb cap_cmim w=38u l=38u
 
 * CMFB SWITCHED CAPACITORS
-* Each is refreshed to vcm - vbp in p2 and shared with the sense capacitors in p1, while OTA1 only holds.
+* Each is refreshed to vcm - cmref in p2 and shared with the sense capacitors in p1, while OTA1 only holds.
 * The 1 um gates take about 24 ns of R*C at ss_cold, which slows only the CMFB's convergence over cycles.
 * 2 and 3 um gates coupled more of each p2 edge into cmfb and left OTA1 short of settling at ff_hot.
 xcsp ap bp cap_cmim w=16u l=16u
@@ -47,16 +47,16 @@ xsbpn bp p1 cmfb vss sg13_lv_nmos w=1u l=0.13u
 xsbpp bp p1b cmfb vdd sg13_lv_pmos w=1u l=0.13u
 xrapn ap p2 vcm vss sg13_lv_nmos w=1u l=0.13u
 xrapp ap p2b vcm vdd sg13_lv_pmos w=1u l=0.13u
-xrbpn bp p2 vbp vss sg13_lv_nmos w=1u l=0.13u
-xrbpp bp p2b vbp vdd sg13_lv_pmos w=1u l=0.13u
+xrbpn bp p2 cmref vss sg13_lv_nmos w=1u l=0.13u
+xrbpp bp p2b cmref vdd sg13_lv_pmos w=1u l=0.13u
 xsann an p1 outn vss sg13_lv_nmos w=1u l=0.13u
 xsanp an p1b outn vdd sg13_lv_pmos w=1u l=0.13u
 xsbnn bn p1 cmfb vss sg13_lv_nmos w=1u l=0.13u
 xsbnp bn p1b cmfb vdd sg13_lv_pmos w=1u l=0.13u
 xrann an p2 vcm vss sg13_lv_nmos w=1u l=0.13u
 xranp an p2b vcm vdd sg13_lv_pmos w=1u l=0.13u
-xrbnn bn p2 vbp vss sg13_lv_nmos w=1u l=0.13u
-xrbnp bn p2b vbp vdd sg13_lv_pmos w=1u l=0.13u
+xrbnn bn p2 cmref vss sg13_lv_nmos w=1u l=0.13u
+xrbnp bn p2b cmref vdd sg13_lv_pmos w=1u l=0.13u
 
 * HOLDING LOAD
 * A differential capacitor joins the outputs in p1 only, which brings the holding phase's crossover down to
@@ -67,11 +67,23 @@ xhnn outn p1 hn vss sg13_lv_nmos w=20u l=0.13u
 xhnp outn p1b hn vdd sg13_lv_pmos w=20u l=0.13u
 xch hp hn cap_cmim w=14u l=14u                                            ; 0.29 pF
 
+* CMFB REFERENCE
+* Half an output branch, with its sinks split between dp and dn and its source diode-connected through the
+* cascodes. cmref is the gate voltage at which the sources carry what the NMOS side sinks, and both the preset
+* and the switched capacitors' refresh use it. With vbp in its place, 7 to 13 mV lower, the output common mode
+* stepped by 15 to 60 mV when rst fell and took microseconds to return.
+xrefmp refsink dp vss vss sg13_lv_nmos w=4u l=2.5u ng=2
+xrefmn refsink dn vss vss sg13_lv_nmos w=4u l=2.5u ng=2
+xrefnc cmref vbnc refsink vss sg13_lv_nmos w=20u l=0.7u ng=4
+xrefpc cmref vbpc reftop vdd sg13_lv_pmos w=24u l=0.5u ng=6
+xrefsrc reftop cmref vdd vdd sg13_lv_pmos w=148u l=2.5u ng=37             ; 22 uA
+
 * CMFB PRESET
 * While the integrators are reset their outputs are held at vcm, which hides the common-mode error from the
-* CMFB. Holding cmfb at vbp then leaves every CMFB capacitor at its steady charge when rst falls.
-xprn cmfb rst vbp vss sg13_lv_nmos w=1u l=0.13u
-xprp cmfb rstb vbp vdd sg13_lv_pmos w=1u l=0.13u
+* CMFB. Holding cmfb at cmref then leaves every CMFB capacitor near its steady charge when rst falls.
+* The switch is wide because it passes about 0.6 V at ss_cold and must move 14 pF while the bias starts.
+xprn cmfb rst cmref vss sg13_lv_nmos w=8u l=0.13u ng=4
+xprp cmfb rstb cmref vdd sg13_lv_pmos w=8u l=0.13u ng=4
 
 * POWER DOWN
 xpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -27,28 +27,33 @@ DEVICES = {
     "xsrcn": ("pmos", "tn", "cmctl", "vdd", 296, 2.5, 74, 2),
     "xcaspp": ("pmos", "outp", "vbpc", "tp", 48, 0.5, 12, 2),
     "xcaspn": ("pmos", "outn", "vbpc", "tn", 48, 0.5, 12, 2),
+    "xrefmp": ("nmos", "refsink", "dp", "vss", 4, 2.5, 2, 1),
+    "xrefmn": ("nmos", "refsink", "dn", "vss", 4, 2.5, 2, 1),
+    "xrefnc": ("nmos", "cmref", "vbnc", "refsink", 20, 0.7, 4, 2),
+    "xrefpc": ("pmos", "cmref", "vbpc", "reftop", 24, 0.5, 6, 3),
+    "xrefsrc": ("pmos", "reftop", "cmref", "vdd", 148, 2.5, 37, 1),
     "xsapn": ("nmos", "ap", "p1", "outp", 1, 0.13, 1, 1),
     "xsapp": ("pmos", "ap", "p1b", "outp", 1, 0.13, 1, 1),
     "xsbpn": ("nmos", "bp", "p1", "cmfb", 1, 0.13, 1, 1),
     "xsbpp": ("pmos", "bp", "p1b", "cmfb", 1, 0.13, 1, 1),
     "xrapn": ("nmos", "ap", "p2", "vcm", 1, 0.13, 1, 1),
     "xrapp": ("pmos", "ap", "p2b", "vcm", 1, 0.13, 1, 1),
-    "xrbpn": ("nmos", "bp", "p2", "vbp", 1, 0.13, 1, 1),
-    "xrbpp": ("pmos", "bp", "p2b", "vbp", 1, 0.13, 1, 1),
+    "xrbpn": ("nmos", "bp", "p2", "cmref", 1, 0.13, 1, 1),
+    "xrbpp": ("pmos", "bp", "p2b", "cmref", 1, 0.13, 1, 1),
     "xsann": ("nmos", "an", "p1", "outn", 1, 0.13, 1, 1),
     "xsanp": ("pmos", "an", "p1b", "outn", 1, 0.13, 1, 1),
     "xsbnn": ("nmos", "bn", "p1", "cmfb", 1, 0.13, 1, 1),
     "xsbnp": ("pmos", "bn", "p1b", "cmfb", 1, 0.13, 1, 1),
     "xrann": ("nmos", "an", "p2", "vcm", 1, 0.13, 1, 1),
     "xranp": ("pmos", "an", "p2b", "vcm", 1, 0.13, 1, 1),
-    "xrbnn": ("nmos", "bn", "p2", "vbp", 1, 0.13, 1, 1),
-    "xrbnp": ("pmos", "bn", "p2b", "vbp", 1, 0.13, 1, 1),
+    "xrbnn": ("nmos", "bn", "p2", "cmref", 1, 0.13, 1, 1),
+    "xrbnp": ("pmos", "bn", "p2b", "cmref", 1, 0.13, 1, 1),
     "xhpn": ("nmos", "outp", "p1", "hp", 20, 0.13, 10, 10),
     "xhpp": ("pmos", "outp", "p1b", "hp", 20, 0.13, 10, 10),
     "xhnn": ("nmos", "outn", "p1", "hn", 20, 0.13, 10, 10),
     "xhnp": ("pmos", "outn", "p1b", "hn", 20, 0.13, 10, 10),
-    "xprn": ("nmos", "cmfb", "rst", "vbp", 1, 0.13, 1, 1),
-    "xprp": ("pmos", "cmfb", "rstb", "vbp", 1, 0.13, 1, 1),
+    "xprn": ("nmos", "cmfb", "rst", "cmref", 8, 0.13, 4, 4),
+    "xprp": ("pmos", "cmfb", "rstb", "cmref", 8, 0.13, 4, 4),
     "xpdp": ("pmos", "pdb", "pd", "vdd", 1, 0.13, 1, 1),
     "xpdn": ("nmos", "pdb", "pd", "vss", 0.5, 0.13, 1, 1),
     "xoff": ("pmos", "cmctl", "pdb", "vdd", 2, 0.13, 1, 1),
@@ -71,14 +76,15 @@ CAPS = {
 GROUPS = [
     ("ntap", "vdd", [
         (("xsrcp", "xsrcn"), 7, "vdd"),
-        (("xcaspp", "xcaspn", "xtail"), 1, "vdd"),
+        (("xrefsrc",), 3, "vdd"),
+        (("xcaspp", "xcaspn", "xtail", "xrefpc"), 1, "vdd"),
     ]),
     ("ntap", "tail", [
         (("xinp", "xinn"), 4, "tail"),
     ]),
     ("ptap", "vss", [
-        (("xcasnp", "xcasnn"), 1, "vss"),
-        (("xdp", "xdn", "xmp", "xmn"), 2, "vss"),
+        (("xcasnp", "xcasnn", "xrefnc"), 1, "vss"),
+        (("xdp", "xdn", "xmp", "xmn", "xrefmp", "xrefmn"), 2, "vss"),
         (("xhpn", "xsapn", "xrapn", "xsbpn", "xrbpn", "xprn", "xpdn",
           "xrbnn", "xsbnn", "xrann", "xsann", "xhnn"), 1, None),
     ]),
@@ -92,6 +98,7 @@ GROUPS = [
 SPINES = {
     "outp": [-39.6], "outn": [39.6], "cmfb": [-38.9, 38.9], "ap": [-38.2], "an": [38.2],
     "bp": [-37.5], "bn": [37.5], "hp": [-11.0], "hn": [11.0],
+    "cmref": [-12.0, 12.0], "reftop": [-13.0], "refsink": [13.0],
     "tail": [-1.0, 1.0], "dp": [-2.0], "dn": [2.0], "sp": [-3.0], "sn": [3.0], "tp": [-4.0], "tn": [4.0],
     "vdd": [-5.0, 5.0], "vss": [-6.0, 6.0], "cmctl": [-7.0, 7.0], "vbp": [-8.0, 8.0],
     "vbpc": [-9.0, 9.0], "vbnc": [-9.0, 9.0], "inp": [-10.0], "inn": [10.0],
@@ -198,7 +205,8 @@ def centroid(devices, rows):
     """Units in raster order over the first half of the rows, point-reflected into the second half.
 
     With an odd count of units a device can't be common-centroid, and the reflection then swaps each device
-    for its partner of the other side, which keeps the pair mirror-symmetric and interdigitated.
+    for its partner of the other side, which keeps the pair mirror-symmetric and interdigitated. A device
+    alone in its rows keeps its odd unit in the middle.
     """
     counts = {name: DEVICES[name][6] // DEVICES[name][7] for name in devices}
     swap = any(count % 2 for count in counts.values())
@@ -213,7 +221,7 @@ def centroid(devices, rows):
             half_counts[other] = count - half_counts[name]
             spare = 1 - spare
         else:
-            assert count % 2 == 0, f"{name} needs an even number of units"
+            assert count % 2 == 0 or len(counts) == 1, f"{name} needs an even number of units"
             half_counts[name] = count // 2
     left = dict(half_counts)
     half = []
@@ -221,7 +229,8 @@ def centroid(devices, rows):
         name = max(left, key=lambda n: (left[n] / max(half_counts[n], 1), -list(left).index(n)))
         half.append(name)
         left[name] -= 1
-    cells = half + [partner(name) if swap else name for name in half[::-1]]
+    middle = [name for name, count in counts.items() if count % 2 and partner(name) == name]
+    cells = half + middle + [partner(name) if swap else name for name in half[::-1]]
 
     # rows of one length, or one unit longer in pairs of rows placed symmetrically about the middle
     short, extra = divmod(len(cells), rows)
