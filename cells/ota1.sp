@@ -68,13 +68,14 @@ xhnp outn p1b hn vdd sg13_lv_pmos w=20u l=0.13u
 xch hp hn cap_cmim w=14u l=14u                                            ; 0.29 pF
 
 * CMFB REFERENCE
-* Half an output branch, with its sinks split between dp and dn and its source diode-connected through the
-* cascodes. cmref is the gate voltage at which the sources carry what the NMOS side sinks, and both the preset
-* and the switched capacitors' refresh use it. With vbp in its place, 7 to 13 mV lower, the output common mode
+* Half an output branch, its sinks split between dp and dn, its source diode-connected through the cascodes.
+* cmref is the gate voltage at which the sources carry what the NMOS side sinks, and it is both the preset and
+* the switched capacitors' reference. With vbp there instead, 6 to 13 mV lower, the output common mode
 * stepped by 15 to 60 mV when rst fell and took microseconds to return.
 xrefmp refsink dp vss vss sg13_lv_nmos w=4u l=2.5u ng=2
 xrefmn refsink dn vss vss sg13_lv_nmos w=4u l=2.5u ng=2
-xrefnc cmref vbnc refsink vss sg13_lv_nmos w=20u l=0.7u ng=4
+xrefsw refcas pdb refsink vss sg13_lv_nmos w=4u l=0.13u ng=2              ; cuts 37 nA of copied tail leakage in power-down
+xrefnc cmref vbnc refcas vss sg13_lv_nmos w=20u l=0.7u ng=4
 xrefpc cmref vbpc reftop vdd sg13_lv_pmos w=24u l=0.5u ng=6
 xrefsrc reftop cmref vdd vdd sg13_lv_pmos w=148u l=2.5u ng=37             ; 22 uA
 

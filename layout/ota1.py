@@ -29,7 +29,8 @@ DEVICES = {
     "xcaspn": ("pmos", "outn", "vbpc", "tn", 48, 0.5, 12, 2),
     "xrefmp": ("nmos", "refsink", "dp", "vss", 4, 2.5, 2, 1),
     "xrefmn": ("nmos", "refsink", "dn", "vss", 4, 2.5, 2, 1),
-    "xrefnc": ("nmos", "cmref", "vbnc", "refsink", 20, 0.7, 4, 2),
+    "xrefsw": ("nmos", "refcas", "pdb", "refsink", 4, 0.13, 2, 2),
+    "xrefnc": ("nmos", "cmref", "vbnc", "refcas", 20, 0.7, 4, 2),
     "xrefpc": ("pmos", "cmref", "vbpc", "reftop", 24, 0.5, 6, 3),
     "xrefsrc": ("pmos", "reftop", "cmref", "vdd", 148, 2.5, 37, 1),
     "xsapn": ("nmos", "ap", "p1", "outp", 1, 0.13, 1, 1),
@@ -85,7 +86,7 @@ GROUPS = [
     ("ptap", "vss", [
         (("xcasnp", "xcasnn", "xrefnc"), 1, "vss"),
         (("xdp", "xdn", "xmp", "xmn", "xrefmp", "xrefmn"), 2, "vss"),
-        (("xhpn", "xsapn", "xrapn", "xsbpn", "xrbpn", "xprn", "xpdn",
+        (("xhpn", "xsapn", "xrapn", "xsbpn", "xrbpn", "xprn", "xpdn", "xrefsw",
           "xrbnn", "xsbnn", "xrann", "xsann", "xhnn"), 1, None),
     ]),
     ("ntap", "vdd", [
@@ -98,7 +99,7 @@ GROUPS = [
 SPINES = {
     "outp": [-39.6], "outn": [39.6], "cmfb": [-38.9, 38.9], "ap": [-38.2], "an": [38.2],
     "bp": [-37.5], "bn": [37.5], "hp": [-11.0], "hn": [11.0],
-    "cmref": [-12.0, 12.0], "reftop": [-13.0], "refsink": [13.0],
+    "cmref": [-12.0, 12.0], "reftop": [-13.0], "refsink": [13.0], "refcas": [23.0],
     "tail": [-1.0, 1.0], "dp": [-2.0], "dn": [2.0], "sp": [-3.0], "sn": [3.0], "tp": [-4.0], "tn": [4.0],
     "vdd": [-5.0, 5.0], "vss": [-6.0, 6.0], "cmctl": [-7.0, 7.0], "vbp": [-8.0, 8.0],
     "vbpc": [-9.0, 9.0], "vbnc": [-9.0, 9.0], "inp": [-10.0], "inn": [10.0],
