@@ -27,6 +27,11 @@ them against the input.
 The band of 0.5 was met at ss_cold only because no cycle of the earlier trajectory fell between
 about 18 and 30 mV at a large kick.
 
-Fix: open. It lies in the circuit, not in the bench. Two directions, neither tried: less kickback
-from the comparator's input pair (its drains isolated from the summer), and a faster return of OTA1's
-output common mode after the reset.
+Fix: the large kicks came while OTA1's output common mode was still far from vcm after the reset.
+With OTA1's CMFB preset and reference taken from a copy of its output branch
+(`cmfb-preset-reference.md`), the output common mode starts at vcm, and the loop bench at ss_cold
+read 0 misses again on the merged circuit (x2_step_mean 0.052929). The kickback itself is not
+mended: the comparator's input pair still kicks the floating summer at each decision, and a
+decision within a few tens of millivolts of the threshold can still flip while OTA1's common mode is
+away from vcm. Two directions are left untried: a comparator whose input pair cannot reach the
+summer (a preamplifier, or the pair's drains isolated), and a larger summer capacitance.
