@@ -74,7 +74,7 @@ xch hp hn cap_cmim w=14u l=14u                                            ; 0.29
 * stepped by 15 to 60 mV when rst fell and took microseconds to return.
 xrefmp refsink dp vss vss sg13_lv_nmos w=4u l=2.5u ng=2
 xrefmn refsink dn vss vss sg13_lv_nmos w=4u l=2.5u ng=2
-xrefsw refcas pdb refsink vss sg13_lv_nmos w=4u l=0.13u ng=2              ; cuts 37 nA of copied tail leakage in power-down
+xrefsw refcas pdb refsink vss sg13_lv_nmos w=4u l=0.13u ng=2              ; open in power-down, where the copy drew 37 nA at ff_hot
 xrefnc cmref vbnc refcas vss sg13_lv_nmos w=20u l=0.7u ng=4
 xrefpc cmref vbpc reftop vdd sg13_lv_pmos w=24u l=0.5u ng=6
 xrefsrc reftop cmref vdd vdd sg13_lv_pmos w=148u l=2.5u ng=37             ; 22 uA
