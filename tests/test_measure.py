@@ -184,6 +184,22 @@ def test_garbled_file_fails(case):
         measure.read_waveforms(os.path.join(CASES, case), ["time", "p1"])
 
 
+def test_repeated_time_keeps_the_last_row(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time p1\n 0 0\n 1e-9 0.5\n 1e-9 0.6\n 2e-9 1.2\n")
+    wave = measure.read_waveforms(str(path), ["time", "p1"])
+    assert list(wave["time"]) == [0, 1e-9, 2e-9]
+    assert list(wave["p1"]) == [0, 0.6, 1.2]
+
+
+@pytest.mark.parametrize("text", [" time p1\n 0 0\n 2e-9 0.5\n 1e-9 0.6\n", " time p1\n 1e-9 0\n 1e-9 0.5\n"])
+def test_time_running_backwards_or_standing_fails(tmp_path, text):
+    path = tmp_path / "run.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_waveforms(str(path), ["time", "p1"])
+
+
 def test_missing_column_fails(tmp_path):
     names = ["time", "p1", "rst"]
     write_run(tmp_path / "run.txt", loop_run([1] * 256, 0.0), names)

@@ -60,11 +60,19 @@ def read_table(path, names, least_rows=1):
 
 
 def read_waveforms(path, names):
-    """Columns of a transient run's wrdata file, whose time increases."""
+    """Columns of a transient run's wrdata file, whose time never decreases.
+
+    At a breakpoint ngspice can take a step shorter than wrdata prints, which shows as a repeated
+    time. Of such rows the last is kept.
+    """
     columns = read_table(path, names, least_rows=2)
-    if np.any(np.diff(columns["time"]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return columns
+    step = np.diff(columns["time"])
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    keep = np.append(step > 0, True)
+    if keep.sum() < 2:
+        raise MeasureError(f"{path}: fewer than two distinct times")
+    return {name: values[keep] for name, values in columns.items()}
 
 
 # EDGES AND SAMPLES
