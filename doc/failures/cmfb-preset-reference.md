@@ -36,7 +36,9 @@ The copy must be close. At ss_cold every millivolt between cmref and the settled
 of output common mode at the release, from the reset switches' resistance and the gate load. A quarter
 copy would need 18.5 source fingers, and in an OTA1-alone deck at the three corners 18 fingers put cmref
 1.5 to 2.8 mV low and 19 fingers 1.0 to 1.4 mV high. The half copy, on the final extraction in the same
-deck, lies 0.1 mV (tt), 0.2 mV (ss_cold) and 0.6 mV (ff_hot) from the settled cmfb.
+deck, lies 0.1 mV (tt), 0.2 mV (ss_cold) and 0.6 mV (ff_hot) from the settled cmfb. Two mismatch draws
+of the whole circuit at ss_cold (scratch wake deck, seeds 2 and 3) had OTA1's common mode settled at 2.24
+and 2.04 us, with steps of 3 and 2 mV at the release.
 
 Tries on the wake bench in the scratch deck (the earlier extraction with the new devices added from the
 schematic), giving the time at which OTA1's common mode last left its band:
