@@ -2,6 +2,10 @@ Demwake loop: -0.375 FS DC input, loop equations over 40 cycles
 .include cells/demwake.sp
 .include bench/running.inc
 
+* The loop equations hold each cycle to a band of 0.01 Vref plus 10% of its step, which a relaxed time step
+* does not reach (tools/deck.py has the check on convert), so this short deck runs at trtol = 25 as well.
+.options trtol=25
+
 * Off the simple patterns of half scale and zero, so that x2 steps in most cycles.
 vinp inp_s 0 0.40
 vinn inn_s 0 0.70

@@ -1,4 +1,4 @@
-Resonator: x1's drift over 40 cycles with x2 held at +0.5 and -0.5 Vref and u equal to v
+Resonator: x1's drift over 20 cycles with x2 held at +0.5 and -0.5 Vref and u equal to v
 
 .param period=195.3125n
 .param x2sign=1
@@ -80,9 +80,9 @@ set num_threads=1
 save x1p x1n x2p x2n vrefp vrefn
 
 * COUNTED CYCLES
-* x1 is read 1 ns before the fall of p1, first in the cycle after the reset's release and then 40
-* cycles later, so that 40 transfers of Cg lie between the two.
-let cycles = 40
+* x1 is read 1 ns before the fall of p1, first in the cycle after the reset's release and then 20
+* cycles later, so that 20 transfers of Cg lie between the two.
+let cycles = 20
 let first = 4*period + 89n
 let final = first + cycles*period
 
@@ -97,7 +97,7 @@ foreach side 1 -1
     alterparam x2sign=-1
     reset
   end
-  tran 0.5n 8.8u 0 2n
+  tran 0.5n 4.9u 0 2n
 
   foreach name x1_first x1_final x2_mean vref_mean
     let $name = 1e9

@@ -1,7 +1,7 @@
 OTA1 settling: largest DAC step k1*(u - v), |u - v| = 2, x1 at the fall of p2 against a long p2
 
 .param period=195.3125n
-.param held=21
+.param held=11
 .param hold=1.5u
 .param odd={held - 2*floor(held/2)}
 .param start={(held - 1)*period}
@@ -91,9 +91,12 @@ foreach name settle_10pct_away settle_10pct_toward settle_1e4_away settle_1e4_to
 end
 
 * STEPS
-* The held cycle comes 16 cycles after the reset, when OTA1's output common mode has settled at ss_cold.
-foreach held 21 22
-  if $held > 21
+* The held cycle comes 6 cycles after the reset. OTA1's output common mode has then settled within 2 mV at
+* ss_cold, since its CMFB preset is the gate voltage the loop settles to. Held 16 cycles after the reset, as
+* before that preset, the residuals read 2.44e-5, 1.52e-5, 3.61e-5 and 5.31e-5 at tt, ss_cold, ff_hot and
+* ff_hot at 1.08 V, against 2.36e-5, 1.55e-5, 3.46e-5 and 5.49e-5 from cycle 11.
+foreach held 11 12
+  if $held > 11
     alterparam held=$held
     reset
   end
@@ -142,7 +145,7 @@ foreach held 21 22
 
   let residual = (at_fall - settled)/step
   let drift = (at_last - at_late)/step
-  if $held = 21
+  if $held = 11
     let residual_away = residual
     let step_away = step
     let drift_away = drift

@@ -55,4 +55,5 @@ def test_rerun_only_on_a_collapse(tmp_path, monkeypatch):
 def test_main_fails_without_the_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert deck.main(["deck.py", "convert"]) == 1
-    assert deck.main(["deck.py", "swing"]) == 2
+    assert deck.main(["deck.py", "swing"]) == 1
+    assert deck.main(["deck.py", "power"]) == 2

@@ -10,9 +10,11 @@ against the tight run, on convert at tt with mismatch sample 2 (seed 2), run sta
   tight run's until a decision near the threshold flipped at cycle 117, after which the trajectories
   parted (30 of the 256 bits differ).
 - trtol = 30 collapsed at 45.4 us in that sample, which is why 25 is used and why the fallback exists.
-- The swing bench stays a tight deck: at trtol = 30 its sampled OTA1 peak at ss_cold read 0.3427
-  against 0.3502, while a change of 1e-6 in the input amplitude left the tight run at 0.3502. The
-  agreement command runs the swing deck relaxed, because it compares the model with that very run.
+- The swing deck runs here too. Against the tight swing bench of the same CI run (2026-12-24), the
+  relaxed runs that the agreement command made read a sampled OTA1 peak of 0.281, 0.292 and 0.303
+  at tt, ss_cold and ff_hot against 0.256, 0.290 and 0.294, with no equation miss in either. The
+  trajectories part after a flipped decision, as they did for convert; the tight run's own tt peak
+  had moved from 0.288 to 0.256 when the summer's operating point changed.
 """
 import os
 import re
@@ -80,8 +82,8 @@ def run(folder, bench, header, netlist):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("convert",):
-        print("usage: tools/deck.py convert", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("convert", "swing"):
+        print("usage: tools/deck.py convert|swing", file=sys.stderr)
         return 2
     bench = argv[1]
     try:

@@ -10,17 +10,21 @@ integrators in reset and then raises valid. The targets are 78 dB SNDR, valid ou
 enable, and microamps asleep.
 
 ```
- inp/inn ─┬─► Cs1 ─► OTA1 (Ci1) ─ x1 ─┬─► Cs2 ─► OTA2 (Ci2) ─ x2 ─┐
-  (1 kohm) │    ▲                      │                          │
-          │  DAC: vrefp/vrefn by d    └──────────► Cf1 ──┐       │
-          └──────────────────────────────────────► Cf0 ──┼── Cf2 ┘
+ inp/inn ─┬─► Cs1 ─► OTA1 (Ci1) ─ x1 ─┬─► Cs2 ─► OTA2 (Ci2) ─ x2 ─┬─┐
+  (1 kohm) │    ▲      ▲               │                            │ │
+          │  DAC: vrefp/vrefn by d    └──────────► Cf1 ──┐         │ │
+          │            └─────────────── Cg, crossed ◄─────┼─────────┘ │
+          └──────────────────────────────────────► Cf0 ──┼── Cf2 ◄───┘
                                                          ▼
                                      StrongARM + NOR latch ─► d ─► dout
  iref ─► bias ─► OTA1, OTA2                en ─► sequencer ─► pd, rst, valid
 ```
 
-The loop is v[n] = sign(u + 10*x1 + 10*x2), x1 += 0.2*(u - v), x2 += 0.5*x1, in units of the
-0.8 V differential reference, which gives a noise transfer function of (1 - z^-1)^2.
+The loop is v[n] = sign(u + 10*x1 + 10*x2), x1 += 0.2*(u - v) - g*x2, x2 += 0.5*x1, in units of the
+0.8 V differential reference. The resonator capacitor Cg (3.0 fF, g = Cg/Ci1 = 4.0e-4) samples x2 in
+p1 and gives it to OTA1's opposite input in p2, so the noise transfer function is
+((z - 1)^2 + g*k2)/(z^2 + g*k2), with its zeros near 20 kHz/sqrt(3), the in-band optimum for second
+order, and the signal transfer function stays one.
 
 ## Sign-off
 
