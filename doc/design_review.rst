@@ -164,6 +164,19 @@ built yet, and the case stands in ``signoff/pending``.
        loop's speed in p2 (``doc/failures/settling-low-supply.md``).
      - Now: the row ``ota1_settling`` at every corner and ``ota1_settling_low_supply`` at ff, 85 C
        and 1.08 V, on the extracted OTA1.
+   * - DR15
+     - medium
+     - valid rose at 6.64 us at every corner, but OTA1's sampled output common mode stayed outside
+       its 10 mV band until 7.12 us at ss_cold: it stepped when rst fell and recovered over
+       microseconds, so valid claimed a converter that had not settled.
+     - The preset held the CMFB node at vbp, 6.5 to 12.8 mV from the gate voltage the loop settles
+       to, and the switched capacitors were referred to vbp too. OTA1's preset and reference now come
+       from a half copy of its output branch (cmref), with an 8 um preset switch
+       (``doc/failures/cmfb-preset-reference.md``).
+     - Now: the row ``wake_valid_after_settling`` holds valid after the last of the bias and both
+       common modes at every corner (2.84 us of margin at ss_cold in CI). The wake bench was run
+       once at the crossings ff_hot_low, ss_passives_bcs and ff_passives_wcs on the final OTA1
+       (README, Wake-up).
    * - DR16
      - high
      - Nothing saw the resonator's sign. The model found capacitors by name, and g*x2 (about 2e-4
@@ -208,3 +221,16 @@ built yet, and the case stands in ``signoff/pending``.
      - A divide-by-two in the switch network, clocked by p1, held by rsta, with non-overlapping
        phases, printed by the benches at the operating point, in power-down and in reset.
      - Waits for the chopper.
+   * - DR21
+     - high
+     - At fs, -20 C and 1.08 V the loop and convert decks found no operating point, and at tt they
+       converged only through ngspice's transient fallback.
+     - In p1 the summer nodes reach only capacitors, the comparator's gates and an open switch, so
+       leakage below ngspice's current tolerance set them. The whole-circuit decks start them at
+       vcmi with ``.ic``, and the powerdown deck the integrators' plates too
+       (``doc/failures/summer-operating-point.md``).
+     - Now: ``bench/crossings.toml`` has sf and fs at 1.08 V at -20 C and 85 C, and ``make
+       crossings`` runs the loop and resonator benches there as well. The convert, swing, loop, power
+       and powerdown decks converged by Newton at all ten corners in short runs; the loop bench at
+       all ten read no miss (README, Crossings, for the run and its date). The stability bench found
+       no operating point at fs_cold_low, which stands in ``signoff/pending``.

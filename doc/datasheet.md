@@ -7,8 +7,10 @@ summer, so the integrators carry mainly shaped quantization noise. A wake-up seq
 SystemVerilog releases the bias, holds the integrators in reset and then raises valid. The macro is
 built on sg13_lv devices and cap_cmim.
 
-The loop is v[n] = sign(u + 10*x1 + 10*x2), x1 += 0.2*(u - v), x2 += 0.5*x1, in units of the 0.8 V
-differential reference, with a noise transfer function of (1 - z^-1)^2.
+The loop is v[n] = sign(u + 10*x1 + 10*x2), x1 += 0.2*(u - v) - g*x2, x2 += 0.5*x1, in units of the
+0.8 V differential reference. The resonator capacitor Cg (3.0 fF a side, g = Cg/Ci1 = 4.0e-4) feeds x2
+back crossed into OTA1's input, so the noise transfer function is ((z - 1)^2 + g*k2)/(z^2 + g*k2),
+with its zeros near 20 kHz/sqrt(3), and the signal transfer function stays one.
 
 ## Pins
 
@@ -44,8 +46,7 @@ p1d p2 p2d pd rst dout; the sequencer (`rtl/demwake_seq.sv`) drives its pd and r
 ## Sources of the figures
 
 Every figure below comes from the `signoff run` of both configurations that `.ci/run` made in a
-clean clone on 2026-12-24 at commit "Failure note: the flow's Liberty query under a nested make",
-unless a row says otherwise. That run ended in SIGNOFF PASS for both configurations. Its
+clean clone on 2026-12-24 at commit "CPU relief, each checked against the tight run: swing through tools/deck.py at trtol = 25, loop deck at trtol = 25, resonator over 20 cycles, settling held 6 cycles after the reset; Cf2 fault held by the ideal-SQNR row", unless a row says otherwise. That run ended in SIGNOFF PASS for both configurations. Its
 sources are:
 
 - **transistors**: the whole circuit or a block in ngspice, with OTA1's extracted netlist
@@ -69,11 +70,19 @@ files of that run (`make plots PLOT_RUN=build/signoff/demwake`); the level curve
 |---|---|---|---|---|---|
 | convert_dc_typical, convert_dc: bitstream mean over 256 cycles minus the +0.5 FS input | 0.02 FS | 0.0000 | 0.0000 | 0.0000 | transistors |
 | convert_dc_mismatch, 5 samples at tt, worst | 0.02 FS | 0.0000 | | | transistors |
-| ota1_swing: OTA1 output sampled at the fall of p1, peak over Vref, -3 dBFS 20 kHz | 0.5 | 0.288 | 0.350 | 0.294 | transistors |
+| ota1_swing: OTA1 output sampled at the fall of p1, peak over Vref, -3 dBFS 20 kHz | 0.5 | 0.281 | 0.292 | 0.303 | transistors |
 | convert_, swing_ and loop_equations: counted cycles that break the loop equations | 0 | 0 | 0 | 0 | transistors |
 
-The convert bench runs at a relaxed time-step tolerance (trtol = 25) and again at ngspice's default
-where the step collapses; the swing bench runs at the default (README, Run time).
+The convert and swing benches run at a relaxed time-step tolerance (trtol = 25) and again at
+ngspice's default where the step collapses (README, Run time).
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| resonator_gain: g from x1's drift with x2 held at +-0.5 Vref, u equal to v, 20 cycles | 3e-4 to 5e-4 | 3.98e-4 | 3.99e-4 | 4.00e-4 | transistors |
+| model_ideal_sqnr: ideal OTAs, no noise, the netlist's capacitors and Cg's sign | 86.5 dB | 88.93 | 88.22 | 88.37 | model |
+
+The ideal loop reads 85.05 dB without Cg and 80.7 dB with Cg dumping on its own side, which the
+planted fault `tests/faults/cg_same_side.patch` checks.
 
 ## Model
 
@@ -86,33 +95,35 @@ The model (`model/demwake.py`) takes, at each corner and in the same run:
   Cs1, Cs2 and the summer at the corner's temperature, injected with a fixed seed;
 - the comparator offset, 2.44 mV, the worst of the five mismatch samples of the comp_offset row (CI
   run of 2026-12-23), applied with both signs, the worse one counting;
-- OTA1's settling residual, the ota1_settling limit of 1e-4 of the largest DAC step.
+- OTA1's settling residual, the ota1_settling limit of 1e-4 of the largest DAC step;
+- Cg's size from the same AC run and its sign from the switches on its plates.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| model_sndr: -6 dBFS, 1 kHz, 2^17 samples, 20 kHz | 78 dB | 82.6 dB | 83.2 dB | 82.7 dB |
+| model_sndr: -6 dBFS, 1 kHz, 2^17 samples, 20 kHz, worst of seeds 1 to 3 and both offset signs | 78 dB | 84.0 dB | 84.6 dB | 83.9 dB |
 | model_sndr_stretch | 86 dB | missed | missed | missed |
-| model_agreement: rms of sampled x1, model replaying the transistor run | 10% | 0.20% | 0.059% | 0.10% |
-| model_known_answer: in-band quantization noise against the linearized prediction | 3 dB | 0.55 dB | | |
+| model_agreement: rms of sampled x1, model replaying the transistor run | 10% | 0.19% | 0.074% | 0.094% |
+| model_known_answer: in-band quantization noise against the linearized prediction | 3 dB | 0.009 dB | | |
 
-The stretch of 86 dB is out of reach of this loop: its ideal SQNR at -6 dBFS is 85.05 dB in the model
-run (sqnr_db, no noise, no offset, ideal gains), before any circuit noise.
+The stretch of 86 dB is missed by 1.4 to 2.1 dB. The ideal loop with the resonator reads 88.2 to
+88.9 dB, so the circuit's noise, mostly OTA1's flicker noise and kT/C, takes the rest.
 
 ### Fitted parameters
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| OTA1 A0 (extracted), dB | 50.02 | 52.46 | 47.07 |
-| OTA1 b1, b2 (1/V, 1/V^2) | 0.056, -0.133 | 0.220, -0.414 | 0.048, -0.274 |
-| OTA1 gain at the edge of its fit (0.4 V), dB | 49.63 | 51.01 | 46.51 |
+| OTA1 A0 (extracted), dB | 50.02 | 52.28 | 47.04 |
+| OTA1 b1, b2 (1/V, 1/V^2) | 0.063, -0.158 | 0.203, -0.370 | 0.057, -0.329 |
+| OTA1 gain at the edge of its fit (0.4 V), dB | 49.57 | 50.96 | 46.36 |
 | OTA2 A0, dB | 49.01 | 49.50 | 48.67 |
-| OTA2 b1, b2 (1/V, 1/V^2) | 0.019, -0.153 | 0.021, -0.184 | 0.039, -0.402 |
+| OTA2 b1, b2 (1/V, 1/V^2) | 0.019, -0.153 | 0.022, -0.185 | 0.039, -0.402 |
 | OTA2 gain at the edge of its fit (0.48 V), dB | 48.61 | 49.03 | 47.65 |
-| Cs1, Ci1, pF | 1.503, 7.514 | 1.652, 8.262 | 1.353, 6.767 |
+| Cs1, Ci1, pF | 1.5029, 7.5145 | 1.6524, 8.2620 | 1.3534, 6.7670 |
 | Cs2, Ci2, pF | 0.2497, 0.4995 | 0.2745, 0.5489 | 0.2250, 0.4500 |
-| Cf0, Cf1, Cf2, pF | 0.0605, 0.605, 0.605 | 0.0665, 0.665, 0.665 | 0.0546, 0.546, 0.546 |
-| k1, k2 | 0.2, 0.5 | 0.2, 0.5 | 0.2, 0.5 |
-| OTA1 input noise in band, own and folded, uV | 8.11, 10.71 | 7.59, 9.74 | 8.71, 11.88 |
+| Cf0, Cf1, Cf2, pF | 0.0605, 0.6054, 0.6054 | 0.0665, 0.6649, 0.6649 | 0.0546, 0.5460, 0.5460 |
+| Cg, fF | 3.013 | 3.292 | 2.734 |
+| k1, k2, g | 0.200, 0.500, 0.000401 | 0.200, 0.500, 0.000398 | 0.200, 0.500, 0.000404 |
+| OTA1 input noise in band, own and folded, uV | 8.11, 10.73 | 7.59, 9.76 | 8.71, 11.92 |
 | OTA2 input noise in band, own and folded, uV | 79.1, 84.8 | 73.0, 78.6 | 85.3, 92.2 |
 
 The gain fit spans the output range that the swing run reaches (OTA1 0.5 Vref, OTA2 0.6 Vref), and
@@ -122,44 +133,49 @@ small at the input although its own figure is large.
 
 ### Noise budget as the model's run reads it
 
-The model bench prints the SNDR with each term removed in turn, and each source's in-band noise at
-the input (20 Hz to 20 kHz, without the bins below 312 Hz that the SNDR also leaves out), an
-estimate from `.noise` and kT/C. The signal is 283.5 mV rms.
+The model bench runs seeds 1, 2 and 3 with both signs of the comparator offset. Each source's in-band
+noise at the input (20 Hz to 20 kHz, without the bins below 312 Hz that the SNDR also leaves out) is
+what removing it takes from the noise power, averaged over the three seeds at the worse offset sign;
+quantization is the bare loop's. It is an estimate from `.noise` and kT/C. The signal is 283.5 mV rms.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_db, the worse offset sign, dB | 82.63 | 83.21 | 82.75 |
-| with +2.44 mV and with -2.44 mV of offset, dB | 82.63, 83.10 | 83.21, 84.41 | 83.54, 82.75 |
-| without kT/C, dB | 83.00 | 83.87 | 83.13 |
-| without OTA1's noise, dB | 84.84 | 83.67 | 82.89 |
-| without OTA2's noise, dB | 83.56 | 84.23 | 82.97 |
-| without OTA1's settling residual, dB | 82.55 | 83.05 | 81.93 |
-| without the OTAs' finite gain, dB | 83.53 | 83.72 | 82.94 |
-| sqnr_db: ideal OTAs, no noise, no offset, dB | 85.05 | 85.05 | 85.05 |
-| kT/C in band at the input, uV | 6.52 | 5.71 | 7.51 |
-| OTA1's noise in band at the input, uV | 9.18 | 8.25 | 10.32 |
-| all injected noise in band at the input, uV | 11.44 | 10.19 | 12.97 |
+| sndr_db, worst of 3 seeds and both offset signs, dB | 84.01 | 84.63 | 83.85 |
+| worst of both signs, seeds 1, 2 and 3, dB | 84.01, 85.48, 84.68 | 85.55, 85.56, 84.63 | 83.85, 84.77, 83.86 |
+| best reading of the six, dB | 85.53 | 86.07 | 85.25 |
+| sqnr_db: ideal OTAs, no noise, no offset, dB | 88.93 | 88.22 | 88.37 |
+| quantization, uV | 10.1 | 11.0 | 10.8 |
+| kT/C, uV | 7.3 | 6.9 | 6.4 |
+| OTA1's noise, uV | 10.7 | 8.9 | 11.1 |
+| OTA2's noise, uV | 5.5 | 0.6 | 5.9 |
+| OTA1's settling residual, uV | 4.0 | 3.4 | 5.0 |
+| the OTAs' finite gain, uV | 3.1 | 4.5 | 4.0 |
+| comparator offset, uV | 5.5 | -2.4 | 4.3 |
+| all, from the worse sign's SNDR, uV | 16.5 | 15.3 | 17.3 |
+| kT/C of Cs1 alone as injected, uV | 6.52 | 5.71 | 7.51 |
+| OTA1's noise as injected, uV | 9.21 | 8.28 | 10.36 |
 
-One fixed seed drives every noise source, so removing a term that is small against quantization
-noise can move the SNDR either way by up to about 1 dB (ff_hot reads higher with the settling term
-than without). The in-band noise rows and the SQNR are the steadier reading: at tt quantization
-noise is about 15.8 uV and the injected noise 11.4 uV.
+A negative share means that removing the source raised the noise. The shares do not add up in
+quadrature to the whole, because each source also moves the loop's quantization pattern, and with
+three seeds each is known to about 1 dB. The injected rows are the first integrator's input
+sequences themselves, seed 1.
 
 ### Level sweep
 
 `make sweep` (outside CI) runs the model at tt from -100 dBFS upwards with both signs of the
-comparator offset (`doc/sweep.csv`, run on 2026-12-23, model). Over the worse offset sign:
+comparator offset, seed 1 (`doc/sweep.csv`, run on 2026-12-24 on the circuit of the CI run, model).
+Over the worse offset sign:
 
 | figure | value |
 |---|---|
-| dynamic range: median of SNDR minus level over -80 to -20 dBFS | 89.6 dB |
-| peak SNDR, inside the fitted range | 84.3 dB at -2.5 dBFS |
+| dynamic range: median of SNDR minus level over -80 to -20 dBFS | 91.1 dB |
+| peak SNDR, inside the fitted range | 85.7 dB at -4 dBFS |
 | x2 beyond OTA2's fitted range (0.6 Vref) | from -1.5 dBFS |
 | overload: the states run away | 0 dBFS |
 
-Between -1.5 and -0.25 dBFS the loop still converts (83 to 73 dB), but x2 peaks at 0.62 to 2.1 Vref,
+Between -1.5 and -0.25 dBFS the loop still converts (65 to 81 dB), but x2 peaks at 0.67 to 2.00 Vref,
 beyond the range over which OTA2's gain was fitted, so those figures are left out of the curve and
-the figures in the table. The SNDR crosses 0 dB near -91 dBFS.
+the figures in the table.
 
 ![Model spectrum at tt](model-spectrum.png)
 
@@ -168,12 +184,11 @@ the figures in the table. The SNDR crosses 0 dB near -91 dBFS.
 ### Agreement with the transistors
 
 The agreement command runs the swing deck on transistors at the corner, replays the run's sampled
-input u[n] and bitstream v[n] through the model's first integrator with the corner's fitted OTA1
-gain and settling, and compares the rms of x1 sampled at the fall of p1. It fails on any cycle that
-breaks x1[n+1] = x1[n] + k1*(u - v), x2[n+1] = x2[n] + k2*x1[n] or v[n] = sign(u + c1*x1 + c2*x2)
-outside the band of the loop-equation rows, so a dead second integrator cannot pass. At tt the
-replay drifts by up to about 4.5 mV from the transistors over the period, following the integral of
-the tone, as a small error in k1*u would; the rms differs by 0.20%.
+input u[n], bitstream v[n] and x2[n] through the model's first integrator with the corner's fitted
+OTA1 gain, settling and g, and compares the rms of x1 sampled at the fall of p1. It fails on any cycle
+that breaks x1[n+1] = x1[n] + k1*(u - v) - g*x2[n], x2[n+1] = x2[n] + k2*x1[n] or
+v[n] = sign(u + c1*x1 + c2*x2) outside the band of the loop-equation rows, so a dead second
+integrator cannot pass. The rms differs by 0.19% at tt.
 
 ![OTA1 sampled output, transistors and model, at tt](ota1-sampled.png)
 
@@ -183,13 +198,13 @@ the tone, as a small error in k1*u would; the rms differs by 0.20%.
 |---|---|---|---|---|
 | ota1_dc_gain: OTA1 with its CMFB, DC gain at its output common mode | 40 dB | 50.0 | 53.3 | 47.0 |
 | ota1_dc_gain_extracted, OTA1 alone in `signoff/ota1.toml` (extracted) | 40 dB | 50.0 | 53.3 | 47.0 |
-| ota1_phase_margin, lower of the two phases | 60 deg | 71.2 | 73.0 | 70.1 |
+| ota1_phase_margin, lower of the two phases | 60 deg | 69.8 | 71.7 | 68.6 |
 | ota2_phase_margin, lower of the two phases | 60 deg | 81.7 | 96.7 | 78.6 |
-| ota1_cm_phase_margin | 45 deg | 69.7 | 71.4 | 72.7 |
+| ota1_cm_phase_margin | 45 deg | 70.2 | 71.9 | 73.1 |
 | ota2_cm_phase_margin | 45 deg | 85.4 | 92.2 | 85.4 |
 | ota1_noise: input-referred, 20 Hz to 20 kHz, estimate from `.noise` | 10 uV | 8.11 | 7.59 | 8.70 |
-| ota1_settling: residual at the fall of p2, share of the largest DAC step | 1e-4 | 2.0e-5 | 3.4e-5 | 1.3e-5 |
-| ota1_settling_low_supply: the same at ff, 85 C, 1.08 V | 1e-4 | | | 8.1e-5 |
+| ota1_settling: residual at the fall of p2, share of the largest DAC step | 1e-4 | 2.4e-5 | 1.5e-5 | 3.5e-5 |
+| ota1_settling_low_supply: the same at ff, 85 C, 1.08 V | 1e-4 | | | 5.5e-5 |
 | comp_decision: from the fall of p1, 1 mV input | 2 ns | 0.89 | 1.38 | 0.69 |
 | comp_hold_high: lowest d after a +1 mV decision | 0.97 V | 1.190 | 1.071 | 1.312 |
 | comp_hold_low: highest d after a -1 mV decision | 0.1 V | 0.0003 | 0.0007 | 0.0002 |
@@ -203,13 +218,20 @@ comes from the block's own bench in `bench/`, with OTA1's extracted netlist wher
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| power: all that the supplies, references and iref deliver, 1.2 V, 27 C | 350 uW | 268 | | |
+| power: all that the supplies, references and iref deliver, 1.2 V, 27 C | 350 uW | 293 | | |
 | powerdown_current: vdda, clocks and iref stopped, 85 C | 2 uA | | | 0.40 |
 | powerdown_current_stretch | 0.2 uA | | | 0.40, missed |
-| wake_bias: from en until the bias current stays within 1% | 10 us | 3.61 | 3.80 | 3.61 |
-| wake_cm1: until OTA1's output common mode stays within 10 mV | 10 us | 4.00 | 7.12 | 3.80 |
+| wake_bias: from en until the bias current stays within 1% | 10 us | 0.87 | 1.07 | 0.87 |
+| wake_cm1: until OTA1's output common mode stays within 10 mV | 10 us | 1.07 | 2.43 | 0.87 |
 | wake_cm2: the same for OTA2 | 10 us | 0.09 | 3.80 | 0.09 |
 | wake_valid: until valid rises | 10 us | 6.64 | 6.64 | 6.64 |
+| wake_valid_after_settling: valid after the last of the three above (own row) | 0 us or more | 5.57 | 2.84 | 5.77 |
+
+OTA1's CMFB preset and reference come from a half copy of its output branch (cmref), so its output
+common mode no longer steps when rst falls (it settled at 7.12 us at ss_cold with the earlier preset at
+vbp), and the bias settles within 1.1 us. The copy draws 22 uA, which took power at tt from 268 to
+293 uW. At the crossings ff_hot_low, ss_passives_bcs and ff_passives_wcs OTA1's common mode settled at
+0.87, 2.24 and 0.87 us (wake bench, run once at each, 2026-12-24).
 
 Power at tt is the whole of what the bench's supplies, references and reference current deliver
 with the modulator running. The power-down current is vdda's, with the clocks and iref stopped,
@@ -236,7 +258,7 @@ both corners, which its repair holds 0.1 ns above zero. The timing uses one nomi
 
 | part | area | source |
 |---|---|---|
-| OTA1 with its CMFB, drawn | 24,813 um2 (107.6 x 230.6 um) | as signoff reports for the drawn cell |
+| OTA1 with its CMFB, drawn | 27,879 um2 (107.6 x 259.1 um) | as signoff reports for the drawn cell |
 | sequencer, standard cells | 733.0 um2 in 43 cells; die 93.12 x 95.76 um, core 57.6 x 60.48 um, which the stock power grid sets | as the flow's final report gives it, without fill |
 
 The other blocks are not drawn yet, so the macro's area is not known.
@@ -249,10 +271,13 @@ Each is a patch that CI applies to a copy, and must fail the named row:
 
 | fault | slip | must fail | caught in CI |
 |---|---|---|---|
-| `tests/faults/cs2_phase_slip.patch` | Cs2's switch to OTA2 clocked on p1 | loop_equations | yes, 33 to 39 missed cycles |
+| `tests/faults/cs2_phase_slip.patch` | Cs2's switch to OTA2 clocked on p1 | loop_equations | yes |
 | `tests/faults/ota1_plate_via.patch` | the Via4 of every MIM bottom-plate tab in OTA1 left out | LVS of `signoff/ota1.toml` | yes, LVS mismatch |
-| `tests/faults/cf2_unit_size.patch` | Cf2's ten units drawn 3.15 um square, c2 falls from 10 to about 2.5 | model_sndr | yes, 69.0 to 69.6 dB |
-| `tests/faults/seq_sync_clear.patch` | en clears the sequencer on the next clock edge | seq_bench | yes, 2,787 failures |
+| `tests/faults/cf2_unit_size.patch` | Cf2's ten units drawn 3.15 um square, c2 falls from 10 to about 2.5 | model_ideal_sqnr | yes |
+| `tests/faults/cg_same_side.patch` | Cg dumps x2 into OTA1's input on its own side | model_ideal_sqnr | yes |
+| `tests/faults/seq_sync_clear.patch` | en clears the sequencer on the next clock edge | seq_bench | yes |
+
+signoff reports each fault only as caught, not the figure that the faulted copy gave. By hand, Cg on its own side read 80.7 dB in the ideal loop and g = -3.97e-4 on transistors at tt, and the Cf2 unit size 73.6 dB in the ideal loop with typical capacitors.
 
 ## What was not run
 
