@@ -3,7 +3,8 @@ Demwake loop: -0.375 FS DC input, loop equations over 40 cycles
 .include bench/running.inc
 
 * The loop equations hold each cycle to a band of 0.01 Vref plus 10% of its step, which a relaxed time step
-* does not reach (tools/deck.py has the check on convert), so this short deck runs at trtol = 25 as well.
+* does not reach, so this deck runs at trtol = 25 as convert and swing do. Against the tight deck it gave no
+* miss and x2_step_mean 0.052927 against 0.052929 at ss_cold, 0.050053 against 0.050057 at tt.
 .options trtol=25
 
 * Off the simple patterns of half scale and zero, so that x2 steps in most cycles.
