@@ -41,7 +41,7 @@ rinn innsrc inn 1k
 * OTA1
 * Only the wire load is placed. The next stage's sampling capacitors would act as a switched-capacitor
 * resistor in an open-loop sweep, which the integrator itself never sees.
-xota vdda 0 inp inn outp outn vcm vbp1 vbpc iref p1 p1b p2 p2b pd cm cm 0 vdda ota1
+xota vdda 0 inp inn outp outn vcm vbp1 vbpc iref p1 p1b p2 p2b pd cm cm 0 vdda vdda 0 0 vdda ota1
 cwp outp 0 50f
 cwn outn 0 50f
 

@@ -28,7 +28,7 @@ xbiasi vdd 0 irefi pd vbp1i vbp2i vbpci bias
 * and the feedback network and are driven in antiphase. The common-mode probe sits between cmctl and cmfb.
 
 * OTA1 HOLDING (P1)
-xo1h vdd 0 g1hp g1hn x1hp x1hn vcm vbp1h vbpch irefh vdd 0 0 vdd 0 cmfb1h cmctl1h 0 vdd ota1
+xo1h vdd 0 g1hp g1hn x1hp x1hn vcm vbp1h vbpch irefh vdd 0 0 vdd 0 cmfb1h cmctl1h 0 vdd vdd 0 0 vdd ota1
 vd1hp g1hp w1hp dc 0 ac 0
 vd1hn g1hn w1hn dc 0 ac 0 180
 id1hp 0 g1hp dc 0 ac 0
@@ -73,7 +73,7 @@ cw1hp x1hp 0 50f
 cw1hn x1hn 0 50f
 
 * OTA1 INTEGRATING (P2)
-xo1i vdd 0 g1ip g1in x1ip x1in vcm vbp1i vbpci irefi 0 vdd vdd 0 0 cmfb1i cmctl1i 0 vdd ota1
+xo1i vdd 0 g1ip g1in x1ip x1in vcm vbp1i vbpci irefi 0 vdd vdd 0 0 cmfb1i cmctl1i 0 vdd vdd 0 0 vdd ota1
 vd1ip g1ip w1ip dc 0 ac 0
 vd1in g1in w1in dc 0 ac 0 180
 id1ip 0 g1ip dc 0 ac 0
@@ -189,7 +189,7 @@ cw2in x2in 0 50f
 * A copy of the holding OTA1 whose feedback nodes are held by 1 uF, so that its gates see a low impedance.
 * On Ci alone the gate-current noise would be read through 1/(2*pi*f*Ci), far above the T/Cs1 through
 * which the sampled integrator takes it.
-xo1n vdd 0 g1np g1nn x1np x1nn vcm vbp1h vbpch irefh vdd 0 0 vdd 0 cmfb1n cmfb1n 0 vdd ota1
+xo1n vdd 0 g1np g1nn x1np x1nn vcm vbp1h vbpch irefh vdd 0 0 vdd 0 cmfb1n cmfb1n 0 vdd vdd 0 0 vdd ota1
 vd1np g1np w1np dc 0 ac 0
 bdc1np m1np 0 v = v(vcmi) + 0.5*(v(x1nn)-v(x1np))
 ldc1np m1np w1np 1G

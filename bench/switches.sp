@@ -7,24 +7,24 @@ vsweep a 0 0
 
 * CS1 INPUT, U OVER FULL SCALE
 vs1i a s1i_x 1m
-xs1in s1i_x vdd a 0 sg13_lv_nmos w=32u l=0.13u ng=4
-xs1ip s1i_x 0 a vdd sg13_lv_pmos w=32u l=0.13u ng=4
+xs1in s1i_x vdd a 0 sg13_lv_nmos w=40u l=0.13u ng=5
+xs1ip s1i_x 0 a vdd sg13_lv_pmos w=40u l=0.13u ng=5
 
 * CS1 TO VCMI
 vs1g a s1g_x 1m
-xs1gn s1g_x vdd a 0 sg13_lv_nmos w=10u l=0.13u
+xs1gn s1g_x vdd a 0 sg13_lv_nmos w=13u l=0.13u
 
 * CS1 TO THE VIRTUAL GROUND
 vs1v a s1v_x 1m
-xs1vn s1v_x vdd a 0 sg13_lv_nmos w=10u l=0.13u
+xs1vn s1v_x vdd a 0 sg13_lv_nmos w=13u l=0.13u
 
 * CS1 TO VREFP
 vs1h a s1h_x 1m
-xs1hp s1h_x 0 a vdd sg13_lv_pmos w=10u l=0.13u
+xs1hp s1h_x 0 a vdd sg13_lv_pmos w=13u l=0.13u
 
 * CS1 TO VREFN
 vs1l a s1l_x 1m
-xs1ln s1l_x vdd a 0 sg13_lv_nmos w=5u l=0.13u
+xs1ln s1l_x vdd a 0 sg13_lv_nmos w=6.5u l=0.13u
 
 * CS2 FROM X1
 vs2i a s2i_x 1m
@@ -69,19 +69,19 @@ set num_threads=1
 dc vsweep 0.1 1.0 0.005
 let r_s1i = 1m/abs(i(vs1i))
 meas dc r_s1i_max max r_s1i from=0.15 to=0.95
-let s1i_rc_ns = r_s1i_max*1.5e-12*1e9
+let s1i_rc_ns = r_s1i_max*1.9e-12*1e9
 let r_s1g = 1m/abs(i(vs1g))
 meas dc r_s1g_max max r_s1g from=0.34 to=0.36
-let s1g_rc_ns = r_s1g_max*1.5e-12*1e9
+let s1g_rc_ns = r_s1g_max*1.9e-12*1e9
 let r_s1v = 1m/abs(i(vs1v))
 meas dc r_s1v_max max r_s1v from=0.34 to=0.36
-let s1v_rc_ns = r_s1v_max*1.5e-12*1e9
+let s1v_rc_ns = r_s1v_max*1.9e-12*1e9
 let r_s1h = 1m/abs(i(vs1h))
 meas dc r_s1h_max max r_s1h from=0.94 to=0.96
-let s1h_rc_ns = r_s1h_max*1.5e-12*1e9
+let s1h_rc_ns = r_s1h_max*1.9e-12*1e9
 let r_s1l = 1m/abs(i(vs1l))
 meas dc r_s1l_max max r_s1l from=0.14 to=0.16
-let s1l_rc_ns = r_s1l_max*1.5e-12*1e9
+let s1l_rc_ns = r_s1l_max*1.9e-12*1e9
 let r_s2i = 1m/abs(i(vs2i))
 meas dc r_s2i_max max r_s2i from=0.35 to=0.75
 let s2i_rc_ns = r_s2i_max*2.5e-13*1e9

@@ -6,12 +6,12 @@ xbias vdda vssa iref pd vbp1 vbp2 vbpc bias
 * INTEGRATORS
 * Ci runs from outp to the OTA's inverting input, so v1p feeds its inn port. The CMFB node and
 * the output sources' gate are one net here.
-xota1 vdda vssa v1n v1p x1p x1n vcm vbp1 vbpc iref ck1 ck1b ck2 ck2b pd cm1 cm1 rsta rstb ota1
+xota1 vdda vssa v1n v1p x1p x1n vcm vbp1 vbpc iref ck1 ck1b ck2 ck2b pd cm1 cm1 rsta rstb ch1 ch1b ch2 ch2b ota1
 xota2 vdda vssa v2n v2p x2p x2n vcm vbp2 vbpc iref ck1 ck1b ck2 ck2b pd cm2 cm2 rsta rstb ota2
 
 * SWITCHES, CAPACITORS AND CLOCKS
 xswnet vdda vssa inp inn x1p x1n x2p x2n v1p v1n v2p v2n sp sn vrefp vrefn vcm vcmi
-+ p1 p1d p2 p2d d db rst rsta rstb ck1 ck1b ck2 ck2b ckc dout swnet
++ p1 p1d p2 p2d d db rst rsta rstb ck1 ck1b ck2 ck2b ckc dout ch1 ch1b ch2 ch2b swnet
 
 * QUANTIZER
 xcomp vdda vssa sp sn ckc d db comp

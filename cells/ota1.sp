@@ -1,30 +1,47 @@
-.subckt ota1 vdd vss inp inn outp outn vcm vbp vbpc vbnc p1 p1b p2 p2b pd cmfb cmctl rst rstb
+.subckt ota1 vdd vss inp inn outp outn vcm vbp vbpc vbnc p1 p1b p2 p2b pd cmfb cmctl rst rstb ch1 ch1b ch2 ch2b
 
 * TAIL
 xtail tail vbp vdd vdd sg13_lv_pmos w=144u l=0.5u ng=36                   ; 36 bias units, 90 uA
 
 * INPUT PAIR
 * The pair has a well of its own, tied to the tail, so that body effect doesn't eat the tail's headroom at ss_cold.
-xinp dp inp tail tail sg13_lv_pmos w=320u l=1u ng=80                      ; weak inversion, area for flicker noise
-xinn dn inn tail tail sg13_lv_pmos w=320u l=1u ng=80
+xinp dp gp tail tail sg13_lv_pmos w=320u l=1u ng=80                      ; weak inversion, area for flicker noise
+xinn dn gn tail tail sg13_lv_pmos w=320u l=1u ng=80
 
 * NMOS MIRRORS
 * B = 1 with 45 uA in each branch. For a given crossover and mirror pole the mirror's input-referred
 * flicker noise grows about as B*(1 + B), so the slew current comes from the tail, not from the ratio.
 xdp dp dp vss vss sg13_lv_nmos w=16u l=2.5u ng=8                         ; long and narrow: low gm for noise, small area for the mirror pole
 xdn dn dn vss vss sg13_lv_nmos w=16u l=2.5u ng=8
-xmp sp dp vss vss sg13_lv_nmos w=16u l=2.5u ng=8                         ; B = 1
-xmn sn dn vss vss sg13_lv_nmos w=16u l=2.5u ng=8
+xmp mp dp vss vss sg13_lv_nmos w=16u l=2.5u ng=8                         ; B = 1
+xmn mn dn vss vss sg13_lv_nmos w=16u l=2.5u ng=8
 xcasnp outp vbnc sp vss sg13_lv_nmos w=40u l=0.7u ng=8                    ; wide, to keep sp high at ff_hot
 xcasnn outn vbnc sn vss sg13_lv_nmos w=40u l=0.7u ng=8
 
 * PMOS SOURCES
 * cmfb and cmctl are joined outside the cell. Keeping them apart lets a testbench open the common-mode loop
 * at the pins, which an extracted netlist still has.
-xsrcp tp cmctl vdd vdd sg13_lv_pmos w=296u l=2.5u ng=74                   ; 45 uA near cmctl = vbp, long for flicker noise
-xsrcn tn cmctl vdd vdd sg13_lv_pmos w=296u l=2.5u ng=74
+xsrcp tsp cmctl vdd vdd sg13_lv_pmos w=296u l=2.5u ng=74                   ; 45 uA near cmctl = vbp, long for flicker noise
+xsrcn tsn cmctl vdd vdd sg13_lv_pmos w=296u l=2.5u ng=74
 xcaspp outp vbpc tp vdd sg13_lv_pmos w=48u l=0.5u ng=12
 xcaspn outn vbpc tn vdd sg13_lv_pmos w=48u l=0.5u ng=12
+
+* CHOPPER
+* The inputs are swapped at the pair's gates and the outputs at the cascodes' sources, where the nodes are low
+* impedance and the switches carry only DC, so neither adds a pole in the integrator's loop. Both swaps move
+* the pair's, the mirrors' and the sources' offset and flicker noise to half the clock rate.
+xchip gp ch1 inp vss sg13_lv_nmos w=2u l=0.13u
+xchin gn ch1 inn vss sg13_lv_nmos w=2u l=0.13u
+xchxp gn ch2 inp vss sg13_lv_nmos w=2u l=0.13u
+xchxn gp ch2 inn vss sg13_lv_nmos w=2u l=0.13u
+xchmp sp ch1 mp vss sg13_lv_nmos w=8u l=0.13u ng=2
+xchmn sn ch1 mn vss sg13_lv_nmos w=8u l=0.13u ng=2
+xchmxp sn ch2 mp vss sg13_lv_nmos w=8u l=0.13u ng=2
+xchmxn sp ch2 mn vss sg13_lv_nmos w=8u l=0.13u ng=2
+xchsp tp ch1b tsp vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xchsn tn ch1b tsn vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xchsxp tn ch2b tsp vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xchsxn tp ch2b tsn vdd sg13_lv_pmos w=16u l=0.13u ng=4
 
 * CMFB SENSE
 * The sources' gates put about 10 pF on cmfb, and in p2 the sense capacitors alone close the common-mode

@@ -1,5 +1,5 @@
 .subckt swnet vdd vss inp inn x1p x1n x2p x2n v1p v1n v2p v2n sp sn vrefp vrefn vcm vcmi
-+ p1 p1d p2 p2d d db rst rsta rstb ck1 ck1b ck2 ck2b ckc dout
++ p1 p1d p2 p2d d db rst rsta rstb ck1 ck1b ck2 ck2b ckc dout ch1 ch1b ch2 ch2b
 
 * CLOCK BUFFERS
 xbuf_p1an p1_in p1 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -43,6 +43,50 @@ xbuf_rstap rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u
 xbuf_rstbn rsta rstb vss vss sg13_lv_nmos w=1u l=0.13u
 xbuf_rstbp rsta rstb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
+* CHOP CLOCK
+* A static divide-by-two on the rise of ck1. rsta clears both latches to chop state 1 (ch1 high), which holds
+* through power-down and reset and fixes the state of the first counted cycle.
+xchm1n chd ck1b chm1 vss sg13_lv_nmos w=0.5u l=0.13u                      ; master, open while ck1 is low
+xchm1p chd ck1 chm1 vdd sg13_lv_pmos w=0.5u l=0.13u
+xchm2na chm2 chm1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xchm2nb chm2 rsta vss vss sg13_lv_nmos w=0.5u l=0.13u
+xchm2pa chm2x chm1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xchm2pb chm2 rsta chm2x vdd sg13_lv_pmos w=1u l=0.13u
+xchmfn chmf chm2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xchmfp chmf chm2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xchmkn chmf ck1 chm1 vss sg13_lv_nmos w=0.5u l=0.13u
+xchmkp chmf ck1b chm1 vdd sg13_lv_pmos w=0.5u l=0.13u
+xchs1n chm2 ck1 chs1 vss sg13_lv_nmos w=0.5u l=0.13u                      ; slave, open while ck1 is high
+xchs1p chm2 ck1b chs1 vdd sg13_lv_pmos w=0.5u l=0.13u
+xchqna chq chs1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xchqnb chq rsta vss vss sg13_lv_nmos w=0.5u l=0.13u
+xchqpa chqx chs1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xchqpb chq rsta chqx vdd sg13_lv_pmos w=1u l=0.13u
+xchdn chd chq vss vss sg13_lv_nmos w=0.5u l=0.13u
+xchdp chd chq vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xchskn chd ck1b chs1 vss sg13_lv_nmos w=0.5u l=0.13u
+xchskp chd ck1 chs1 vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* CHOP PHASES
+* Cross-coupled NORs from the divider's outputs, each fed back from the other phase's buffered output, so a
+* phase rises only after the other has fallen at the OTA's switches.
+xch1nna ch1x chq vss vss sg13_lv_nmos w=0.5u l=0.13u
+xch1nnb ch1x ch2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xch1npa ch1y chq vdd vdd sg13_lv_pmos w=1u l=0.13u
+xch1npb ch1x ch2 ch1y vdd sg13_lv_pmos w=1u l=0.13u
+xch1bn ch1b ch1x vss vss sg13_lv_nmos w=1u l=0.13u
+xch1bp ch1b ch1x vdd vdd sg13_lv_pmos w=2u l=0.13u
+xch1n ch1 ch1b vss vss sg13_lv_nmos w=2u l=0.13u
+xch1p ch1 ch1b vdd vdd sg13_lv_pmos w=4u l=0.13u
+xch2nna ch2x chd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xch2nnb ch2x ch1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xch2npa ch2y chd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xch2npb ch2x ch1 ch2y vdd sg13_lv_pmos w=1u l=0.13u
+xch2bn ch2b ch2x vss vss sg13_lv_nmos w=1u l=0.13u
+xch2bp ch2b ch2x vdd vdd sg13_lv_pmos w=2u l=0.13u
+xch2n ch2 ch2b vss vss sg13_lv_nmos w=2u l=0.13u
+xch2p ch2 ch2b vdd vdd sg13_lv_pmos w=4u l=0.13u
+
 * OUTPUT BUFFER
 xbuf_outan dout_in d vss vss sg13_lv_nmos w=0.5u l=0.13u
 xbuf_outap dout_in d vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -66,18 +110,18 @@ xdac_lnp lo_n hi_pb vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * INPUT SAMPLING, P SIDE
 * Cs1 samples on its OTA plate first (ck1 falls before ck1d), so the charge it keeps doesn't depend on u.
-xs1ipn inp ck1d a1p vss sg13_lv_nmos w=32u l=0.13u ng=4
-xs1ipp inp ck1db a1p vdd sg13_lv_pmos w=32u l=0.13u ng=4
-xs1gp b1p ck1 vcmi vss sg13_lv_nmos w=10u l=0.13u
-xs1vp b1p ck2 v1p vss sg13_lv_nmos w=10u l=0.13u
-xs1hp a1p hi_pb vrefp vdd sg13_lv_pmos w=10u l=0.13u
-xs1lp a1p lo_p vrefn vss sg13_lv_nmos w=5u l=0.13u
-xcs1p b1p a1p cap_cmim w=31.6u l=31.6u                   ; Cs1 1.5 pF
-xci1p0 v1p x1p cap_cmim w=31.6u l=31.6u                 ; Ci1 five Cs1 units, k1 = 0.2
-xci1p1 v1p x1p cap_cmim w=31.6u l=31.6u
-xci1p2 v1p x1p cap_cmim w=31.6u l=31.6u
-xci1p3 v1p x1p cap_cmim w=31.6u l=31.6u
-xci1p4 v1p x1p cap_cmim w=31.6u l=31.6u
+xs1ipn inp ck1d a1p vss sg13_lv_nmos w=40u l=0.13u ng=5
+xs1ipp inp ck1db a1p vdd sg13_lv_pmos w=40u l=0.13u ng=5
+xs1gp b1p ck1 vcmi vss sg13_lv_nmos w=13u l=0.13u
+xs1vp b1p ck2 v1p vss sg13_lv_nmos w=13u l=0.13u
+xs1hp a1p hi_pb vrefp vdd sg13_lv_pmos w=13u l=0.13u
+xs1lp a1p lo_p vrefn vss sg13_lv_nmos w=6.5u l=0.13u
+xcs1p b1p a1p cap_cmim w=35.5u l=35.5u                   ; Cs1 1.9 pF, for kT/C
+xci1p0 v1p x1p cap_cmim w=35.5u l=35.5u                 ; Ci1 five Cs1 units, k1 = 0.2
+xci1p1 v1p x1p cap_cmim w=35.5u l=35.5u
+xci1p2 v1p x1p cap_cmim w=35.5u l=35.5u
+xci1p3 v1p x1p cap_cmim w=35.5u l=35.5u
+xci1p4 v1p x1p cap_cmim w=35.5u l=35.5u
 
 * SECOND INTEGRATOR INPUT, P SIDE
 xs2ipn x1p ck1d a2p vss sg13_lv_nmos w=5u l=0.13u
@@ -99,7 +143,7 @@ xsggp bgp ck1 vcmi vss sg13_lv_nmos w=0.5u l=0.13u
 xsgvp bgp ck2 v1n vss sg13_lv_nmos w=0.5u l=0.13u
 xsgcpn agp ck2d vcm vss sg13_lv_nmos w=0.5u l=0.13u
 xsgcpp agp ck2db vcm vdd sg13_lv_pmos w=0.5u l=0.13u
-xcgp bgp agp cap_cmim w=1.365u l=1.365u                   ; Cg 3.0 fF
+xcgp bgp agp cap_cmim w=1.54u l=1.54u                     ; Cg 3.8 fF
 
 * SUMMER, P SIDE
 xf0ipn inp ck1d f0p vss sg13_lv_nmos w=2u l=0.13u
@@ -148,18 +192,18 @@ xr2xpp x2p rstb vcm vdd sg13_lv_pmos w=2u l=0.13u
 
 * INPUT SAMPLING, N SIDE
 * Cs1 samples on its OTA plate first (ck1 falls before ck1d), so the charge it keeps doesn't depend on u.
-xs1inn inn ck1d a1n vss sg13_lv_nmos w=32u l=0.13u ng=4
-xs1inp inn ck1db a1n vdd sg13_lv_pmos w=32u l=0.13u ng=4
-xs1gn b1n ck1 vcmi vss sg13_lv_nmos w=10u l=0.13u
-xs1vn b1n ck2 v1n vss sg13_lv_nmos w=10u l=0.13u
-xs1hn a1n hi_nb vrefp vdd sg13_lv_pmos w=10u l=0.13u
-xs1ln a1n lo_n vrefn vss sg13_lv_nmos w=5u l=0.13u
-xcs1n b1n a1n cap_cmim w=31.6u l=31.6u                   ; Cs1 1.5 pF
-xci1n0 v1n x1n cap_cmim w=31.6u l=31.6u                 ; Ci1 five Cs1 units, k1 = 0.2
-xci1n1 v1n x1n cap_cmim w=31.6u l=31.6u
-xci1n2 v1n x1n cap_cmim w=31.6u l=31.6u
-xci1n3 v1n x1n cap_cmim w=31.6u l=31.6u
-xci1n4 v1n x1n cap_cmim w=31.6u l=31.6u
+xs1inn inn ck1d a1n vss sg13_lv_nmos w=40u l=0.13u ng=5
+xs1inp inn ck1db a1n vdd sg13_lv_pmos w=40u l=0.13u ng=5
+xs1gn b1n ck1 vcmi vss sg13_lv_nmos w=13u l=0.13u
+xs1vn b1n ck2 v1n vss sg13_lv_nmos w=13u l=0.13u
+xs1hn a1n hi_nb vrefp vdd sg13_lv_pmos w=13u l=0.13u
+xs1ln a1n lo_n vrefn vss sg13_lv_nmos w=6.5u l=0.13u
+xcs1n b1n a1n cap_cmim w=35.5u l=35.5u                   ; Cs1 1.9 pF, for kT/C
+xci1n0 v1n x1n cap_cmim w=35.5u l=35.5u                 ; Ci1 five Cs1 units, k1 = 0.2
+xci1n1 v1n x1n cap_cmim w=35.5u l=35.5u
+xci1n2 v1n x1n cap_cmim w=35.5u l=35.5u
+xci1n3 v1n x1n cap_cmim w=35.5u l=35.5u
+xci1n4 v1n x1n cap_cmim w=35.5u l=35.5u
 
 * SECOND INTEGRATOR INPUT, N SIDE
 xs2inn x1n ck1d a2n vss sg13_lv_nmos w=5u l=0.13u
@@ -179,7 +223,7 @@ xsggn bgn ck1 vcmi vss sg13_lv_nmos w=0.5u l=0.13u
 xsgvn bgn ck2 v1p vss sg13_lv_nmos w=0.5u l=0.13u
 xsgcnn agn ck2d vcm vss sg13_lv_nmos w=0.5u l=0.13u
 xsgcnp agn ck2db vcm vdd sg13_lv_pmos w=0.5u l=0.13u
-xcgn bgn agn cap_cmim w=1.365u l=1.365u                   ; Cg 3.0 fF
+xcgn bgn agn cap_cmim w=1.54u l=1.54u                     ; Cg 3.8 fF
 
 * SUMMER, N SIDE
 xf0inn inn ck1d f0n vss sg13_lv_nmos w=2u l=0.13u

@@ -48,7 +48,7 @@ rs2n s2n g2n 1k
 * Only the wire load is placed, because the next stage's sampling capacitors would act as a
 * switched-capacitor resistor that the integrator never sees. The CMFB's own switched capacitors load
 * the outputs as they do in the loop.
-xo1 vdd 0 g1p g1n y1p y1n vcm vbp1 vbpc iref p1 p1b p2 p2b pd cm1 cm1 rst rstb ota1
+xo1 vdd 0 g1p g1n y1p y1n vcm vbp1 vbpc iref p1 p1b p2 p2b pd cm1 cm1 rst rstb vdd 0 0 vdd ota1
 xo2 vdd 0 g2p g2n y2p y2n vcm vbp2 vbpc iref p1 p1b p2 p2b pd cm2 cm2 rst rstb ota2
 cw1p y1p 0 50f
 cw1n y1n 0 50f

@@ -17,7 +17,7 @@ xbias vdd 0 iref pd vbp1 vbp2 vbpc bias
 * OTA1 INTEGRATING
 * The integrating phase of the stability bench: Cs1 on the reference through its switches, Ci1 across,
 * OTA2's sampling switches and the summer as p2 leaves them. Its output noise is what the fall of p2 freezes.
-xo1i vdd 0 g1ip g1in x1ip x1in vcm vbp1 vbpc iref 0 vdd vdd 0 0 cmfb1i cmctl1i 0 vdd ota1
+xo1i vdd 0 g1ip g1in x1ip x1in vcm vbp1 vbpc iref 0 vdd vdd 0 0 cmfb1i cmctl1i 0 vdd vdd 0 0 vdd ota1
 vd1ip g1ip w1ip dc 0 ac 1
 vd1in g1in w1in 0
 vc1i cmctl1i cmfb1i 0
@@ -90,7 +90,7 @@ cw2in x2in 0 50f
 * Copies whose feedback nodes are held by 1 uF, as in the stability bench, give each OTA's own input
 * noise. On Ci alone the gate-current noise would be read through 1/(2*pi*f*Ci), whereas the sampled
 * integrator takes it through T/Cs.
-xo1n vdd 0 g1np g1nn x1np x1nn vcm vbp1 vbpc iref vdd 0 0 vdd 0 cmfb1n cmfb1n 0 vdd ota1
+xo1n vdd 0 g1np g1nn x1np x1nn vcm vbp1 vbpc iref vdd 0 0 vdd 0 cmfb1n cmfb1n 0 vdd vdd 0 0 vdd ota1
 vd1np g1np w1np dc 0 ac 1
 bdc1np m1np 0 v = v(vcmi) + 0.5*(v(x1nn)-v(x1np))
 ldc1np m1np w1np 1G

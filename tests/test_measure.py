@@ -266,6 +266,29 @@ def test_doubled_first_integrator_gain_is_caught():
     assert miss1 > 100
 
 
+# A 10 mV OTA1 offset, chopped at the start of p1, puts 1.8 times 10 mV of alternating sign on each sampled
+# step of x1 (0.8 V reference).
+CHOP_ALTERNATION = 1.8 * 10e-3 / 0.8
+
+
+def chopped(x1):
+    sign = np.where(np.arange(len(x1)) % 2 == 0, 0.5, -0.5)
+    return x1 + CHOP_ALTERNATION * sign
+
+
+def test_chopper_alternation_is_no_miss():
+    inputs = tone()
+    stream, x1, x2 = ideal_loop(inputs)
+    assert np.max(np.abs(np.diff(chopped(x1) - x1))) > measure.STEP_TOLERANCE
+    assert measure.equation_misses(inputs, stream, chopped(x1), x2, G) == (0, 0, 0)
+
+
+def test_doubled_gain_is_caught_under_chopper_alternation():
+    inputs = tone()
+    stream, x1, x2 = ideal_loop(inputs, k1=0.4)
+    assert measure.equation_misses(inputs, stream, chopped(x1), x2, G)[0] > 100
+
+
 def test_wrong_decisions_are_counted():
     inputs = tone()
     stream, x1, x2 = ideal_loop(inputs)

@@ -141,14 +141,18 @@ def differential(wave, plus, minus, edges):
 
 
 def equation_misses(inputs, stream, x1, x2, g):
-    """Cycles in which the sampled states break the loop's difference equations (all in Vref).
+    """Two-cycle windows in which the sampled states break the loop's difference equations (all in Vref).
 
     g is the resonator's feedback from x2 into the first integrator, x1[n+1] - x1[n] = k1*(u - v) - g*x2.
+    The chopped OTA1 puts an offset of alternating sign on each sampled step, which cancels over two cycles,
+    so each integrator's change over two cycles is held to the sum of its two expected steps.
     """
     step1 = K1 * (inputs[:-1] - stream[:-1]) - g * x2[:-1]
     step2 = K2 * x1[:-1]
-    miss1 = np.abs(np.diff(x1) - step1) > STEP_TOLERANCE + STEP_SHARE * np.abs(step1)
-    miss2 = np.abs(np.diff(x2) - step2) > STEP_TOLERANCE + STEP_SHARE * np.abs(step2)
+    pair1 = step1[:-1] + step1[1:]
+    pair2 = step2[:-1] + step2[1:]
+    miss1 = np.abs(x1[2:] - x1[:-2] - pair1) > STEP_TOLERANCE + STEP_SHARE * np.abs(pair1)
+    miss2 = np.abs(x2[2:] - x2[:-2] - pair2) > STEP_TOLERANCE + STEP_SHARE * np.abs(pair2)
     total = inputs + C1 * x1 + C2 * x2
     sign = (np.abs(total) > SIGN_BAND) & (np.sign(total) != stream)
     return int(miss1.sum()), int(miss2.sum()), int(sign.sum())
