@@ -38,7 +38,7 @@ cdout dout 0 20f
 
 .control
 set num_threads=1
-save i(vdda) iref pd rst valid
+save i(vdda) iref pd rst valid vdda xdut.ch1 xdut.ch2
 tran 0.5n 9u 0 2n
 let idda = -i(vdda)
 meas tran idda_run avg idda from=3.9u to=4.8u
@@ -48,6 +48,8 @@ meas tran pd_off_v find v(pd) at=9u
 meas tran valid_off_v find v(valid) at=9u
 let idda_run_ua = idda_run*1e6
 let idda_ua = idda_off*1e6
-print idda_run_ua idda_ua viref pd_off_v valid_off_v
+let chop_both = 0.5*(v(xdut.ch1) + v(xdut.ch2) - abs(v(xdut.ch1) - v(xdut.ch2)))/v(vdda)
+meas tran chop_both_high_ratio max chop_both from=0 to=9u
+print idda_run_ua idda_ua viref pd_off_v valid_off_v chop_both_high_ratio
 .endc
 .end

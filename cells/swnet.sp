@@ -44,48 +44,35 @@ xbuf_rstbn rsta rstb vss vss sg13_lv_nmos w=1u l=0.13u
 xbuf_rstbp rsta rstb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * CHOP CLOCK
-* A static divide-by-two on the rise of ck1. rsta clears both latches to chop state 1 (ch1 high), which holds
-* through power-down and reset and fixes the state of the first counted cycle.
-xchm1n chd ck1b chm1 vss sg13_lv_nmos w=0.5u l=0.13u                      ; master, open while ck1 is low
-xchm1p chd ck1 chm1 vdd sg13_lv_pmos w=0.5u l=0.13u
-xchm2na chm2 chm1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xchm2nb chm2 rsta vss vss sg13_lv_nmos w=0.5u l=0.13u
-xchm2pa chm2x chm1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xchm2pb chm2 rsta chm2x vdd sg13_lv_pmos w=1u l=0.13u
-xchmfn chmf chm2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xchmfp chmf chm2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xchmkn chmf ck1 chm1 vss sg13_lv_nmos w=0.5u l=0.13u
-xchmkp chmf ck1b chm1 vdd sg13_lv_pmos w=0.5u l=0.13u
-xchs1n chm2 ck1 chs1 vss sg13_lv_nmos w=0.5u l=0.13u                      ; slave, open while ck1 is high
-xchs1p chm2 ck1b chs1 vdd sg13_lv_pmos w=0.5u l=0.13u
-xchqna chq chs1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xchqnb chq rsta vss vss sg13_lv_nmos w=0.5u l=0.13u
-xchqpa chqx chs1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xchqpb chq rsta chqx vdd sg13_lv_pmos w=1u l=0.13u
+* A divide-by-two on the rise of ck1 from two clocked stages, each holding its node for half a cycle. rsta
+* holds q low, chop state 1 (ch1 high), through power-down and reset, which fixes the first counted cycle.
+xchmpa chmx chd vdd vdd sg13_lv_pmos w=1u l=0.13u                       ; master, drives while ck1 is low
+xchmpb chm ck1 chmx vdd sg13_lv_pmos w=1u l=0.13u
+xchmna chm ck1b chmy vss sg13_lv_nmos w=0.5u l=0.13u
+xchmnb chmy chd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xchspa chsx chm vdd vdd sg13_lv_pmos w=1.5u l=0.13u                     ; slave, a NOR with rsta, drives while ck1 is high
+xchspb chsy ck1b chsx vdd sg13_lv_pmos w=1.5u l=0.13u
+xchspc chq rsta chsy vdd sg13_lv_pmos w=1.5u l=0.13u
+xchsna chq ck1 chsz vss sg13_lv_nmos w=0.5u l=0.13u
+xchsnb chsz chm vss vss sg13_lv_nmos w=0.5u l=0.13u
+xchsnc chq rsta vss vss sg13_lv_nmos w=0.5u l=0.13u
 xchdn chd chq vss vss sg13_lv_nmos w=0.5u l=0.13u
-xchdp chd chq vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xchskn chd ck1b chs1 vss sg13_lv_nmos w=0.5u l=0.13u
-xchskp chd ck1 chs1 vdd sg13_lv_pmos w=0.5u l=0.13u
+xchdp chd chq vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * CHOP PHASES
-* Cross-coupled NORs from the divider's outputs, each fed back from the other phase's buffered output, so a
-* phase rises only after the other has fallen at the OTA's switches.
-xch1nna ch1x chq vss vss sg13_lv_nmos w=0.5u l=0.13u
-xch1nnb ch1x ch2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xch1npa ch1y chq vdd vdd sg13_lv_pmos w=1u l=0.13u
-xch1npb ch1x ch2 ch1y vdd sg13_lv_pmos w=1u l=0.13u
-xch1bn ch1b ch1x vss vss sg13_lv_nmos w=1u l=0.13u
-xch1bp ch1b ch1x vdd vdd sg13_lv_pmos w=2u l=0.13u
-xch1n ch1 ch1b vss vss sg13_lv_nmos w=2u l=0.13u
-xch1p ch1 ch1b vdd vdd sg13_lv_pmos w=4u l=0.13u
-xch2nna ch2x chd vss vss sg13_lv_nmos w=0.5u l=0.13u
-xch2nnb ch2x ch1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xch2npa ch2y chd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xch2npb ch2x ch1 ch2y vdd sg13_lv_pmos w=1u l=0.13u
-xch2bn ch2b ch2x vss vss sg13_lv_nmos w=1u l=0.13u
-xch2bp ch2b ch2x vdd vdd sg13_lv_pmos w=2u l=0.13u
-xch2n ch2 ch2b vss vss sg13_lv_nmos w=2u l=0.13u
-xch2p ch2 ch2b vdd vdd sg13_lv_pmos w=4u l=0.13u
+* Two cross-coupled NORs, so a phase rises only after the other has fallen.
+xch1na ch1 chq vss vss sg13_lv_nmos w=1u l=0.13u
+xch1nb ch1 ch2 vss vss sg13_lv_nmos w=1u l=0.13u
+xch1pa ch1x chq vdd vdd sg13_lv_pmos w=3u l=0.13u
+xch1pb ch1 ch2 ch1x vdd sg13_lv_pmos w=3u l=0.13u
+xch2na ch2 chd vss vss sg13_lv_nmos w=1u l=0.13u
+xch2nb ch2 ch1 vss vss sg13_lv_nmos w=1u l=0.13u
+xch2pa ch2x chd vdd vdd sg13_lv_pmos w=3u l=0.13u
+xch2pb ch2 ch1 ch2x vdd sg13_lv_pmos w=3u l=0.13u
+xch1bn ch1b ch1 vss vss sg13_lv_nmos w=1u l=0.13u
+xch1bp ch1b ch1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xch2bn ch2b ch2 vss vss sg13_lv_nmos w=1u l=0.13u
+xch2bp ch2b ch2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * OUTPUT BUFFER
 xbuf_outan dout_in d vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -49,6 +49,11 @@ def loop_run(stream, inputs, x1=None, cycles_reset=4, vref=0.8):
         "xdut.v1p": np.full_like(time, 0.35),
         "xdut.v1n": np.full_like(time, 0.35),
     }
+    # the chop clock toggles at each rise of p1 and rests in state 1 through the reset
+    chop = np.floor(time / PERIOD).astype(int) - cycles_reset
+    second = (chop >= 0) & (chop % 2 == 0)
+    wave["xdut.ch1"] = np.where(second, 0.0, VDD)
+    wave["xdut.ch2"] = np.where(second, VDD, 0.0)
     return wave
 
 
@@ -140,6 +145,8 @@ def wake_run(tau_bias, tau_cm, valid_at, disturbance=0.0):
         "xdut.x1n": common - 0.05,
         "xdut.x2p": np.full_like(time, 0.55),
         "xdut.x2n": np.full_like(time, 0.55),
+        "xdut.ch1": np.where(np.floor(time / PERIOD) % 2 == 0, VDD, 0.0),
+        "xdut.ch2": np.where(np.floor(time / PERIOD) % 2 == 0, 0.0, VDD),
     }
 
 
@@ -314,6 +321,62 @@ def stepped_run(inputs, stream, x1, x2, cycles_reset=4, vref=0.8):
         wave[f"xdut.{name}p"] = 0.55 + held / 2
         wave[f"xdut.{name}n"] = 0.55 - held / 2
     return wave
+
+
+def test_chop_phases_alternate_from_a_fixed_state():
+    figures = measure.loop_bench_figures(loop_bench_run()[0], G, cycles=40)
+    assert figures["chop_first_state"] == 2
+    assert figures["chop_repeats"] == 0
+    assert figures["chop_both_high_ratio"] == 0
+
+
+def test_chop_phases_both_high_are_seen():
+    wave = loop_bench_run()[0]
+    wave["xdut.ch2"][:10] = 0.7 * VDD
+    assert measure.loop_bench_figures(wave, G, cycles=40)["chop_both_high_ratio"] == pytest.approx(0.7)
+
+
+def test_held_chop_clock_repeats_every_cycle():
+    wave = loop_bench_run()[0]
+    wave["xdut.ch1"][:] = VDD
+    wave["xdut.ch2"][:] = 0.0
+    figures = measure.loop_bench_figures(wave, G, cycles=40)
+    assert figures["chop_first_state"] == 1
+    assert figures["chop_repeats"] == 39
+
+
+# CHOPPER
+
+def offset_loop(count, offset, chopped, inputs=-0.375, k1=0.2, vref=0.8):
+    """The ideal loop with OTA1's offset in each step: k1*Vos unchopped, (2 - k1)*s*Vos chopped."""
+    sign = np.where(np.arange(count) % 2 == 0, -1.0, 1.0)
+    x1 = np.zeros(count)
+    x2 = np.zeros(count)
+    stream = np.zeros(count)
+    for n in range(count):
+        stream[n] = 1.0 if inputs + 10 * x1[n] + 10 * x2[n] >= 0 else -1.0
+        if n + 1 < count:
+            error = (2 - k1) * sign[n] * offset if chopped else k1 * offset
+            x1[n + 1] = x1[n] + k1 * (inputs - stream[n]) - G * x2[n] + error / vref
+            x2[n + 1] = x2[n] + 0.5 * x1[n]
+    wave = stepped_run(inputs, stream, x1, x2)
+    if not chopped:
+        wave["xdut.ch1"][:] = VDD
+        wave["xdut.ch2"][:] = 0.0
+    return wave
+
+
+def test_chopped_offset_is_seen_in_the_alternation_only():
+    figures = measure.chopper_figures(offset_loop(41, 3e-3, chopped=True), G, cycles=41)
+    assert figures["steps"] == 40
+    assert figures["ota1_offset_mv"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["residual_offset_mv"] < 0.01
+
+
+def test_unchopped_offset_is_left_in_the_steps():
+    figures = measure.chopper_figures(offset_loop(41, 3e-3, chopped=False), G, cycles=41)
+    assert figures["ota1_offset_mv"] == 0
+    assert figures["residual_offset_mv"] == pytest.approx(3.0, rel=1e-3)
 
 
 def loop_bench_run(count=40, inputs=-0.375, dead_second=False):

@@ -30,7 +30,7 @@ def variant(tmp_path, *swaps):
 def test_product_resonator_is_crossed():
     found = netlist.resonator(SWNET)
     assert found.sign == 1
-    assert found.units == ((1.365, 1.365),)
+    assert found.units == ((1.54, 1.54),)
 
 
 def test_product_g_near_design():
@@ -40,9 +40,9 @@ def test_product_g_near_design():
 def test_g_takes_the_unit_values_given():
     def doubled_resonator(width, length):
         return netlist.cmim_typical(width, length) * (2 if width < 2 else 1)
-    ci1 = 5 * netlist.cmim_typical(31.6, 31.6)
+    ci1 = 5 * netlist.cmim_typical(35.5, 35.5)
     assert netlist.resonator_gain(SWNET, doubled_resonator) == pytest.approx(
-        2 * netlist.cmim_typical(1.365, 1.365) / ci1)
+        2 * netlist.cmim_typical(1.54, 1.54) / ci1)
 
 
 def test_joined_continuation_lines(tmp_path):
@@ -65,8 +65,8 @@ def test_same_side_gives_the_opposite_sign(tmp_path):
     ([("xsgipn x2p ck1d agp", "xsgipn x2p ck2d agp")], "not as a resonator plate"),
     ([("xsggp bgp ck1 vcmi", "xsggp bgp ck1 vcm")], "not as a resonator plate"),
     ([("xcgp bgp agp", "xcgp bgp x2p")], "not as a resonator plate"),
-    ([("xcgn bgn agn cap_cmim w=1.365u", "xcgn bgn agn cap_cmim w=1.5u")], "differs between the sides"),
-    ([("xcgp bgp agp cap_cmim w=1.365u l=1.365u", "xcgp bgp agp cap_cmim w=1.365u")], "unread capacitor size"),
+    ([("xcgn bgn agn cap_cmim w=1.54u", "xcgn bgn agn cap_cmim w=1.5u")], "differs between the sides"),
+    ([("xcgp bgp agp cap_cmim w=1.54u l=1.54u", "xcgp bgp agp cap_cmim w=1.54u")], "unread capacitor size"),
 ])
 def test_other_wiring_fails(tmp_path, swaps, message):
     with pytest.raises(netlist.NetlistError, match=message):

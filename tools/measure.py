@@ -158,6 +158,22 @@ def equation_misses(inputs, stream, x1, x2, g):
     return int(miss1.sum()), int(miss2.sum()), int(sign.sum())
 
 
+def chop_states(wave, edges):
+    """Chop state at each edge: 1 with ch1 high, 2 with ch2 high."""
+    return np.where(sample(wave["time"], wave["xdut.ch1"] - wave["xdut.ch2"], edges) > 0, 1.0, 2.0)
+
+
+def chop_figures(wave, edges):
+    """Both chop phases over the whole run, from its operating point, and their state in the counted cycles."""
+    supply = 2 * midlevel(wave["p1"])
+    states = chop_states(wave, edges)
+    return {
+        "chop_both_high_ratio": float(np.max(np.minimum(wave["xdut.ch1"], wave["xdut.ch2"]))) / supply,
+        "chop_first_state": states[0],
+        "chop_repeats": float(np.sum(states[1:] == states[:-1])),
+    }
+
+
 def loop_figures(wave, inputs_from, cycles, g):
     edges = decisions(wave, cycles)
     vref = reference(wave, edges)
@@ -171,6 +187,7 @@ def loop_figures(wave, inputs_from, cycles, g):
         "integrator2_misses": float(miss2),
         "quantizer_misses": float(sign),
         "equation_misses": float(miss1 + miss2 + sign),
+        **chop_figures(wave, edges),
     }
 
 
@@ -220,6 +237,31 @@ def loop_bench_figures(wave, g, cycles=CYCLES):
     return figures
 
 
+def chopper_figures(wave, g, cycles=CYCLES):
+    """OTA1's offset in the first integrator's step errors, e = c0 + c1*x1 + c2*(u - v) + a*s, s the chop sign.
+
+    Unchopped, an offset Vos adds k1*Vos to every step. Chopped, each step carries (2 - k1)*s*Vos, which
+    averages out, and c0 is what is left. Both are given back at OTA1's input, in mV.
+    """
+    edges, vref, inputs, stream, x1, x2, misses = loop_figures(wave, ("inp_s", "inn_s"), cycles, g)
+    error = np.diff(x1) - (K1 * (inputs[:-1] - stream[:-1]) - g * x2[:-1])
+    sign = np.where(chop_states(wave, edges)[:-1] == 1, 1.0, -1.0)
+    columns = [np.ones_like(error), x1[:-1], inputs[:-1] - stream[:-1]]
+    if np.ptp(sign) > 0:
+        columns.append(sign)
+    fit = np.linalg.lstsq(np.column_stack(columns), error, rcond=None)[0]
+    alternation = fit[3] if len(fit) == 4 else 0.0
+    volts = vref.mean() * 1e3
+    figures = {
+        "steps": float(error.size),
+        "residual_offset_mv": abs(fit[0]) * volts / K1,
+        "ota1_offset_mv": abs(alternation) * volts / (2 - K1),
+        "step_error_mean": float(error.mean()),
+    }
+    figures.update(misses)
+    return figures
+
+
 def final_value(samples):
     """Mean of the last samples of a quantity sampled at the falls of p1."""
     if samples.size <= FINAL_SAMPLES:
@@ -252,20 +294,22 @@ def wake_figures(wave):
         "valid_us": (valid[0] - start) * 1e6,
         "bias_final_ua": bias * 1e6,
     }
+    figures["chop_both_high_ratio"] = float(np.max(np.minimum(wave["xdut.ch1"], wave["xdut.ch2"]))) / (2 * level)
     settled = max(figures["bias_settle_us"], figures["cm1_settle_us"], figures["cm2_settle_us"])
     figures["valid_after_settled_us"] = figures["valid_us"] - settled
     return figures
 
 
 LOOP_NODES = ["time", "p1", "rst", "dout", "inp_s", "inn_s", "vrefp_s", "vrefn_s",
-              "xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n"]
+              "xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n", "xdut.ch1", "xdut.ch2"]
 
 BENCHES = {
     "convert": (convert_figures, LOOP_NODES),
     "loop": (loop_bench_figures, LOOP_NODES),
+    "chopper": (chopper_figures, LOOP_NODES),
     "swing": (swing_figures, LOOP_NODES + ["xdut.v1p", "xdut.v1n"]),
     "wake": (wake_figures, ["time", "p1", "en", "valid", "ibias", "xdut.x1p", "xdut.x1n",
-                            "xdut.x2p", "xdut.x2n"]),
+                            "xdut.x2p", "xdut.x2n", "xdut.ch1", "xdut.ch2"]),
 }
 
 
