@@ -4,33 +4,40 @@
 xtail tail vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2                       ; two bias units, 5 uA
 
 * INPUT PAIR
-xinp dp inp tail tail sg13_lv_pmos w=10u l=0.5u ng=2
-xinn dn inn tail tail sg13_lv_pmos w=10u l=0.5u ng=2
+xinp dp inp tail tail sg13_lv_pmos w=20u l=1.5u ng=4                      ; area for flicker noise
+xinn dn inn tail tail sg13_lv_pmos w=20u l=1.5u ng=4
 
 * NMOS MIRRORS
-xdp dp dp vss vss sg13_lv_nmos w=1u l=0.5u
-xdn dn dn vss vss sg13_lv_nmos w=1u l=0.5u
-xmp sp dp vss vss sg13_lv_nmos w=3u l=0.5u ng=3                            ; B = 3
-xmn sn dn vss vss sg13_lv_nmos w=3u l=0.5u ng=3
+* The diodes lead OTA2's flicker noise, which falls with their length at a given current. 1.5 um is as
+* long as the mirror pole allows: at 2 um the phase margin at ff_hot fell to 61.6 deg.
+xdp dp dp vss vss sg13_lv_nmos w=1u l=1.5u
+xdn dn dn vss vss sg13_lv_nmos w=1u l=1.5u
+xmp sp dp vss vss sg13_lv_nmos w=3u l=1.5u ng=3                            ; B = 3
+xmn sn dn vss vss sg13_lv_nmos w=3u l=1.5u ng=3
 xcasnp outp vbnc sp vss sg13_lv_nmos w=10u l=0.5u ng=2
 xcasnn outn vbnc sn vss sg13_lv_nmos w=10u l=0.5u ng=2
 
 * PMOS SOURCES
 * cmfb and cmctl are joined outside the cell. Keeping them apart lets a testbench open the common-mode loop
 * at the pins, which an extracted netlist still has.
-xsrcp tp cmctl vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3                      ; three bias units, 7.5 uA at cmctl = vbp
-xsrcn tn cmctl vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3
+* The CMFB holds cmfb at vbp plus the output common-mode error, so the sources must carry what the mirrors
+* sink at cmctl = vbp. Five 4/1 um fingers do so within 7 mV of output common mode at every corner, where
+* 12 um at 1.5 um length left it 60 mV low.
+xsrcp tp cmctl vdd vdd sg13_lv_pmos w=20u l=1u ng=5                        ; 7.5 uA at cmctl = vbp
+xsrcn tn cmctl vdd vdd sg13_lv_pmos w=20u l=1u ng=5
 xcaspp outp vbpc tp vdd sg13_lv_pmos w=12u l=0.5u ng=3
 xcaspn outn vbpc tn vdd sg13_lv_pmos w=12u l=0.5u ng=3
 
 * CMFB SENSE
-xccp outp cmfb cap_cmim w=6.3u l=6.3u
-xccn outn cmfb cap_cmim w=6.3u l=6.3u
+* The CMFB capacitors are sized against the sources' gate load on cmfb, which sets the part of the
+* common-mode error that each cycle corrects after the reset.
+xccp outp cmfb cap_cmim w=12.6u l=12.6u
+xccn outn cmfb cap_cmim w=12.6u l=12.6u
 
 * CMFB SWITCHED CAPACITORS
 * Each is refreshed to vcm - vbp in p2 and shared with the sense capacitors in p1, while OTA2 only holds.
-xcsp ap bp cap_cmim w=6.3u l=6.3u
-xcsn an bn cap_cmim w=6.3u l=6.3u
+xcsp ap bp cap_cmim w=12.6u l=12.6u
+xcsn an bn cap_cmim w=12.6u l=12.6u
 xsapn ap p1 outp vss sg13_lv_nmos w=1u l=0.13u
 xsapp ap p1b outp vdd sg13_lv_pmos w=1u l=0.13u
 xsbpn bp p1 cmfb vss sg13_lv_nmos w=1u l=0.13u
