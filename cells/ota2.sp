@@ -22,7 +22,7 @@ xcasnn outn vbnc sn vss sg13_lv_nmos w=10u l=0.5u ng=2
 * at the pins, which an extracted netlist still has.
 * The CMFB holds cmfb at vbp plus the output common-mode error, so the sources must carry what the mirrors
 * sink at cmctl = vbp. Five 4/1 um fingers do so within 7 mV of output common mode at every corner, where
-* 12 um at 1.5 um length left it 60 mV low.
+* 12 um at 1.5 um length left it 43 to 74 mV low.
 xsrcp tp cmctl vdd vdd sg13_lv_pmos w=20u l=1u ng=5                        ; 7.5 uA at cmctl = vbp
 xsrcn tn cmctl vdd vdd sg13_lv_pmos w=20u l=1u ng=5
 xcaspp outp vbpc tp vdd sg13_lv_pmos w=12u l=0.5u ng=3
