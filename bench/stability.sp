@@ -337,15 +337,18 @@ echo "ota2_cm_ugf_p2_mhz = $&ota2_cm_ugf_p2_mhz"
 echo "ota1_loop_gain_p1_db = $&ota1_loop_gain_p1_db"
 echo "ota2_loop_gain_p1_db = $&ota2_loop_gain_p1_db"
 
-* OTA1 INPUT NOISE, 20 HZ TO 20 KHZ
+* OTA1 INPUT NOISE, 20 HZ TO FS
+* tools/noise.py integrates it over the band, unchopped and as the chopper translates it.
 alter @ic1h[acmag]=0
 alter @ic1i[acmag]=0
 alter @ic2h[acmag]=0
 alter @ic2i[acmag]=0
 alter @vd1np[acmag]=1
-noise v(x1np,x1nn) vd1np dec 20 20 20e3 1
-let ota1_noise_uv = 1e6*inoise_total
-echo "ota1_noise_uv = $&ota1_noise_uv"
+noise v(x1np,x1nn) vd1np dec 20 20 5.2e6
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata ota1_noise.txt inoise_spectrum
 .endc
 
 .end

@@ -213,6 +213,32 @@ def loglog(frequency, density):
     return at
 
 
+CHOP_HARMONICS = 31     # odd harmonics of the chop square wave that are translated one by one
+
+
+def chopped_psd(input_noise, fs, frequency):
+    """An OTA's input noise density at frequency, chopped by a square wave at fs/2.
+
+    Each odd harmonic k of the square wave moves the spectrum to k*fs/2 with weight (2/(pi*k))^2. Above the
+    spectrum's top the density is taken as its top value, the white floor, which the remaining harmonics
+    carry with their remaining weight, so white noise passes unchanged and flicker noise leaves the band.
+    """
+    source_frequency, source_density = (np.asarray(column, dtype=float) for column in input_noise)
+    logf, logd = np.log(source_frequency), np.log(source_density)
+
+    def density(f):
+        return np.exp(np.interp(np.log(np.maximum(f, source_frequency[0])), logf, logd))
+
+    frequency = np.asarray(frequency, dtype=float)
+    chopped = np.zeros_like(frequency)
+    weight = 0.0
+    for k in range(1, CHOP_HARMONICS + 1, 2):
+        share = (2 / (np.pi * k)) ** 2
+        chopped += share * (density(np.abs(frequency - k * fs / 2)) + density(frequency + k * fs / 2))
+        weight += 2 * share
+    return chopped + (1 - weight) * source_density[-1]
+
+
 def folded_psd(input_noise, sampled_noise, fs, points=400):
     """Spectral density of an OTA's input noise as the fall of p2 samples it, on 20 Hz to fs/2.
 
@@ -290,6 +316,10 @@ def characterise(folder, header, netlist, temperature):
     psd = {}
     for ota, sample, integrating in (("ota1", "cs1", "ci1"), ("ota2", "cs2", "ci2")):
         own = read_noise(os.path.join(folder, f"{ota}_input_noise.txt"), "inoise_spectrum", fs / 2)
+        if ota == "ota1":
+            info["ota1_unchopped_inband_uv"] = 1e6 * np.sqrt(np.trapezoid(own[1][own[0] <= 20e3],
+                                                                           own[0][own[0] <= 20e3]))
+            own = (own[0], chopped_psd(own, fs, own[0]))
         frequency, density = read_noise(os.path.join(folder, f"{ota}_noise.txt"), "onoise_spectrum", 0.9e9)
         # The noise gain 1 + Cs/Ci leaves out the pair's gate capacitance, so the images read high.
         sampled = (frequency, density / (1 + caps[sample] / caps[integrating]) ** 2)

@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+"""OTA1's input noise in the band, unchopped and as the chopper leaves it, from the stability bench's .noise.
+
+ngspice has no periodic noise analysis, so the chopped figure is an estimate: the input noise density of
+the holding OTA1, translated by the chop square wave's odd harmonics and folded once at fs, integrated
+from 20 Hz to 20 kHz.
+"""
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import blocks  # noqa: E402
+import demwake  # noqa: E402
+import measure  # noqa: E402
+
+BAND = (20.0, 20e3)
+WHITE_AT = 1e6
+
+
+def figures(frequency, density, fs):
+    band = np.geomspace(*BAND, 400)
+    own = np.exp(np.interp(np.log(band), np.log(frequency), np.log(density)))
+    chopped = blocks.chopped_psd((frequency, density), fs, band) + blocks.chopped_psd((frequency, density), fs,
+                                                                                      fs - band)
+    white = np.exp(np.interp(np.log(WHITE_AT), np.log(frequency), np.log(density)))
+    return {
+        "ota1_noise_uv": 1e6 * np.sqrt(np.trapezoid(chopped, band)),
+        "ota1_noise_unchopped_uv": 1e6 * np.sqrt(np.trapezoid(own, band)),
+        "ota1_white_nv": 1e9 * np.sqrt(white),
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    fs = demwake.Loop().fs
+    try:
+        data = measure.read_table(os.path.join(folder, "ota1_noise.txt"), ["frequency", "inoise_spectrum"])
+        frequency, density = data["frequency"], data["inoise_spectrum"] ** 2
+        if frequency[0] > BAND[0] * 1.05 or frequency[-1] < fs * 0.999 or np.any(density <= 0):
+            raise measure.MeasureError("the spectrum does not span 20 Hz to fs")
+    except (measure.MeasureError, OSError) as error:
+        print(f"stability: {error}", file=sys.stderr)
+        return 1
+    return measure.print_figures("stability", figures(frequency, density, fs))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
