@@ -4,7 +4,7 @@ Demwake chopper: -0.375 FS DC input, OTA1's offset in the first integrator's ste
 
 * The same stimulus and tolerance as the loop deck, one decision longer, so that an even count of steps
 * cancels the chopper's alternation.
-.options trtol=25
+.options trtol=25 chgtol=1e-13
 
 vinp inp_s 0 0.40
 vinn inn_s 0 0.70

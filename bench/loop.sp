@@ -2,10 +2,10 @@ Demwake loop: -0.375 FS DC input, loop equations over 40 cycles
 .include cells/demwake.sp
 .include bench/running.inc
 
-* The loop equations hold each cycle to a band of 0.01 Vref plus 10% of its step, which a relaxed time step
-* does not reach, so this deck runs at trtol = 25 as convert and swing do. Against the tight deck it gave no
-* miss and x2_step_mean 0.052927 against 0.052929 at ss_cold, 0.050053 against 0.050057 at tt.
-.options trtol=25
+* Tolerances relaxed as for convert and swing, each checked once against the tighter deck. trtol = 25 gave
+* no miss and x2_step_mean 0.052927 against 0.052929 at ss_cold. chgtol = 1e-13 with the chopper gave no
+* miss and 0.052341 against 0.052357 at tt, in 65 s of CPU against 114 s.
+.options trtol=25 chgtol=1e-13
 
 * Off the simple patterns of half scale and zero, so that x2 steps in most cycles.
 vinp inp_s 0 0.40

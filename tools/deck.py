@@ -1,20 +1,22 @@
 #!/usr/bin/env python3
-"""A whole-circuit deck run as a command bench, at a relaxed time-step tolerance.
+"""A whole-circuit deck run as a command bench, at relaxed time-step tolerances.
 
-The deck runs at trtol = 25 (ngspice's default is 7), and again at the default where the relaxed
-run's time step collapses ("Timestep too small"); the figure tolerance_reruns says so. Checked once
-against the tight run, on convert at tt with mismatch sample 2 (seed 2), run standalone:
+The deck runs at trtol = 25 (ngspice's default is 7) and chgtol = 1e-13 (default 1e-14), and again at
+the defaults where the relaxed run's time step collapses ("Timestep too small"); the figure
+tolerance_reruns says so. chgtol is the charge below which a capacitor's truncation error is judged
+against chgtol instead of its own charge, so it relaxes the step on the clock buffers, the chop clock,
+the comparator and the switches' gates, and leaves it on the integrating capacitors, which hold picocoulombs.
 
-- trtol = 25 took 89,373 time points and 496 s of CPU against 123,111 and 663 s. The mean error and
-  the loop-equation checks were the same. Sampled x1 and x2 stayed within 0.38 mV and 9.6 mV of the
-  tight run's until a decision near the threshold flipped at cycle 117, after which the trajectories
-  parted (30 of the 256 bits differ).
-- trtol = 30 collapsed at 45.4 us in that sample, which is why 25 is used and why the fallback exists.
-- The swing deck runs here too. Against the tight swing bench of the same CI run (2026-12-24), the
-  relaxed runs that the agreement command made read a sampled OTA1 peak of 0.281, 0.292 and 0.303
-  at tt, ss_cold and ff_hot against 0.256, 0.290 and 0.294, with no equation miss in either. The
-  trajectories part after a flipped decision, as they did for convert; the tight run's own tt peak
-  had moved from 0.288 to 0.256 when the summer's operating point changed.
+Each was checked once against the tighter run at tt:
+- trtol = 25 against 7, on convert with mismatch sample 2, before the chopper and with OTA1 extracted: 496 s of CPU against 663 s, the same mean
+  error and loop-equation checks. Sampled x1 and x2 stayed within 0.38 mV and 9.6 mV of the tight run's
+  until a decision near the threshold flipped at cycle 117, after which the trajectories parted.
+  trtol = 30 collapsed at 45.4 us in that sample, which is why 25 is used and why the fallback exists.
+- chgtol = 1e-13 on top of trtol = 25, on the chopped circuit with OTA1's schematic: convert 337 s against 666 s, mean error 0 in both, no equation
+  miss; swing 344 s against 668 s, sampled OTA1 peak 0.2848 against 0.2844, OTA2 peak 0.255 against
+  0.260, no equation miss.
+- reltol = 1e-3 instead was refused: swing's OTA1 peak rose to 0.53 and 12 decisions broke the
+  quantizer equation.
 """
 import os
 import re
@@ -25,7 +27,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import blocks  # noqa: E402
 import measure  # noqa: E402
 
-RELAXED = ".options trtol=25"
+RELAXED = ".options trtol=25 chgtol=1e-13"
 COLLAPSE = "Timestep too small"
 
 
@@ -71,7 +73,7 @@ def run(folder, bench, header, netlist):
     except blocks.BlockError:
         if not collapsed(folder, f"{bench}_relaxed.log"):
             raise
-    print(f"{bench}: the time step collapsed at {RELAXED.split()[1]}, so the deck runs again at ngspice's default",
+    print(f"{bench}: the time step collapsed at {' '.join(RELAXED.split()[1:])}, so the deck runs again at ngspice's defaults",
           file=sys.stderr)
     partial = os.path.join(folder, f"{bench}.txt")
     if os.path.isfile(partial):
