@@ -1,30 +1,28 @@
 .subckt ota1 vdd vss inp inn outp outn vcm vbp vbpc vbnc p1 p1b p2 p2b pd cmfb cmctl rst rstb ch1 ch1b ch2 ch2b
 
 * TAIL
-xtail tail vbp vdd vdd sg13_lv_pmos w=144u l=0.5u ng=36                   ; 36 bias units, 90 uA
+xtail tail vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10                    ; 10 bias units, 25 uA
 
 * INPUT PAIR
 * The pair has a well of its own, tied to the tail, so that body effect doesn't eat the tail's headroom at ss_cold.
-xinp dp gp tail tail sg13_lv_pmos w=320u l=1u ng=80                      ; weak inversion, area for flicker noise
-xinn dn gn tail tail sg13_lv_pmos w=320u l=1u ng=80
+xinp dp gp tail tail sg13_lv_pmos w=48u l=0.5u ng=8                       ; short, so its gates load the virtual ground little
+xinn dn gn tail tail sg13_lv_pmos w=48u l=0.5u ng=8
 
 * NMOS MIRRORS
-* B = 1 with 45 uA in each branch. For a given crossover and mirror pole the mirror's input-referred
-* flicker noise grows about as B*(1 + B), so the slew current comes from the tail, not from the ratio.
-xdp dp dp vss vss sg13_lv_nmos w=16u l=2.5u ng=8                         ; long and narrow: low gm for noise, small area for the mirror pole
-xdn dn dn vss vss sg13_lv_nmos w=16u l=2.5u ng=8
-xmp mp dp vss vss sg13_lv_nmos w=16u l=2.5u ng=8                         ; B = 1
-xmn mn dn vss vss sg13_lv_nmos w=16u l=2.5u ng=8
-xcasnp outp vbnc sp vss sg13_lv_nmos w=40u l=0.7u ng=8                    ; wide, to keep sp high at ff_hot
-xcasnn outn vbnc sn vss sg13_lv_nmos w=40u l=0.7u ng=8
+xdp dp dp vss vss sg13_lv_nmos w=4u l=0.5u ng=4
+xdn dn dn vss vss sg13_lv_nmos w=4u l=0.5u ng=4
+xmp mp dp vss vss sg13_lv_nmos w=12u l=0.5u ng=12                         ; B = 3
+xmn mn dn vss vss sg13_lv_nmos w=12u l=0.5u ng=12
+xcasnp outp vbnc sp vss sg13_lv_nmos w=40u l=0.5u ng=8                    ; wide, to keep sp high at ff_hot
+xcasnn outn vbnc sn vss sg13_lv_nmos w=40u l=0.5u ng=8
 
 * PMOS SOURCES
 * cmfb and cmctl are joined outside the cell. Keeping them apart lets a testbench open the common-mode loop
 * at the pins, which an extracted netlist still has.
-xsrcp tsp cmctl vdd vdd sg13_lv_pmos w=296u l=2.5u ng=74                   ; 45 uA near cmctl = vbp, long for flicker noise
-xsrcn tsn cmctl vdd vdd sg13_lv_pmos w=296u l=2.5u ng=74
-xcaspp outp vbpc tp vdd sg13_lv_pmos w=48u l=0.5u ng=12
-xcaspn outn vbpc tn vdd sg13_lv_pmos w=48u l=0.5u ng=12
+xsrcp tsp cmctl vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12                   ; 37.5 uA
+xsrcn tsn cmctl vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12
+xcaspp outp vbpc tp vdd sg13_lv_pmos w=32u l=0.5u ng=8
+xcaspn outn vbpc tn vdd sg13_lv_pmos w=32u l=0.5u ng=8
 
 * CHOPPER
 * The inputs are swapped at the pair's gates and the outputs at the cascodes' sources, where the nodes are low
@@ -34,28 +32,21 @@ xchip gp ch1 inp vss sg13_lv_nmos w=2u l=0.13u
 xchin gn ch1 inn vss sg13_lv_nmos w=2u l=0.13u
 xchxp gn ch2 inp vss sg13_lv_nmos w=2u l=0.13u
 xchxn gp ch2 inn vss sg13_lv_nmos w=2u l=0.13u
-xchmp sp ch1 mp vss sg13_lv_nmos w=8u l=0.13u ng=2
-xchmn sn ch1 mn vss sg13_lv_nmos w=8u l=0.13u ng=2
-xchmxp sn ch2 mp vss sg13_lv_nmos w=8u l=0.13u ng=2
-xchmxn sp ch2 mn vss sg13_lv_nmos w=8u l=0.13u ng=2
-xchsp tp ch1b tsp vdd sg13_lv_pmos w=16u l=0.13u ng=4
-xchsn tn ch1b tsn vdd sg13_lv_pmos w=16u l=0.13u ng=4
-xchsxp tn ch2b tsp vdd sg13_lv_pmos w=16u l=0.13u ng=4
-xchsxn tp ch2b tsn vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xchmp sp ch1 mp vss sg13_lv_nmos w=6u l=0.13u ng=2
+xchmn sn ch1 mn vss sg13_lv_nmos w=6u l=0.13u ng=2
+xchmxp sn ch2 mp vss sg13_lv_nmos w=6u l=0.13u ng=2
+xchmxn sp ch2 mn vss sg13_lv_nmos w=6u l=0.13u ng=2
+xchsp tp ch1b tsp vdd sg13_lv_pmos w=12u l=0.13u ng=3
+xchsn tn ch1b tsn vdd sg13_lv_pmos w=12u l=0.13u ng=3
+xchsxp tn ch2b tsp vdd sg13_lv_pmos w=12u l=0.13u ng=3
+xchsxn tp ch2b tsn vdd sg13_lv_pmos w=12u l=0.13u ng=3
 
 * CMFB SENSE
-* The sources' gates put about 10 pF on cmfb, and in p2 the sense capacitors alone close the common-mode
-* loop, through their divider with that gate load. After each DAC step OTA1's output common mode recovers
-* at that loop's speed, and at 85 C the differential gain at the largest output moves with the common mode.
-* 0.73 pF left 1.3e-4 of the step unsettled at the fall of p2 at ff_hot (extracted) and 2.6e-4 at 1.08 V;
-* 2.2 pF doubles the loop's p2 crossover, to 8 to 10 MHz, and brings both within 1e-4.
-xccp outp cmfb cap_cmim w=38u l=38u                                      ; 2.2 pF
-xccn outn cmfb cap_cmim w=38u l=38u
+xccp outp cmfb cap_cmim w=16u l=16u
+xccn outn cmfb cap_cmim w=16u l=16u
 
 * CMFB SWITCHED CAPACITORS
 * Each is refreshed to vcm - cmref in p2 and shared with the sense capacitors in p1, while OTA1 only holds.
-* The 1 um gates take about 24 ns of R*C at ss_cold, which slows only the CMFB's convergence over cycles.
-* 2 and 3 um gates coupled more of each p2 edge into cmfb and left OTA1 short of settling at ff_hot.
 xcsp ap bp cap_cmim w=16u l=16u
 xcsn an bn cap_cmim w=16u l=16u
 xsapn ap p1 outp vss sg13_lv_nmos w=1u l=0.13u
@@ -85,23 +76,21 @@ xhnp outn p1b hn vdd sg13_lv_pmos w=20u l=0.13u
 xch hp hn cap_cmim w=14u l=14u                                            ; 0.29 pF
 
 * CMFB REFERENCE
-* Half an output branch, its sinks split between dp and dn, its source diode-connected through the cascodes.
-* cmref is the gate voltage at which the sources carry what the NMOS side sinks, and it is both the preset and
-* the switched capacitors' reference. With vbp there instead, 6 to 13 mV lower, the output common mode
-* stepped by 15 to 60 mV when rst fell and took microseconds to return.
-xrefmp refsink dp vss vss sg13_lv_nmos w=4u l=2.5u ng=2
-xrefmn refsink dn vss vss sg13_lv_nmos w=4u l=2.5u ng=2
-xrefsw refcas pdb refsink vss sg13_lv_nmos w=4u l=0.13u ng=2              ; open in power-down, where the copy drew 37 nA at ff_hot
-xrefnc cmref vbnc refcas vss sg13_lv_nmos w=20u l=0.7u ng=4
-xrefpc cmref vbpc reftop vdd sg13_lv_pmos w=24u l=0.5u ng=6
-xrefsrc reftop cmref vdd vdd sg13_lv_pmos w=148u l=2.5u ng=37             ; 22 uA
+* A sixth of an output branch, its sinks split between dp and dn, its source diode-connected through the
+* cascodes. cmref is the gate voltage at which the sources carry what the NMOS side sinks, and it is both the
+* preset and the switched capacitors' reference.
+xrefmp refsink dp vss vss sg13_lv_nmos w=1u l=0.5u
+xrefmn refsink dn vss vss sg13_lv_nmos w=1u l=0.5u
+xrefsw refcas pdb refsink vss sg13_lv_nmos w=2u l=0.13u                   ; open in power-down, where the copy drew tail leakage
+xrefnc cmref vbnc refcas vss sg13_lv_nmos w=8u l=0.5u ng=2
+xrefpc cmref vbpc reftop vdd sg13_lv_pmos w=6u l=0.5u ng=2
+xrefsrc reftop cmref vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2                ; 6 uA
 
 * CMFB PRESET
 * While the integrators are reset their outputs are held at vcm, which hides the common-mode error from the
 * CMFB. Holding cmfb at cmref then leaves every CMFB capacitor near its steady charge when rst falls.
-* The switch is wide because it passes about 0.6 V at ss_cold and must move 14 pF while the bias starts.
-xprn cmfb rst cmref vss sg13_lv_nmos w=8u l=0.13u ng=4
-xprp cmfb rstb cmref vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xprn cmfb rst cmref vss sg13_lv_nmos w=2u l=0.13u
+xprp cmfb rstb cmref vdd sg13_lv_pmos w=2u l=0.13u
 
 * POWER DOWN
 xpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
