@@ -1,7 +1,7 @@
 .subckt ota1 vdd vss inp inn outp outn vcm vbp vbpc vbnc p1 p1b p2 p2b pd cmfb cmctl rst rstb ch1 ch1b ch2 ch2b
 
 * TAIL
-xtail tail vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10                    ; 10 bias units, 25 uA
+xtail tail vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10                    ; 10 bias units, 25 uA, since 20 uA slewed too slowly
 
 * INPUT PAIR
 * The pair has a well of its own, tied to the tail, so that body effect doesn't eat the tail's headroom at ss_cold.
@@ -9,7 +9,7 @@ xinp dp gp tail tail sg13_lv_pmos w=48u l=0.5u ng=8                       ; shor
 xinn dn gn tail tail sg13_lv_pmos w=48u l=0.5u ng=8
 
 * NMOS MIRRORS
-xdp dp dp vss vss sg13_lv_nmos w=4u l=0.5u ng=4
+xdp dp dp vss vss sg13_lv_nmos w=4u l=0.5u ng=4                           ; 1 um fingers, as in the reference copy
 xdn dn dn vss vss sg13_lv_nmos w=4u l=0.5u ng=4
 xmp mp dp vss vss sg13_lv_nmos w=12u l=0.5u ng=12                         ; B = 3
 xmn mn dn vss vss sg13_lv_nmos w=12u l=0.5u ng=12
@@ -32,17 +32,19 @@ xchip gp ch1 inp vss sg13_lv_nmos w=2u l=0.13u
 xchin gn ch1 inn vss sg13_lv_nmos w=2u l=0.13u
 xchxp gn ch2 inp vss sg13_lv_nmos w=2u l=0.13u
 xchxn gp ch2 inn vss sg13_lv_nmos w=2u l=0.13u
-xchmp sp ch1 mp vss sg13_lv_nmos w=6u l=0.13u ng=2
+xchmp sp ch1 mp vss sg13_lv_nmos w=6u l=0.13u ng=2                       ; about 10 mV at 37.5 uA at ss_cold
 xchmn sn ch1 mn vss sg13_lv_nmos w=6u l=0.13u ng=2
 xchmxp sn ch2 mp vss sg13_lv_nmos w=6u l=0.13u ng=2
 xchmxn sp ch2 mn vss sg13_lv_nmos w=6u l=0.13u ng=2
-xchsp tp ch1b tsp vdd sg13_lv_pmos w=12u l=0.13u ng=3
+xchsp tp ch1b tsp vdd sg13_lv_pmos w=12u l=0.13u ng=3                    ; about 10 mV at 37.5 uA at ss_cold
 xchsn tn ch1b tsn vdd sg13_lv_pmos w=12u l=0.13u ng=3
 xchsxp tn ch2b tsp vdd sg13_lv_pmos w=12u l=0.13u ng=3
 xchsxn tp ch2b tsn vdd sg13_lv_pmos w=12u l=0.13u ng=3
 
 * CMFB SENSE
-xccp outp cmfb cap_cmim w=16u l=16u
+* The sources' gates put only about 0.5 pF on cmfb, so in p2 these alone close the common-mode loop at
+* about 30 MHz, and in p1 the switched capacitors correct about 40% of the error a cycle.
+xccp outp cmfb cap_cmim w=16u l=16u                                      ; 0.39 pF
 xccn outn cmfb cap_cmim w=16u l=16u
 
 * CMFB SWITCHED CAPACITORS
