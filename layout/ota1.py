@@ -14,25 +14,37 @@ OUT = "build/layout/ota1.gds"
 # a matched group is built from equal units.
 #          type    drain  gate   source  w (um) l (um) fingers  fingers a unit
 DEVICES = {
-    "xtail": ("pmos", "tail", "vbp", "vdd", 144, 0.5, 36, 2),
-    "xinp": ("pmos", "dp", "inp", "tail", 320, 1.0, 80, 2),
-    "xinn": ("pmos", "dn", "inn", "tail", 320, 1.0, 80, 2),
-    "xdp": ("nmos", "dp", "dp", "vss", 16, 2.5, 8, 1),
-    "xdn": ("nmos", "dn", "dn", "vss", 16, 2.5, 8, 1),
-    "xmp": ("nmos", "sp", "dp", "vss", 16, 2.5, 8, 1),
-    "xmn": ("nmos", "sn", "dn", "vss", 16, 2.5, 8, 1),
-    "xcasnp": ("nmos", "outp", "vbnc", "sp", 40, 0.7, 8, 2),
-    "xcasnn": ("nmos", "outn", "vbnc", "sn", 40, 0.7, 8, 2),
-    "xsrcp": ("pmos", "tp", "cmctl", "vdd", 296, 2.5, 74, 2),
-    "xsrcn": ("pmos", "tn", "cmctl", "vdd", 296, 2.5, 74, 2),
-    "xcaspp": ("pmos", "outp", "vbpc", "tp", 48, 0.5, 12, 2),
-    "xcaspn": ("pmos", "outn", "vbpc", "tn", 48, 0.5, 12, 2),
-    "xrefmp": ("nmos", "refsink", "dp", "vss", 4, 2.5, 2, 1),
-    "xrefmn": ("nmos", "refsink", "dn", "vss", 4, 2.5, 2, 1),
-    "xrefsw": ("nmos", "refcas", "pdb", "refsink", 4, 0.13, 2, 2),
-    "xrefnc": ("nmos", "cmref", "vbnc", "refcas", 20, 0.7, 4, 2),
-    "xrefpc": ("pmos", "cmref", "vbpc", "reftop", 24, 0.5, 6, 3),
-    "xrefsrc": ("pmos", "reftop", "cmref", "vdd", 148, 2.5, 37, 1),
+    "xtail": ("pmos", "tail", "vbp", "vdd", 40, 0.5, 10, 5),
+    "xinp": ("pmos", "dp", "gp", "tail", 48, 0.5, 8, 2),
+    "xinn": ("pmos", "dn", "gn", "tail", 48, 0.5, 8, 2),
+    "xdp": ("nmos", "dp", "dp", "vss", 4, 0.5, 4, 1),
+    "xdn": ("nmos", "dn", "dn", "vss", 4, 0.5, 4, 1),
+    "xmp": ("nmos", "mp", "dp", "vss", 12, 0.5, 12, 1),
+    "xmn": ("nmos", "mn", "dn", "vss", 12, 0.5, 12, 1),
+    "xcasnp": ("nmos", "outp", "vbnc", "sp", 40, 0.5, 8, 2),
+    "xcasnn": ("nmos", "outn", "vbnc", "sn", 40, 0.5, 8, 2),
+    "xsrcp": ("pmos", "tsp", "cmctl", "vdd", 48, 0.5, 12, 2),
+    "xsrcn": ("pmos", "tsn", "cmctl", "vdd", 48, 0.5, 12, 2),
+    "xcaspp": ("pmos", "outp", "vbpc", "tp", 32, 0.5, 8, 2),
+    "xcaspn": ("pmos", "outn", "vbpc", "tn", 32, 0.5, 8, 2),
+    "xchip": ("nmos", "gp", "ch1", "inp", 2, 0.13, 1, 1),
+    "xchin": ("nmos", "gn", "ch1", "inn", 2, 0.13, 1, 1),
+    "xchxp": ("nmos", "gn", "ch2", "inp", 2, 0.13, 1, 1),
+    "xchxn": ("nmos", "gp", "ch2", "inn", 2, 0.13, 1, 1),
+    "xchmp": ("nmos", "sp", "ch1", "mp", 6, 0.13, 2, 2),
+    "xchmn": ("nmos", "sn", "ch1", "mn", 6, 0.13, 2, 2),
+    "xchmxp": ("nmos", "sn", "ch2", "mp", 6, 0.13, 2, 2),
+    "xchmxn": ("nmos", "sp", "ch2", "mn", 6, 0.13, 2, 2),
+    "xchsp": ("pmos", "tp", "ch1b", "tsp", 12, 0.13, 3, 3),
+    "xchsn": ("pmos", "tn", "ch1b", "tsn", 12, 0.13, 3, 3),
+    "xchsxp": ("pmos", "tn", "ch2b", "tsp", 12, 0.13, 3, 3),
+    "xchsxn": ("pmos", "tp", "ch2b", "tsn", 12, 0.13, 3, 3),
+    "xrefmp": ("nmos", "refsink", "dp", "vss", 1, 0.5, 1, 1),
+    "xrefmn": ("nmos", "refsink", "dn", "vss", 1, 0.5, 1, 1),
+    "xrefsw": ("nmos", "refcas", "pdb", "refsink", 2, 0.13, 1, 1),
+    "xrefnc": ("nmos", "cmref", "vbnc", "refcas", 8, 0.5, 2, 1),
+    "xrefpc": ("pmos", "cmref", "vbpc", "reftop", 6, 0.5, 2, 1),
+    "xrefsrc": ("pmos", "reftop", "cmref", "vdd", 8, 0.5, 2, 1),
     "xsapn": ("nmos", "ap", "p1", "outp", 1, 0.13, 1, 1),
     "xsapp": ("pmos", "ap", "p1b", "outp", 1, 0.13, 1, 1),
     "xsbpn": ("nmos", "bp", "p1", "cmfb", 1, 0.13, 1, 1),
@@ -53,8 +65,8 @@ DEVICES = {
     "xhpp": ("pmos", "outp", "p1b", "hp", 20, 0.13, 10, 10),
     "xhnn": ("nmos", "outn", "p1", "hn", 20, 0.13, 10, 10),
     "xhnp": ("pmos", "outn", "p1b", "hn", 20, 0.13, 10, 10),
-    "xprn": ("nmos", "cmfb", "rst", "cmref", 8, 0.13, 4, 4),
-    "xprp": ("pmos", "cmfb", "rstb", "cmref", 8, 0.13, 4, 4),
+    "xprn": ("nmos", "cmfb", "rst", "cmref", 2, 0.13, 1, 1),
+    "xprp": ("pmos", "cmfb", "rstb", "cmref", 2, 0.13, 1, 1),
     "xpdp": ("pmos", "pdb", "pd", "vdd", 1, 0.13, 1, 1),
     "xpdn": ("nmos", "pdb", "pd", "vss", 0.5, 0.13, 1, 1),
     "xoff": ("pmos", "cmctl", "pdb", "vdd", 2, 0.13, 1, 1),
@@ -62,8 +74,8 @@ DEVICES = {
 
 #         top   bottom  w (um) l (um)
 CAPS = {
-    "xccp": ("outp", "cmfb", 38, 38),
-    "xccn": ("outn", "cmfb", 38, 38),
+    "xccp": ("outp", "cmfb", 16, 16),
+    "xccn": ("outn", "cmfb", 16, 16),
     "xcsp": ("ap", "bp", 16, 16),
     "xcsn": ("an", "bn", 16, 16),
     "xch": ("hp", "hn", 14, 14),
@@ -72,19 +84,21 @@ CAPS = {
 # PLACEMENT
 # Groups from the top, each in one guard ring (ntap in a well of its own, or ptap) tied to the net given.
 # A matched group of devices is spread point-symmetrically over its rows, with a dummy tied to the net given
-# at each end of a row. Switch rows are placed in the order listed.
+# at each end of a row. Switch rows are placed in the order listed, each mirrored about the axis.
 #          ring    net     devices, rows, dummy net
 GROUPS = [
     ("ntap", "vdd", [
-        (("xsrcp", "xsrcn"), 7, "vdd"),
-        (("xrefsrc",), 3, "vdd"),
+        (("xsrcp", "xsrcn", "xrefsrc"), 2, "vdd"),
+        (("xchsp", "xchsxn", "xchsxp", "xchsn"), 1, None),
         (("xcaspp", "xcaspn", "xtail", "xrefpc"), 1, "vdd"),
     ]),
     ("ntap", "tail", [
-        (("xinp", "xinn"), 4, "tail"),
+        (("xinp", "xinn"), 1, "tail"),
     ]),
     ("ptap", "vss", [
+        (("xchip", "xchxn", "xchxp", "xchin"), 1, None),
         (("xcasnp", "xcasnn", "xrefnc"), 1, "vss"),
+        (("xchmp", "xchmxn", "xchmxp", "xchmn"), 1, None),
         (("xdp", "xdn", "xmp", "xmn", "xrefmp", "xrefmn"), 2, "vss"),
         (("xhpn", "xsapn", "xrapn", "xsbpn", "xrbpn", "xprn", "xpdn", "xrefsw",
           "xrbnn", "xsbnn", "xrann", "xsann", "xhnn"), 1, None),
@@ -97,17 +111,19 @@ GROUPS = [
 
 # Vertical Metal3 spines, x in um from the axis. Each joins every track of its net that it spans.
 SPINES = {
-    "outp": [-39.6], "outn": [39.6], "cmfb": [-38.9, 38.9], "ap": [-38.2], "an": [38.2],
-    "bp": [-37.5], "bn": [37.5], "hp": [-11.0], "hn": [11.0],
-    "cmref": [-12.0, 12.0], "reftop": [-13.0], "refsink": [13.0], "refcas": [23.0],
+    "outp": [-24.8], "outn": [24.8], "cmfb": [-24.1, 24.1], "ap": [-23.4], "an": [23.4],
+    "bp": [-22.7], "bn": [22.7], "hp": [-11.0], "hn": [11.0],
+    "cmref": [-12.0, 12.0], "reftop": [-13.0], "refsink": [13.0], "refcas": [0.0],
     "tail": [-1.0, 1.0], "dp": [-2.0], "dn": [2.0], "sp": [-3.0], "sn": [3.0], "tp": [-4.0], "tn": [4.0],
     "vdd": [-5.0, 5.0], "vss": [-6.0, 6.0], "cmctl": [-7.0, 7.0], "vbp": [-8.0, 8.0],
     "vbpc": [-9.0, 9.0], "vbnc": [-9.0, 9.0], "inp": [-10.0], "inn": [10.0],
     "p1": [-14.0, 14.0], "p2": [-15.0, 15.0], "rst": [-16.0, 16.0], "pd": [-17.0, 17.0], "pdb": [-18.0, 18.0],
     "p1b": [-19.0, 19.0], "p2b": [-20.0, 20.0], "rstb": [-21.0, 21.0], "vcm": [-22.0, 22.0],
+    "ch1b": [-14.0, 14.0], "ch2b": [-15.0, 15.0], "tsp": [-16.0], "tsn": [16.0], "gp": [-17.0], "gn": [17.0],
+    "ch1": [-18.0, 18.0], "ch2": [-19.0, 19.0], "mp": [-20.0], "mn": [20.0],
 }
 
-PORTS = "vdd vss inp inn outp outn vcm vbp vbpc vbnc p1 p1b p2 p2b pd cmfb cmctl rst rstb".split()
+PORTS = "vdd vss inp inn outp outn vcm vbp vbpc vbnc p1 p1b p2 p2b pd cmfb cmctl rst rstb ch1 ch1b ch2 ch2b".split()
 
 # RULES
 UNIT_GAP = 0.6        # Activ to Activ between units
@@ -386,7 +402,7 @@ for kind, ring_net, group in rows:
     y = outer[1] - GROUP_GAP
 
 # CAPACITORS
-# Left column ccp over csp, right column ccn over csn, the holding capacitor between them. Each top plate
+# Left column ccp over csp, right column ccn over csn, the holding capacitor below them. Each top plate
 # leaves on TopMetal1 for a landing beside the capacitor, and each bottom plate on a Metal5 tab.
 landings = []        # (net, x, y) on Metal4
 cap_top = y - 1.0
@@ -417,13 +433,13 @@ def draw_cap(name, x0, y0, top_side, bottom_side):
 
 
 sense, switched, holding = CAPS["xccp"], CAPS["xcsp"], CAPS["xch"]
-outer = holding[2] / 2 + 5.5 + max(sense[2], switched[2])
+outer = 1.5 + max(sense[2], switched[2])
 lower = cap_top - sense[3] - 3 - switched[3]
 draw_cap("xccp", -outer, cap_top - sense[3], -1, -1)
 draw_cap("xcsp", -outer, lower, -1, -1)
 draw_cap("xccn", outer - sense[2], cap_top - sense[3], 1, 1)
 draw_cap("xcsn", outer - switched[2], lower, 1, 1)
-draw_cap("xch", -holding[2] / 2, cap_top - 2 - holding[3], -1, 1)
+draw_cap("xch", -holding[2] / 2, lower - 3 - holding[3], -1, 1)
 
 # SPINES
 columns = []
