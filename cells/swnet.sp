@@ -44,16 +44,18 @@ xbuf_rstbn rsta rstb vss vss sg13_lv_nmos w=1u l=0.13u
 xbuf_rstbp rsta rstb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * CHOP CLOCK
-* A divide-by-two on the rise of ck1 from two clocked stages, each holding its node for half a cycle. rsta
+* A divide-by-two on the fall of p2 from two clocked stages, each holding its node for half a cycle. The
+* chopper then toggles in the gap before p1, clear of the p1 edges of the CMFB, holding load and summer,
+* whose joint kick with a toggle at the rise of p1 left an x2-dependent step in x1 (g read -4e-5). rsta
 * holds q low, chop state 1 (ch1 high), through power-down and reset, which fixes the first counted cycle.
-xchmpa chmx chd vdd vdd sg13_lv_pmos w=1u l=0.13u                       ; master, drives while ck1 is low
-xchmpb chm ck1 chmx vdd sg13_lv_pmos w=1u l=0.13u
-xchmna chm ck1b chmy vss sg13_lv_nmos w=0.5u l=0.13u
+xchmpa chmx chd vdd vdd sg13_lv_pmos w=1u l=0.13u                       ; master, drives while p2 is high
+xchmpb chm ck2b chmx vdd sg13_lv_pmos w=1u l=0.13u
+xchmna chm ck2 chmy vss sg13_lv_nmos w=0.5u l=0.13u
 xchmnb chmy chd vss vss sg13_lv_nmos w=0.5u l=0.13u
-xchspa chsx chm vdd vdd sg13_lv_pmos w=1.5u l=0.13u                     ; slave, a NOR with rsta, drives while ck1 is high
-xchspb chsy ck1b chsx vdd sg13_lv_pmos w=1.5u l=0.13u
+xchspa chsx chm vdd vdd sg13_lv_pmos w=1.5u l=0.13u                     ; slave, a NOR with rsta, drives while p2 is low
+xchspb chsy ck2 chsx vdd sg13_lv_pmos w=1.5u l=0.13u
 xchspc chq rsta chsy vdd sg13_lv_pmos w=1.5u l=0.13u
-xchsna chq ck1 chsz vss sg13_lv_nmos w=0.5u l=0.13u
+xchsna chq ck2b chsz vss sg13_lv_nmos w=0.5u l=0.13u
 xchsnb chsz chm vss vss sg13_lv_nmos w=0.5u l=0.13u
 xchsnc chq rsta vss vss sg13_lv_nmos w=0.5u l=0.13u
 xchdn chd chq vss vss sg13_lv_nmos w=0.5u l=0.13u
