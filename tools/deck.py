@@ -5,16 +5,18 @@ The deck runs at trtol = 25 (ngspice's default is 7) and chgtol = 1e-13 (default
 the defaults where the relaxed run's time step collapses ("Timestep too small"); the figure
 tolerance_reruns says so. chgtol is the charge below which a capacitor's truncation error is judged
 against chgtol instead of its own charge, so it relaxes the step on the clock buffers, the chop clock,
-the comparator and the switches' gates, and leaves it on the integrating capacitors, which hold picocoulombs.
+the comparator and the switches' gates, and leaves it on the integrating capacitors, which hold
+picocoulombs.
 
 Each was checked once against the tighter run at tt:
-- trtol = 25 against 7, on convert with mismatch sample 2, before the chopper and with OTA1 extracted: 496 s of CPU against 663 s, the same mean
-  error and loop-equation checks. Sampled x1 and x2 stayed within 0.38 mV and 9.6 mV of the tight run's
-  until a decision near the threshold flipped at cycle 117, after which the trajectories parted.
+- trtol = 25 against 7, on convert with mismatch sample 2, before the chopper and with OTA1 extracted:
+  496 s of CPU against 663 s, the same mean error and loop-equation checks. Sampled x1 and x2 stayed
+  within 0.38 mV and 9.6 mV of the tight run's until a decision near the threshold flipped at cycle 117,
+  after which the trajectories parted.
   trtol = 30 collapsed at 45.4 us in that sample, which is why 25 is used and why the fallback exists.
-- chgtol = 1e-13 on top of trtol = 25, on the chopped circuit with OTA1's schematic: convert 337 s against 666 s, mean error 0 in both, no equation
-  miss; swing 344 s against 668 s, sampled OTA1 peak 0.2848 against 0.2844, OTA2 peak 0.255 against
-  0.260, no equation miss.
+- chgtol = 1e-13 on top of trtol = 25, on the chopped circuit with OTA1's schematic: convert 337 s
+  against 666 s, mean error 0 in both, no equation miss; swing 344 s against 668 s, sampled OTA1 peak
+  0.2848 against 0.2844, OTA2 peak 0.255 against 0.260, no equation miss.
 - reltol = 1e-3 instead was refused: swing's OTA1 peak rose to 0.53 and 12 decisions broke the
   quantizer equation.
 """
@@ -73,7 +75,8 @@ def run(folder, bench, header, netlist):
     except blocks.BlockError:
         if not collapsed(folder, f"{bench}_relaxed.log"):
             raise
-    print(f"{bench}: the time step collapsed at {' '.join(RELAXED.split()[1:])}, so the deck runs again at ngspice's defaults",
+    settings = " ".join(RELAXED.split()[1:])
+    print(f"{bench}: the time step collapsed at {settings}, so the deck runs again at ngspice's defaults",
           file=sys.stderr)
     partial = os.path.join(folder, f"{bench}.txt")
     if os.path.isfile(partial):

@@ -163,12 +163,16 @@ def chop_states(wave, edges):
     return np.where(sample(wave["time"], wave["xdut.ch1"] - wave["xdut.ch2"], edges) > 0, 1.0, 2.0)
 
 
+def chop_both_high_ratio(wave):
+    """Highest min(ch1, ch2) over the whole run, from its operating point, as a share of the supply."""
+    return float(np.max(np.minimum(wave["xdut.ch1"], wave["xdut.ch2"]))) / (2 * midlevel(wave["p1"]))
+
+
 def chop_figures(wave, edges):
-    """Both chop phases over the whole run, from its operating point, and their state in the counted cycles."""
-    supply = 2 * midlevel(wave["p1"])
+    """Both chop phases over the whole run, and their state in the counted cycles."""
     states = chop_states(wave, edges)
     return {
-        "chop_both_high_ratio": float(np.max(np.minimum(wave["xdut.ch1"], wave["xdut.ch2"]))) / supply,
+        "chop_both_high_ratio": chop_both_high_ratio(wave),
         "chop_first_state": states[0],
         "chop_repeats": float(np.sum(states[1:] == states[:-1])),
     }
@@ -294,7 +298,7 @@ def wake_figures(wave):
         "valid_us": (valid[0] - start) * 1e6,
         "bias_final_ua": bias * 1e6,
     }
-    figures["chop_both_high_ratio"] = float(np.max(np.minimum(wave["xdut.ch1"], wave["xdut.ch2"]))) / (2 * level)
+    figures["chop_both_high_ratio"] = chop_both_high_ratio(wave)
     settled = max(figures["bias_settle_us"], figures["cm1_settle_us"], figures["cm2_settle_us"])
     figures["valid_after_settled_us"] = figures["valid_us"] - settled
     return figures

@@ -22,14 +22,13 @@ WHITE_AT = 1e6
 
 def figures(frequency, density, fs):
     band = np.geomspace(*BAND, 400)
-    own = np.exp(np.interp(np.log(band), np.log(frequency), np.log(density)))
-    chopped = blocks.chopped_psd((frequency, density), fs, band) + blocks.chopped_psd((frequency, density), fs,
-                                                                                      fs - band)
-    white = np.exp(np.interp(np.log(WHITE_AT), np.log(frequency), np.log(density)))
+    spectrum = (frequency, density)
+    own = blocks.loglog(*spectrum)
+    chopped = blocks.chopped_psd(spectrum, fs, band) + blocks.chopped_psd(spectrum, fs, fs - band)
     return {
         "ota1_noise_uv": 1e6 * np.sqrt(np.trapezoid(chopped, band)),
-        "ota1_noise_unchopped_uv": 1e6 * np.sqrt(np.trapezoid(own, band)),
-        "ota1_white_nv": 1e9 * np.sqrt(white),
+        "ota1_noise_unchopped_uv": 1e6 * np.sqrt(np.trapezoid(own(band), band)),
+        "ota1_white_nv": 1e9 * np.sqrt(float(own(WHITE_AT))),
     }
 
 
@@ -37,11 +36,8 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     fs = demwake.Loop().fs
     try:
-        data = measure.read_table(os.path.join(folder, "ota1_noise.txt"), ["frequency", "inoise_spectrum"])
-        frequency, density = data["frequency"], data["inoise_spectrum"] ** 2
-        if frequency[0] > BAND[0] * 1.05 or frequency[-1] < fs * 0.999 or np.any(density <= 0):
-            raise measure.MeasureError("the spectrum does not span 20 Hz to fs")
-    except (measure.MeasureError, OSError) as error:
+        frequency, density = blocks.read_noise(os.path.join(folder, "ota1_noise.txt"), "inoise_spectrum", fs)
+    except (blocks.BlockError, measure.MeasureError, OSError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
     return measure.print_figures("stability", figures(frequency, density, fs))
