@@ -41,11 +41,11 @@ bdc1hn m1hn 0 v = v(vcmi) + 0.5*(v(x1hp)-v(x1hn))
 ldc1hn m1hn w1hn 1G
 bcm1h q1h 0 v = v(vbp1h) + 0.5*(v(x1hp)+v(x1hn)) - v(vcm)
 lcm1h q1h cmfb1h 1G
-xci1hp w1hp x1hn cap_cmim w=70.7u l=70.7u
-xci1hn w1hn x1hp cap_cmim w=70.7u l=70.7u
-xv1hp w1hp 0 vcmi 0 sg13_lv_nmos w=10u l=0.13u
+xci1hp w1hp x1hn cap_cmim w=79.4u l=79.4u
+xci1hn w1hn x1hp cap_cmim w=79.4u l=79.4u
+xv1hp w1hp 0 vcmi 0 sg13_lv_nmos w=13u l=0.13u
 xr1hp w1hp 0 vcmi 0 sg13_lv_nmos w=2u l=0.13u
-xv1hn w1hn 0 vcmi 0 sg13_lv_nmos w=10u l=0.13u
+xv1hn w1hn 0 vcmi 0 sg13_lv_nmos w=13u l=0.13u
 xr1hn w1hn 0 vcmi 0 sg13_lv_nmos w=2u l=0.13u
 xs2hpn x1hp vdd a2hp 0 sg13_lv_nmos w=5u l=0.13u
 xs2hpp x1hp 0 a2hp vdd sg13_lv_pmos w=5u l=0.13u
@@ -86,16 +86,16 @@ bdc1in m1in 0 v = v(vcmi) + 0.5*(v(x1ip)-v(x1in))
 ldc1in m1in w1in 1G
 bcm1i q1i 0 v = v(vbp1i) + 0.5*(v(x1ip)+v(x1in)) - v(vcm)
 lcm1i q1i cmfb1i 1G
-xci1ip w1ip x1in cap_cmim w=70.7u l=70.7u
-xci1in w1in x1ip cap_cmim w=70.7u l=70.7u
+xci1ip w1ip x1in cap_cmim w=79.4u l=79.4u
+xci1in w1in x1ip cap_cmim w=79.4u l=79.4u
 xr1ip w1ip 0 vcmi 0 sg13_lv_nmos w=2u l=0.13u
 xr1in w1in 0 vcmi 0 sg13_lv_nmos w=2u l=0.13u
-xv1ip w1ip vdd b1ip 0 sg13_lv_nmos w=10u l=0.13u
-xcs1ip b1ip a1ip cap_cmim w=31.6u l=31.6u
-xhi1ip a1ip 0 vrefp vdd sg13_lv_pmos w=10u l=0.13u
-xv1in w1in vdd b1in 0 sg13_lv_nmos w=10u l=0.13u
-xcs1in b1in a1in cap_cmim w=31.6u l=31.6u
-xlo1in a1in vdd vrefn 0 sg13_lv_nmos w=5u l=0.13u
+xv1ip w1ip vdd b1ip 0 sg13_lv_nmos w=13u l=0.13u
+xcs1ip b1ip a1ip cap_cmim w=35.5u l=35.5u
+xhi1ip a1ip 0 vrefp vdd sg13_lv_pmos w=13u l=0.13u
+xv1in w1in vdd b1in 0 sg13_lv_nmos w=13u l=0.13u
+xcs1in b1in a1in cap_cmim w=35.5u l=35.5u
+xlo1in a1in vdd vrefn 0 sg13_lv_nmos w=6.5u l=0.13u
 xs2ipn x1ip 0 vcm 0 sg13_lv_nmos w=5u l=0.13u
 xs2ipp x1ip vdd vcm vdd sg13_lv_pmos w=5u l=0.13u
 xs2inn x1in 0 vcm 0 sg13_lv_nmos w=5u l=0.13u
@@ -337,14 +337,15 @@ echo "ota2_cm_ugf_p2_mhz = $&ota2_cm_ugf_p2_mhz"
 echo "ota1_loop_gain_p1_db = $&ota1_loop_gain_p1_db"
 echo "ota2_loop_gain_p1_db = $&ota2_loop_gain_p1_db"
 
-* OTA1 INPUT NOISE, 20 HZ TO FS
+* OTA1 INPUT NOISE, 20 HZ TO PAST FS
+* At 20 points a decade from 20 Hz the last point below 6 MHz is 5.64 MHz, past fs.
 * tools/noise.py integrates it over the band, unchopped and as the chopper translates it.
 alter @ic1h[acmag]=0
 alter @ic1i[acmag]=0
 alter @ic2h[acmag]=0
 alter @ic2i[acmag]=0
 alter @vd1np[acmag]=1
-noise v(x1np,x1nn) vd1np dec 20 20 5.2e6
+noise v(x1np,x1nn) vd1np dec 20 20 6e6
 setplot previous
 set wr_singlescale
 set wr_vecnames

@@ -31,6 +31,10 @@ cdout dout 0 20f
 * gives them one, at about 1 pA each.
 .options rshunt=1e12
 
+* Relaxed as the loop deck: trtol = 25 and chgtol = 1e-13 gave the same wake figures as trtol = 7 alone
+* at tt with the chopper and OTA1's schematic, in 242 s of CPU against 388 s.
+.options trtol=25 chgtol=1e-13
+
 .control
 set num_threads=1
 * With the extracted OTA1 the operating point at tt fell through to ngspice's transient one, whose default

@@ -39,14 +39,14 @@ class Noise:
 class Loop:
     vref: float = 0.8             # V, differential
     fs: float = 5.12e6
-    cs1: float = 1.5e-12
-    ci1: float = 7.5e-12
+    cs1: float = 1.9e-12
+    ci1: float = 9.5e-12
     cs2: float = 0.25e-12
     ci2: float = 0.5e-12
     cf0: float = 60e-15
     cf1: float = 600e-15
     cf2: float = 600e-15
-    cg: float = 3.0e-15           # resonator, x2 into OTA1's input
+    cg: float = 3.8e-15           # resonator, x2 into OTA1's input
     cg_sign: int = 1              # +1 crossed over, so that x1 falls with x2
     ota1: Gain = field(default_factory=Gain)
     ota2: Gain = field(default_factory=Gain)

@@ -27,16 +27,16 @@ bdc1in m1in 0 v = v(vcmi) + 0.5*(v(x1ip)-v(x1in))
 ldc1in m1in w1in 1G
 bcm1i q1i 0 v = v(vbp1) + 0.5*(v(x1ip)+v(x1in)) - v(vcm)
 lcm1i q1i cmfb1i 1G
-xci1ip w1ip x1in cap_cmim w=70.7u l=70.7u
-xci1in w1in x1ip cap_cmim w=70.7u l=70.7u
+xci1ip w1ip x1in cap_cmim w=79.4u l=79.4u
+xci1in w1in x1ip cap_cmim w=79.4u l=79.4u
 xr1ip w1ip 0 vcmi 0 sg13_lv_nmos w=2u l=0.13u
 xr1in w1in 0 vcmi 0 sg13_lv_nmos w=2u l=0.13u
-xv1ip w1ip vdd b1ip 0 sg13_lv_nmos w=10u l=0.13u
-xcs1ip b1ip a1ip cap_cmim w=31.6u l=31.6u
-xhi1ip a1ip 0 vrefp vdd sg13_lv_pmos w=10u l=0.13u
-xv1in w1in vdd b1in 0 sg13_lv_nmos w=10u l=0.13u
-xcs1in b1in a1in cap_cmim w=31.6u l=31.6u
-xlo1in a1in vdd vrefn 0 sg13_lv_nmos w=5u l=0.13u
+xv1ip w1ip vdd b1ip 0 sg13_lv_nmos w=13u l=0.13u
+xcs1ip b1ip a1ip cap_cmim w=35.5u l=35.5u
+xhi1ip a1ip 0 vrefp vdd sg13_lv_pmos w=13u l=0.13u
+xv1in w1in vdd b1in 0 sg13_lv_nmos w=13u l=0.13u
+xcs1in b1in a1in cap_cmim w=35.5u l=35.5u
+xlo1in a1in vdd vrefn 0 sg13_lv_nmos w=6.5u l=0.13u
 xs2ipn x1ip 0 vcm 0 sg13_lv_nmos w=5u l=0.13u
 xs2ipp x1ip vdd vcm vdd sg13_lv_pmos w=5u l=0.13u
 xs2inn x1in 0 vcm 0 sg13_lv_nmos w=5u l=0.13u
