@@ -2,9 +2,8 @@ Demwake chopper: -0.375 FS DC input, OTA1's offset in the first integrator's ste
 .include cells/demwake.sp
 .include bench/running.inc
 
-* The same stimulus and tolerance as the loop deck, one decision longer, so that an even count of steps
-* cancels the chopper's alternation.
-.options trtol=25 chgtol=1e-13
+* The same stimulus as the loop deck, run by tools/deck.py at the same tolerances, one decision longer, so
+* that an even count of steps cancels the chopper's alternation.
 
 vinp inp_s 0 0.40
 vinn inn_s 0 0.70

@@ -2,10 +2,9 @@ Demwake loop: -0.375 FS DC input, loop equations over 40 cycles
 .include cells/demwake.sp
 .include bench/running.inc
 
-* Tolerances relaxed as for convert and swing, each checked once against the tighter deck. trtol = 25 gave
+* tools/deck.py runs it at relaxed tolerances, each checked once against the tighter deck. trtol = 25 gave
 * no miss and x2_step_mean 0.052927 against 0.052929 at ss_cold. chgtol = 1e-13 with the chopper gave no
 * miss and 0.052341 against 0.052357 at tt, in 65 s of CPU against 114 s.
-.options trtol=25 chgtol=1e-13
 
 * Off the simple patterns of half scale and zero, so that x2 steps in most cycles.
 vinp inp_s 0 0.40

@@ -19,7 +19,11 @@ Each was checked once against the tighter run at tt:
   0.2848 against 0.2844, OTA2 peak 0.255 against 0.260, no equation miss.
 - reltol = 1e-3 instead was refused: swing's OTA1 peak rose to 0.53 and 12 decisions broke the
   quantizer equation.
+- The loop deck at trtol = 25 and chgtol = 1e-13 collapsed at 7.1 us at ss_cold (OTA1 extracted), where
+  trtol = 25 alone ran through with no miss. The loop and chopper decks therefore run here as well, so
+  that such a run is made again at the defaults.
 """
+import argparse
 import os
 import re
 import sys
@@ -31,6 +35,7 @@ import measure  # noqa: E402
 
 RELAXED = ".options trtol=25 chgtol=1e-13"
 COLLAPSE = "Timestep too small"
+DECKS = ("convert", "swing", "loop", "chopper")
 
 
 def expand(lines):
@@ -87,17 +92,22 @@ def run(folder, bench, header, netlist):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("convert", "swing"):
-        print("usage: tools/deck.py convert|swing", file=sys.stderr)
-        return 2
-    bench = argv[1]
+    parser = argparse.ArgumentParser(prog=os.path.basename(argv[0]))
+    parser.add_argument("bench", choices=DECKS)
+    parser.add_argument("--cycles", type=measure.cycle_count, help="counted decisions")
+    try:
+        args = parser.parse_args(argv[1:])
+    except SystemExit as error:
+        return error.code
+    bench = args.bench
+    options = {} if args.cycles is None else {"cycles": args.cycles}
     try:
         folder = blocks.environment("SIGNOFF_DIR")
         netlist = blocks.environment("SIGNOFF_NETLIST")
         reruns = run(folder, bench, blocks.environment("SIGNOFF_HEADER"), netlist)
         figures, names = measure.BENCHES[bench]
         wave = measure.read_waveforms(os.path.join(folder, f"{bench}.txt"), names)
-        results = figures(wave, measure.resonator_gain(netlist))
+        results = figures(wave, measure.resonator_gain(netlist), **options)
     except (blocks.BlockError, measure.MeasureError, OSError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
