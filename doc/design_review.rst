@@ -196,7 +196,10 @@ built yet, and the case stands in ``signoff/pending``.
        sampled step carries 1.8 times OTA1's offset with alternating sign, which a sound circuit with
        a 7 mV offset would show as loop-equation misses.
      - The loop-equation checks compare two-cycle sums, where the alternation cancels.
-     - Waits for the chopper.
+     - Now: ``tools/measure.py`` checks x1[n+2] - x1[n] against the sum of the two expected steps,
+       with the band unchanged, in the convert, swing, loop and chopper benches. Unit tests in
+       ``tests/test_measure.py``: a synthetic run with 1.8 times 10 mV of alternation gives no miss,
+       and a factor-2 step error is still caught. The chopped loop bench at tt reads no miss.
    * - DR18
      - medium
      - The plan's noise budget used tt's kT/C at ff_hot. With Cs1 at 1.5 pF the sum gives 86.3 dB at
@@ -205,22 +208,33 @@ built yet, and the case stands in ``signoff/pending``.
        over three seeds with each source's in-band noise printed.
      - Now: the model bench runs seeds 1 to 3 with both comparator offset signs, reports the worst
        as ``model.sndr_db``, and prints each source's in-band noise at the input by removal
-       (``model.noise_*_uv``). The larger Cs1 waits for the chopper.
+       (``model.noise_*_uv``). Cs1 is 1.9 pF and Ci1 9.5 pF in ``cells/swnet.sp``, with the input
+       switches scaled by 1.26 (``bench/switches.sp``).
    * - DR19
      - medium
      - The chopper, the divider and Cg's switches add devices and a settling event to every
        whole-circuit cycle, perhaps 20 to 30% of the CPU of a run, near the 12,000 s budget.
      - The rate of one chopped 40-cycle loop run is measured before the chopper lands.
-     - Waits for the chopper. Cg's twelve switches left the 40-cycle loop run at tt at 104 s of
-       CPU against 105 s before.
+     - Now: in a scratch copy the chopper on the earlier OTA1 took the 40-cycle loop run at tt from
+       75 to 87 s of CPU to 96 to 123 s, +29 to +41%, from the added devices' evaluations and 8% more
+       Newton iterations (``doc/failures/chopper-cpu-rate.md``). The whole-circuit decks now run at
+       chgtol = 1e-13 beside trtol = 25, each checked once against the run without it (README, Run
+       time), and ``.ci/run`` prints the CPU time of the whole run.
    * - DR20
      - medium
      - The chop clock's source and reset state were open. A divider that the operating point leaves
        at mid-rail turns both chopper phases half on, and an unknown first state flips the sign of
        the chopper bench's mean.
-     - A divide-by-two in the switch network, clocked by p1, held by rsta, with non-overlapping
-       phases, printed by the benches at the operating point, in power-down and in reset.
-     - Waits for the chopper.
+     - A divide-by-two in the switch network, held by rsta, with non-overlapping phases, printed by
+       the benches at the operating point, in power-down and in reset. It is clocked by the fall of
+       p2, in the gap before p1, because toggled at the rise of p1 its residue read as a negative g
+       (``doc/failures/chop-toggle-resonator.md``).
+     - Now: the loop, wake and powerdown benches print the highest value of min(ch1, ch2) over the
+       run, from its operating point, as a share of the supply, at most 0.5 (``chop_phases_apart``,
+       ``chop_phases_apart_wake``, ``chop_phases_apart_powerdown``), the loop bench the first
+       counted cycle's chop state (``chop_first_state``, 2) and repeated states
+       (``chop_alternation``, 0). The planted fault ``tests/faults/chop_clock_held.patch`` holds the
+       divider and must fail ``chopper_residual_offset``.
    * - DR21
      - high
      - At fs, -20 C and 1.08 V the loop and convert decks found no operating point, and at tt they
