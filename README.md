@@ -21,16 +21,18 @@ enable, and microamps asleep.
 ```
 
 The loop is v[n] = sign(u + 10*x1 + 10*x2), x1 += 0.2*(u - v) - g*x2, x2 += 0.5*x1, in units of the
-0.8 V differential reference. The resonator capacitor Cg (3.0 fF, g = Cg/Ci1 = 4.0e-4) samples x2 in
+0.8 V differential reference. The resonator capacitor Cg (3.8 fF, g = Cg/Ci1 = 4.0e-4) samples x2 in
 p1 and gives it to OTA1's opposite input in p2, so the noise transfer function is
 ((z - 1)^2 + g*k2)/(z^2 + g*k2), with its zeros near 20 kHz/sqrt(3), the in-band optimum for second
-order, and the signal transfer function stays one.
+order, and the signal transfer function stays one. OTA1 is chopped: a divide-by-two in the switch
+network swaps its inputs and its outputs together every cycle, in the gap between the fall of p2 and
+the rise of p1, so that its offset and flicker noise move to fs/2.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the build machine. It runs every bench
 of `signoff/demwake.toml` at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch runs
-of the convert and comparator offset benches, and holds each figure to the specification's locked
+of the convert, chopper and comparator offset benches, and holds each figure to the specification's locked
 limits: the whole circuit on transistors, the model fitted at each corner, the sequencer's RTL bench
 and reset test in Icarus, and the sequencer through the kit's stock OpenROAD flow. It also applies
 each planted fault to a copy and requires the row it names to fail. `signoff/ota1.toml` judges the
@@ -67,7 +69,8 @@ blocks' schematics with estimated wire loads; signoff's tables call such a figur
 because not every block is drawn. Model figures come from `model/demwake.py` with its parameters
 fitted at the same corner in the same run. Unless stated otherwise each figure comes from the
 `signoff run` of both configurations that `.ci/run` made in a clean clone on 2026-12-24 (commit
-"CPU relief, each checked against the tight run: swing through tools/deck.py at trtol = 25, loop deck at trtol = 25, resonator over 20 cycles, settling held 6 cycles after the reset; Cf2 fault held by the ideal-SQNR row"), whose tables a run leaves in `build/signoff/demwake/spec/table.md` and
+"DR17, DR19 and DR20 built: review rows leave the pending list; level sweep on the chopped
+circuit"), whose tables a run leaves in `build/signoff/demwake/spec/table.md` and
 `build/signoff/ota1/spec/table.md`. Both configurations ended in SIGNOFF PASS. The datasheet
 (`doc/datasheet.md`) gives the same figures with the model's parameters and noise budget.
 
@@ -75,44 +78,52 @@ fitted at the same corner in the same run. Unless stated otherwise each figure c
 |---|---|---|---|---|---|
 | convert_dc_typical, convert_dc: mean error, +0.5 FS | 0.02 FS | 0.0000 | 0.0000 | 0.0000 | transistors |
 | convert_dc_mismatch, 5 samples at tt, worst | 0.02 FS | 0.0000 | | | transistors |
-| ota1_swing: sampled peak over Vref, -3 dBFS | 0.5 | 0.281 | 0.292 | 0.303 | transistors |
-| ota1_dc_gain | 40 dB | 50.0 | 53.3 | 47.0 | transistors |
-| ota1_dc_gain_extracted (`signoff/ota1.toml`) | 40 dB | 50.0 | 53.3 | 47.0 | extracted |
-| ota1_phase_margin, lower phase | 60 deg | 69.8 | 71.7 | 68.6 | transistors |
-| ota2_phase_margin, lower phase | 60 deg | 81.7 | 96.7 | 78.6 | transistors |
-| ota1_cm_phase_margin | 45 deg | 70.2 | 71.9 | 73.1 | transistors |
-| ota2_cm_phase_margin | 45 deg | 85.4 | 92.2 | 85.4 | transistors |
-| model_sndr: -6 dBFS, 1 kHz, worst of 3 seeds and both offset signs | 78 dB | 84.0 | 84.6 | 83.9 | model |
-| model_sndr_stretch (gates nothing) | 86 dB | 84.0 | 84.6 | 83.9 | model, missed |
-| model_agreement: rms of sampled x1 | 10% | 0.19 | 0.074 | 0.094 | model against transistors |
+| ota1_swing: sampled peak over Vref, -3 dBFS | 0.5 | 0.279 | 0.293 | 0.302 | transistors |
+| ota1_dc_gain | 40 dB | 47.9 | 50.4 | 47.5 | transistors |
+| ota1_dc_gain_extracted (`signoff/ota1.toml`) | 40 dB | 47.9 | 50.4 | 47.5 | extracted |
+| ota1_phase_margin, lower phase | 60 deg | 75.4 | 79.8 | 73.3 | transistors |
+| ota2_phase_margin, lower phase | 60 deg | 69.2 | 78.3 | 67.0 | transistors |
+| ota1_cm_phase_margin | 45 deg | 76.1 | 89.1 | 76.9 | transistors |
+| ota2_cm_phase_margin | 45 deg | 81.8 | 91.8 | 82.4 | transistors |
+| model_sndr: -6 dBFS, 1 kHz, worst of 3 seeds and both offset signs | 78 dB | 83.2 | 83.1 | 82.0 | model |
+| model_sndr_stretch (gates nothing) | 86 dB | 83.2 | 83.1 | 82.0 | model, missed |
+| model_agreement: rms of sampled x1 | 10% | 0.15 | 0.14 | 0.033 | model against transistors |
 | model_known_answer | 3 dB | 0.009 | | | model, ideal |
-| model_ideal_sqnr (own row): ideal OTAs, the netlist's coefficients | 86.5 dB | 88.9 | 88.2 | 88.4 | model |
-| resonator_gain (own row): g on transistors | 3e-4 to 5e-4 | 3.98e-4 | 3.99e-4 | 4.00e-4 | transistors |
-| wake_bias | 10 us | 0.87 | 1.07 | 0.87 | transistors |
-| wake_cm1 | 10 us | 1.07 | 2.43 | 0.87 | transistors |
+| model_ideal_sqnr (own row): ideal OTAs, the netlist's coefficients | 86.5 dB | 88.3 | 88.4 | 88.3 | model |
+| resonator_gain (own row): g on transistors | 3e-4 to 5e-4 | 4.00e-4 | 4.02e-4 | 4.03e-4 | transistors |
+| wake_bias | 10 us | 0.87 | 0.87 | 0.87 | transistors |
+| wake_cm1 | 10 us | 0.87 | 1.85 | 0.09 | transistors |
 | wake_cm2 | 10 us | 0.09 | 3.80 | 0.09 | transistors |
 | wake_valid | 10 us | 6.64 | 6.64 | 6.64 | transistors |
-| wake_valid_after_settling (own row) | 0 us or more | 5.57 | 2.84 | 5.77 | transistors |
+| wake_valid_after_settling (own row) | 0 us or more | 5.77 | 2.84 | 5.77 | transistors |
 | powerdown_current | 2 uA | | | 0.40 | transistors |
 | powerdown_current_stretch (gates nothing) | 0.2 uA | | | 0.40 | transistors, missed |
-| power | 350 uW | 293 | | | transistors |
+| power | 350 uW | 175 | | | transistors |
 | seq_bench: failures against the reference model | 0 | 0 | | | RTL, Icarus |
 | seq_reset: unknown outputs after reset | 0 | 0 | | | RTL, Icarus |
 | flow_violations: detailed-route violations | 0 | 0 | | | stock OpenROAD flow |
 | flow_slack_slow, flow_slack_fast: worst slack, 5% derate | 0 ns | 0.296 (slow), 0.125 (fast) | | | stock OpenROAD flow |
-| ota1_noise (own row, estimate from `.noise`) | 10 uV | 8.11 | 7.59 | 8.70 | transistors |
-| ota1_settling (own row) | 1e-4 | 2.4e-5 | 1.5e-5 | 3.5e-5 | transistors |
-| ota1_settling_low_supply (own row, ff at 1.08 V) | 1e-4 | | | 5.5e-5 | transistors |
+| ota1_noise (own row, chopped estimate from `.noise`) | 10 uV | 3.86 | 3.64 | 4.32 | transistors |
+| ota1_settling (own row) | 1e-4 | 3.6e-6 | 2.9e-5 | 1.2e-6 | transistors |
+| ota1_settling_low_supply (own row, ff at 1.08 V) | 1e-4 | | | 3.8e-6 | transistors |
 | comp_decision (own row) | 2 ns | 0.89 | 1.38 | 0.69 | transistors |
 | comp_offset (own row), 5 samples at tt, worst | 10 mV | 2.44 | | | transistors |
+| chopper_residual_offset (own row), 5 samples at tt, worst | 0.5 mV | 0.31 | | | transistors |
+| chop_phases_apart, _wake (own rows): highest min(ch1, ch2) over the supply | 0.5 | 0.112, 0.094 | 0.067, 0.063 | 0.116, 0.140 | transistors |
+| chop_phases_apart_powerdown (own row) | 0.5 | | | 0.145 | transistors |
+| chop_first_state, chop_alternation (own rows) | 2, 0 | 2, 0 | 2, 0 | 2, 0 | transistors |
 | convert_, swing_ and loop_equations (own rows) | 0 cycles | 0 | 0 | 0 | transistors |
 
-All five planted faults were caught in that run: `tests/faults/cs2_phase_slip.patch` (Cs2's switch
+All six planted faults were caught in that run: `tests/faults/cs2_phase_slip.patch` (Cs2's switch
 to OTA2 clocked on p1) by loop_equations, `tests/faults/ota1_plate_via.patch` (no Via4 on OTA1's MIM
 bottom-plate tabs) by LVS, `tests/faults/cf2_unit_size.patch` (Cf2's units a quarter of their area,
 so c2 falls from 10 to about 2.5) and `tests/faults/cg_same_side.patch` (Cg dumping into OTA1's input
-on its own side) by model_ideal_sqnr, and `tests/faults/seq_sync_clear.patch` (en clears the
-sequencer only on the next clock edge) by seq_bench. signoff reports each fault only as caught (4 of 4 in `signoff/demwake.toml`, 1 of 1 in `signoff/ota1.toml`), not the figure it gave.
+on its own side) by model_ideal_sqnr, `tests/faults/seq_sync_clear.patch` (en clears the sequencer
+only on the next clock edge) by seq_bench, and `tests/faults/chop_clock_held.patch` (the chop clock's
+slave stage never clocked) by chopper_residual_offset. signoff reports each fault only as caught (5
+of 5 in `signoff/demwake.toml`, 1 of 1 in `signoff/ota1.toml`), not the figure it gave. Applied by
+hand in a scratch copy, the chop-clock fault read 0.71 to 7.63 mV on the chopper bench over the five
+samples (`signoff sim signoff/demwake.toml chopper --corner tt`).
 
 The mean error is 0 at every corner and in every mismatch sample. With u = 0.5 FS, 256 times the
 error is the whole number sum(u - v), which equals the change of x1 over the count divided by k1 =
@@ -120,20 +131,21 @@ error is the whole number sum(u - v), which equals the change of x1 over the cou
 it started, and otherwise moves in steps of 1/256 = 0.0039 FS. The bench also prints the sampled
 OTA1 mean, which moves by several mV over the five samples and shows that mismatch acts.
 
-Power at tt is 293 uW in all, against 268 uW before OTA1's CMFB reference (22 uA more in OTA1, see
-Wake-up). The comparator's offset, the input at which the decision flips, is 0 mV at every corner
+Power at tt is 175 uW in all, against 293 uW with the unchopped OTA1, which drew about 200 uA.
+The comparator's offset, the input at which the decision flips, is 0 mV at every corner
 without mismatch. With mismatch at tt the five samples read +2.35, +1.55, -0.13, -2.44 and +1.82 mV
 (signs from `signoff sim signoff/demwake.toml comp_offset --corner tt`), so the row comp_offset (at
 most 10 mV) is met with 2.44 mV, and the model applies 2.44 mV with both signs.
 
 ### Resonator
 
-Cg is one 1.365 um square cap_cmim a side, 3.0 fF, the size that gives g = Cg/Ci1 = 4.0e-4 with the
-7.5 pF of Ci1. Its switches copy those of Cs2: x2 is sampled on the delayed p1 against vcmi, and in p2
+Cg is one 1.54 um square cap_cmim a side, 3.8 fF, the size that gives g = Cg/Ci1 = 4.0e-4 with the
+9.5 pF of Ci1. Its switches copy those of Cs2: x2 is sampled on the delayed p1 against vcmi, and in p2
 the plate returns to vcm while the other plate meets OTA1's input. The p-side Cg dumps x2p into v1n,
 so x1 falls with x2 and the term enters as -g*x2[n]. In the ideal loop at -6 dBFS the zeros are worth
-about 3.9 dB: 88.9 dB with the netlist's coefficients at tt, against 85.05 dB without Cg and 80.7 dB
-with Cg on the same side (model, the `coefficients` bench).
+about 3.2 dB: 88.3 dB with the netlist's coefficients at tt in the CI run, against 85.05 dB without Cg
+and 80.7 dB with Cg on the same side (model, the `coefficients` bench, the last two in runs before the
+chopper).
 
 g*x2 is at most about 2e-4 Vref a cycle, far below the band of the loop equations, so two rows of the
 project's own hold the resonator:
@@ -159,39 +171,45 @@ The model bench (`model/run.py model`) fits the corner's OTA gains, reads its ca
 and its noise, and runs a -6 dBFS, 1 kHz tone over 2^17 samples with seeds 1, 2 and 3 and both signs
 of the comparator offset. model_sndr is the worst of the six. Each source's in-band noise at the
 input is what removing it takes from the noise power, averaged over the three seeds at the worse
-offset sign; quantization is the bare loop's. It is an estimate from `.noise` and kT/C. The figures
-at tt, ss_cold and ff_hot, from the same CI run:
+offset sign; quantization is the bare loop's. OTA1's spectrum is chopped in the model as in the row
+ota1_noise, and its integrating phase's output noise is folded in as images at multiples of fs. It
+is an estimate from `.noise` and kT/C. The figures at tt, ss_cold and ff_hot, from the same CI run:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_db, worst of 3 seeds and both offset signs | 84.01 | 84.63 | 83.85 |
-| worst of both signs, seeds 1, 2 and 3 | 84.01, 85.48, 84.68 | 85.55, 85.56, 84.63 | 83.85, 84.77, 83.86 |
-| sqnr_db: ideal OTAs, no noise, no offset | 88.93 | 88.22 | 88.37 |
-| quantization in band at the input, uV | 10.1 | 11.0 | 10.8 |
-| kT/C, uV | 7.3 | 6.9 | 6.4 |
-| OTA1's noise, uV | 10.7 | 8.9 | 11.1 |
-| OTA2's noise, uV | 5.5 | 0.6 | 5.9 |
-| OTA1's settling residual, uV | 4.0 | 3.4 | 5.0 |
-| the OTAs' finite gain, uV | 3.1 | 4.5 | 4.0 |
-| comparator offset, uV | 5.5 | -2.4 | 4.3 |
-| all, from the worse sign's SNDR, uV | 16.5 | 15.3 | 17.3 |
-| OTA1 A0 fitted, dB | 50.02 | 52.28 | 47.04 |
-| OTA2 A0 fitted, dB | 49.01 | 49.50 | 48.67 |
+| sndr_db, worst of 3 seeds and both offset signs | 83.24 | 83.10 | 81.98 |
+| worst of both signs, seeds 1, 2 and 3 | 83.24, 83.78, 83.56 | 83.50, 83.70, 83.10 | 81.98, 83.15, 82.54 |
+| sqnr_db: ideal OTAs, no noise, no offset | 88.25 | 88.43 | 88.26 |
+| quantization in band at the input, uV | 11.0 | 10.7 | 11.0 |
+| kT/C, uV | 8.0 | 6.7 | 8.9 |
+| OTA1's noise, uV | 13.9 | 13.9 | 16.5 |
+| OTA2's noise, uV | 3.4 | 4.1 | 5.8 |
+| OTA1's settling residual, uV | 3.2 | 5.9 | 5.1 |
+| the OTAs' finite gain, uV | 0.9 | 4.3 | 7.2 |
+| comparator offset, uV | 1.0 | 6.2 | 5.5 |
+| all, from the worse sign's SNDR, uV | 18.7 | 18.7 | 21.1 |
+| OTA1's own noise in band, unchopped and chopped, uV | 37.2, 2.8 | 34.4, 2.6 | 40.1, 3.1 |
+| OTA1's noise with the folded images, uV | 14.3 | 13.7 | 16.1 |
+| OTA1 A0 fitted, dB | 47.88 | 49.86 | 47.56 |
+| OTA2 A0 fitted, dB | 42.79 | 43.92 | 42.75 |
 
 A negative share means that removing the source raised the noise. The shares do not add up in
 quadrature to the whole, because the sources move the loop's quantization pattern as well; with three
-seeds each is known to about 1 dB. The resonator's zeros raised the ideal loop from 85.05 to 88.9 dB,
-and the model's worst corner from 82.6 dB (one seed, before the zeros) to 83.9 dB (worst of three). The stretch of 86 dB is still missed by 1.4 to
-2.1 dB: OTA1's noise, nearly all flicker, and kT/C are the largest circuit terms, which the chopped
-OTA1 and a larger Cs1 of the Demwake architecture document (section Second plan) address.
+seeds each is known to about 1 dB. The chopper took OTA1's own in-band noise from 37 to 3 uV, but
+OTA1's thermal noise, which the fall of p2 samples with a noise bandwidth near 60 MHz, folds about 24
+images into the band, and these are now the largest term (`doc/failures/ota1-folded-thermal-noise.md`).
+With the unchopped 200 uA OTA1 the model read 84.0, 84.6 and 83.9 dB at the three corners (the CI
+run before the chopper); the chopped OTA1 gives up 0.8 to 1.9 dB of that for 118 uW less power. The
+stretch of 86 dB is missed by 2.8 to 4.0 dB. Three sizings of OTA1 were tried against it and are
+recorded in that note; none reaches it within the power budget.
 
-`make sweep`, outside CI, gave a dynamic range of 91.1 dB, a peak SNDR of 85.7 dB at -4 dBFS, x2
-beyond OTA2's fitted range from -1.5 dBFS and overload (the states run away) at 0 dBFS
+`make sweep`, outside CI, gave a dynamic range of 89.5 dB and a peak SNDR of 84.7 dB at -5 dBFS, with
+x2 beyond OTA2's fitted range from -1.5 dBFS; no level up to 0 dBFS made the states run away
 (`doc/sweep.csv`, run on 2026-12-24 on the circuit of that CI run, model at tt, seed 1).
 
 The agreement command replays each corner's transistor run of the swing stimulus through the
 model's first integrator, with the run's own x2 for the resonator's term: the rms of the sampled x1
-differs by 0.19% at tt, 0.074% at ss_cold and 0.094% at ff_hot, and no counted cycle breaks the
+differs by 0.15% at tt, 0.14% at ss_cold and 0.033% at ff_hot, and no counted cycle breaks the
 loop equations. Its known answer, with ideal OTAs, no noise and the resonator, reads the in-band
 quantization noise 11.17 uV against 11.18 uV predicted by the linearized loop, whose NTF carries the
 zeros, with the measured quantizer gain of 0.628, 0.009 dB apart. The tone's own bins are left out of
@@ -210,63 +228,92 @@ and worst slacks of 0.296 ns at the slow corner (1.08 V, 125 C) and 0.125 ns at 
 standard cells, 43 cells, without the fill cells, on a 93.12 x 95.76 um die whose core is 57.6 x
 60.48 um; the stock power grid sets that size. Timing uses one nominal RC extraction.
 
+### OTA1, chopped
+
+OTA1 is chopped at half the clock rate. The chop clock is a divide-by-two in the switch network,
+clocked by the fall of p2, with cross-coupled NOR phases ch1 and ch2 and their complements, so
+OTA1 changes state in the gap between the fall of p2 and the rise of p1 and stays in it through p1
+and p2. rsta holds the divider in state 1 (ch1 high) through power-down and reset, so the first
+counted cycle is always state 2. Inside OTA1 the inputs are swapped at the pair's gates and the
+outputs at the sources of the NMOS and PMOS cascodes, where the nodes are low impedance and the
+switches carry only DC. Both swaps move the offset and flicker noise of the pair, the mirrors and the
+output sources to fs/2.
+
+With its flicker noise out of the band OTA1 was sized again for settling and thermal noise: a 25 uA
+tail, a 48/0.5 um pair, B = 3, 0.5 um mirrors and sources, 0.39 pF CMFB sense capacitors and a
+CMFB reference copy a sixth of an output branch. It draws about 102 uA at tt (the ota1_dc bench),
+against about 200 uA before. Cs1 is 1.9 pF and Ci1 9.5 pF (k1 still 0.2), for kT/C, and the input
+switches were scaled by 1.26 to hold their R*C.
+
+Three rows of the project's own check the chopper on transistors:
+
+- chopper_residual_offset. `bench/chopper.sp` runs the whole circuit for 41 decisions at tt over the
+  convert bench's five mismatch samples, and `tools/measure.py` fits each first-integrator step error
+  to OTA1's offset with the chop sign, x1 and u - v. What stays in the mean step, referred to OTA1's
+  input, must be at most 0.5 mV. The CI run read 0.14 to 0.31 mV over the samples, whose fitted
+  OTA1 offsets were 0.84 to 7.4 mV.
+- chop_phases_apart (loop bench), chop_phases_apart_wake and chop_phases_apart_powerdown (at ff_hot):
+  the highest value of min(ch1, ch2) over the run, from its operating point, as a share of the supply,
+  at most 0.5.
+- chop_first_state (2) and chop_alternation (no repeated state) in the loop bench's counted cycles.
+
+The loop-equation checks of `tools/measure.py` compare two-cycle sums, x1[n+2] - x1[n] against the
+sum of the two expected steps, because with the chopper each sampled step carries 1.8 times OTA1's
+offset with alternating sign. The planted fault `tests/faults/chop_clock_held.patch` ties off the
+divider's clocks, and chopper_residual_offset must fail with it.
+
 ### OTA1 noise and settling
 
-OTA1 was resized to bring its flicker noise within its 10 uV share of the noise budget
-(`doc/failures/ota1-flicker-noise.md`). Its mirror ratio is now 1, with 45 uA in each branch, long
-mirror devices, a 320/1 um input pair and 296/2.5 um output sources. The input-referred noise, 20 Hz
-to 20 kHz, is an estimate from `.noise` in the stability bench, since ngspice has no periodic noise
-analysis. The settling bench drives the largest DAC step, k1*(u - v) with |u - v| = 2, in both
-directions, and compares x1 at the fall of p2 with the value that the same cycle settles to when p2
-is held for 1.5 us.
+The input-referred noise, 20 Hz to 20 kHz, is an estimate from `.noise` in the stability bench, since
+ngspice has no periodic noise analysis. The row ota1_noise is the chopped estimate: OTA1's spectrum
+moved by the chop square wave's odd harmonics, with weights (2/(pi*k))^2 at k*fs/2, and folded once
+at fs (`tools/noise.py`). The unchopped figure is printed beside it. The settling bench drives the
+largest DAC step, k1*(u - v) with |u - v| = 2, in both directions, and compares x1 at the fall of p2
+with the value that the same cycle settles to when p2 is held for 1.5 us.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ota1_noise, uV rms | 10 | 8.11 | 7.59 | 8.70 |
-| ota1_settling, residual over the step | 1e-4 | 2.4e-5 | 1.5e-5 | 3.5e-5 |
-| ota1_settling_low_supply, at 1.08 V | 1e-4 | | | 5.5e-5 |
-| OTA1 crossover in p1 and p2, MHz | | 18.3, 18.6 | 20.9, 19.3 | 16.0, 16.5 |
-| OTA1 common-mode crossover in p2, MHz | | 9.7 | 10.2 | 8.5 |
+| ota1_noise, chopped, uV rms | 10 | 3.86 | 3.64 | 4.32 |
+| OTA1's noise unchopped, uV rms | | 37.2 | 34.4 | 40.1 |
+| OTA1's white floor, nV/rtHz | | 22.6 | 21.2 | 25.0 |
+| ota1_settling, residual over the step | 1e-4 | 3.6e-6 | 2.9e-5 | 1.2e-6 |
+| ota1_settling_low_supply, at 1.08 V | 1e-4 | | | 3.8e-6 |
+| OTA1 crossover in p1 and p2, MHz | | 48.2, 39.6 | 70.3, 38.9 | 44.9, 40.0 |
+| OTA1 common-mode crossover in p2, MHz | | 24.7 | 24.4 | 25.0 |
 
-The crossover figures come from the stability bench's logs of the same CI run. With the extracted
-OTA1 and 0.73 pF CMFB sense capacitors the residual read 1.3e-4 at ff_hot and 2.6e-4 at ff, 85 C and
-1.08 V. It was set by the slow recovery of OTA1's output common mode after each DAC step, at 85 C
-where the differential gain at the largest output moves with the common mode. The sense capacitors,
-which alone close the common-mode loop in p2 against about 10 pF of source gate, are now 2.2 pF, which
-doubled that loop's crossover (`doc/failures/settling-low-supply.md`).
+The noise and crossover figures come from the stability bench's logs of the same CI run. ss_cold is
+the slowest case for settling, because the largest DAC step slews OTA1 for much of p2: 1e-4 of the
+step is reached about 82 ns into the 89.5 ns of p2 there (`doc/failures/ota1-slew-tail.md`).
 
-The settling bench now holds its step 6 cycles after the reset instead of 16, because OTA1's output
-common mode has settled within 2 mV by then since its CMFB preset came from a copy of the output
-branch. Run both ways on the final circuit (scratch runs), the residuals read 2.44e-5, 1.52e-5,
-3.61e-5 and 5.31e-5 at tt, ss_cold, ff_hot and ff_hot at 1.08 V held after 16 cycles, and 2.36e-5,
-1.55e-5, 3.46e-5 and 5.49e-5 after 6.
+The chopped estimate leaves out the thermal noise of the integrating phase that the fall of p2
+samples. The model takes it as the images of the closed loop's output noise folded into the band,
+and there it is now OTA1's largest share (Model, below, and `doc/failures/ota1-folded-thermal-noise.md`).
 
 ### OTA1 layout
 
-`layout/ota1.py` draws OTA1 with its CMFB from the kit's PCells (`make layout`), and `layout/plot.py`
-made `doc/ota1-layout.png` from the GDS. The input pair is spread common-centroid over four rows in
-its own n-well, with a dummy at each end of every row. The mirrors are common-centroid with 2 um
-fingers throughout, the CMFB and holding capacitors are placed symmetrically below the devices, and
-each group has its guard ring, with tap lines between rows for the latch-up rule. `signoff/ota1.toml` judges the
-drawn cell alone: zero DRC errors in the kit's KLayout deck, an LVS match in Magic and netgen, and the
-row ota1_dc_gain_extracted at every corner. signoff reports an area of 27,879 um2 (107.6 x 259.1 um);
-the 2.2 pF CMFB sense capacitors at the bottom set the width, and the CMFB reference copy added two
-rows (26.8 um) of height.
+`layout/ota1.py` draws OTA1 with its chopper and CMFB from the kit's PCells (`make layout`), and
+`layout/plot.py` made `doc/ota1-layout.png` from the GDS. Every matched group is spread
+point-symmetrically over its rows with a dummy at each end of a row: the input pair in one row in its
+own n-well, the mirrors over two rows with 1 um fingers. Each chopper's four switches fill a row,
+mirrored about the cell's axis: the gate chopper just below the pair, the NMOS chopper between the
+NMOS cascodes and the mirrors, the PMOS chopper between the output sources and the PMOS cascodes.
+The CMFB sense and switched capacitors stand in two columns below the devices with the holding
+capacitor under them. Each group has its guard ring, with tap lines between rows for the latch-up
+rule.
+`signoff/ota1.toml` judges the drawn cell alone: zero DRC errors in the kit's KLayout deck, an LVS
+match in Magic and netgen, and the row ota1_dc_gain_extracted at every corner. signoff reports an
+area of 9,480 um2 (50.2 x 188.9 um), against 27,879 um2 for the unchopped OTA1.
 
-Magic extracts OTA1 finger by finger, 538 devices against the schematic's 38. A whole-circuit run
-with that netlist was three times slower (the loop bench at tt took 293 s against 91 s), so
-`make extracted` merges the parallel fingers of Magic's netlist into multi-finger devices with
+Magic extracts OTA1 finger by finger, 237 devices against the schematic's 56. `make extracted`
+merges the parallel fingers of Magic's netlist into multi-finger devices with
 `tools/merge_fingers.py`, keeping every extracted capacitor, and both configurations simulate the
-merged netlist. On 2026-12-23, with the earlier 0.73 pF sense capacitors, the extracted ota1_dc gain
-read 47.903 to 54.49 dB from Magic's own netlist and 47.925 to 54.514 dB from the merged one. The
-merge leaves out Magic's `pre_layout=0`, which the kit's MOS wrappers never read: with it kept the
-stability bench's operating point failed at ss_cold, and the wake bench now starts its transient
-operating point with a 10 ns step (`doc/failures/extracted-operating-point.md`).
+merged netlist, which a whole-circuit run finger by finger took three times as long with the earlier
+OTA1. The merge leaves out Magic's `pre_layout=0`, which the kit's MOS wrappers never read: with it
+kept the stability bench's operating point failed at ss_cold, and the wake bench starts its
+transient operating point with a 10 ns step (`doc/failures/extracted-operating-point.md`).
 
-`signoff/demwake.toml` gives OTA1 its layout, so every bench there simulates the extracted OTA1, and
-the estimated wire loads on x1 and OTA1's inputs are gone from `cells/demwake.sp` and the settling
-bench; the extracted cell carries 100 to 148 fF on those nets. The wires between OTA1 and the switch
-network are not drawn and carry no load.
+`signoff/demwake.toml` gives OTA1 its layout, so every bench there simulates the extracted OTA1. The
+wires between OTA1 and the switch network are not drawn and carry no load.
 
 ### Wake-up
 
@@ -274,30 +321,28 @@ The wake bench starts the macro and its sequencer from power-down. valid rises a
 after RESET_CYCLES = 16 and VALID_CYCLES = 16, and the row wake_valid_after_settling holds it after the
 last of the bias and both common modes has settled, at every corner.
 
-OTA1's output common mode used to step when rst fell and then take microseconds to return (7.12 us at
-ss_cold, after valid). The preset held the CMFB node at vbp, but the loop settles with it 6.5 to 12.8
+With the unchopped OTA1, its output common mode used to step when rst fell and then take
+microseconds to return (7.12 us at ss_cold, after valid). The preset held the CMFB node at vbp, but the loop settles with it 6.5 to 12.8
 mV above vbp, because vbp comes from 0.5 um diodes and the output sources are 2.5 um long. With about
 10 pF of source gate against 4.4 pF of sense capacitance, the step at the release was about 3.3 times
 that, and the switched capacitors, also referred to vbp, took it back by 15% a cycle (9% at ss_cold,
 where a 1 um preset switch also let the CMFB node lag vbp while the bias started). OTA1 now has its
-own reference, cmref, from a half copy of one output branch (two sink fingers on each mirror
-diode, a 37-finger source diode-connected through matching cascodes, 22 uA, opened in power-down).
-cmref is both the preset and the switched capacitors' reference, it lies within 0.1 to 0.6 mV of the
-settled gate, and the preset switch is 8 um (`doc/failures/cmfb-preset-reference.md`). Since vbp1 no
-longer charges the CMFB node through the preset, the bias also settles within 1.1 us instead of 3.6 us.
+own reference, cmref, from a copy of its output branch, diode-connected through matching cascodes and
+opened in power-down. cmref is both the preset and the switched capacitors' reference, and it lies
+within a millivolt of the settled gate (`doc/failures/cmfb-preset-reference.md`). Since vbp1 no
+longer charges the CMFB node through the preset, the bias settles within about 1 us instead of 3.6
+us. In the chopped OTA1 the copy is a sixth of an output branch and draws 6 uA.
 
-| figure, us after en | tt | ss_cold | ff_hot | ff_hot_low | ss_passives_bcs | ff_passives_wcs |
-|---|---|---|---|---|---|---|
-| bias within 1% | 0.87 | 1.07 | 0.87 | 0.87 | 0.87 | 0.87 |
-| OTA1 common mode within 10 mV (before the fix) | 1.07 (4.00) | 2.43 (7.12) | 0.87 (3.80) | 0.87 (4.39) | 2.24 (6.14) | 0.87 (0.09) |
-| OTA2 common mode within 10 mV | 0.09 | 3.80 | 0.09 | 0.09 | 3.80 | 0.09 |
-| valid | 6.64 | 6.64 | 6.64 | 6.64 | 6.64 | 6.64 |
+| figure, us after en | tt | ss_cold | ff_hot | ff_hot_low | ss_passives_bcs | ff_passives_wcs | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low |
+|---|---|---|---|---|---|---|---|---|---|---|
+| bias within 1% | 0.87 | 0.87 | 0.87 | 0.87 | 0.87 | 0.87 | 0.87 | 0.87 | 0.87 | 0.87 |
+| OTA1 common mode within 10 mV | 0.87 | 1.85 | 0.09 | 0.87 | 1.65 | 0.87 | 1.07 | 0.87 | 1.07 | 0.87 |
+| OTA2 common mode within 10 mV | 0.09 | 3.80 | 0.09 | 0.09 | 4.00 | 0.09 | 0.87 | 0.09 | 0.87 | 0.09 |
+| valid | 6.64 | 6.64 | 6.64 | 6.64 | 6.64 | 6.64 | 6.64 | 6.64 | 6.64 | 6.64 |
 
 The three sign-off corners come from the CI run, the crossings from the wake bench run once at each
-on the final OTA1 (`signoff sim bench/crossings.toml wake`, 2026-12-24). Two further mismatch draws
-at ss_cold (scratch runs, seeds 2 and 3) gave OTA1's common mode within its band at 2.24 and 2.04 us.
-OTA2 still presets to vbp2 and is now the last to settle at ss_cold. OTA1 draws 22 uA more, and power
-at tt rose from 268 to 293 uW.
+on the chopped, extracted OTA1 (`signoff sim bench/crossings.toml wake --corner NAME`, 2026-12-24).
+OTA2 still presets to vbp2.
 
 ### Operating points
 
@@ -326,52 +371,54 @@ StrongARM's input pair kicked the floating summer by about -30 mV against a +21 
 with the extracted OTA1 as in `signoff/demwake.toml`. Besides the three sign-off corners these are ff,
 85 C at 1.08 V (ff_hot_low), ss, -20 C, 1.08 V with res and cap bcs (ss_passives_bcs), ff, 85 C, 1.32 V
 with res and cap wcs (ff_passives_wcs), and sf and fs at 1.08 V at -20 C and 85 C with typical
-passives (sf_cold_low, sf_hot_low, fs_cold_low, fs_hot_low). On 2026-12-24, on the circuit of the CI
-run above, the loop, resonator, stability, comparator, ota1_dc and settling benches were run at all ten
-corners and the wake bench at the six crossings, each through `signoff sim bench/crossings.toml`, in
-the order the target runs them; the comparator offset and switch benches were not run again.
+passives (sf_cold_low, sf_hot_low, fs_cold_low, fs_hot_low). On 2026-12-24, on the chopped circuit
+of the CI run above, the ota1_dc, stability, settling, resonator, wake and loop benches were run once
+at each of these seven and at ss_cold and ff_hot, each through `signoff sim bench/crossings.toml
+BENCH --corner NAME --samples 0` (the loop bench still as a deck with its own relaxed options), and
+the switch bench at ss_cold and ff_hot_low. The comparator and comparator offset benches, whose
+block did not change, were not run again.
 
 | row | limit | ff_hot_low | ss_passives_bcs | ff_passives_wcs | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low |
 |---|---|---|---|---|---|---|---|---|
-| ota1_dc_gain, dB | 40 | 47.0 | 53.6 | 48.4 | 51.0 | 47.5 | 51.0 | 47.8 |
-| ota1_phase_margin, deg | 60 | 68.7 | 69.6 | 70.0 | 70.5 | 70.1 | no op | 69.6 |
-| ota2_phase_margin, deg | 60 | 80.7 | 95.3 | 80.1 | 87.6 | 83.4 | no op | 83.0 |
-| ota1_cm_phase_margin, deg | 45 | 72.3 | 70.6 | 72.1 | 69.2 | 71.3 | no op | 70.6 |
-| ota2_cm_phase_margin, deg | 45 | 85.4 | 88.9 | 85.8 | 86.5 | 86.1 | no op | 85.4 |
-| ota1_settling | 1e-4 | 5.5e-05 | 3.3e-05 | 3.7e-05 | 2.4e-05 | 7.5e-05 | 9.7e-06 | 5.6e-05 |
-| comp_decision, ns | 2 | 0.95 | 1.38 | 0.69 | 1.07 | 1.13 | 1.12 | 1.18 |
-| comp_never_both_high, V | 0.4 | 0.148 | 0.081 | 0.247 | 0.123 | 0.165 | 0.088 | 0.096 |
-| resonator_gain | 3e-4 to 5e-4 | 4.01e-04 | 4.04e-04 | 3.96e-04 | 4.01e-04 | 3.99e-04 | 3.99e-04 | 3.98e-04 |
+| ota1_dc_gain, dB | 40 | 46.9 | 50.5 | 47.1 | 48.7 | 46.1 | 48.7 | 46.4 |
+| ota1_phase_margin, deg | 60 | 73.7 | 76.2 | 75.9 | 74.4 | 75.1 | no op | 74.2 |
+| ota2_phase_margin, deg | 60 | 67.7 | 75.1 | 68.9 | 71.8 | 70.2 | no op | 69.5 |
+| ota1_cm_phase_margin, deg | 45 | 76.0 | 87.7 | 77.8 | 83.1 | 78.0 | no op | 77.2 |
+| ota2_cm_phase_margin, deg | 45 | 82.1 | 88.8 | 82.8 | 81.6 | 82.2 | no op | 81.4 |
+| ota1_noise, chopped, uV | 10 | 4.4 | 3.7 | 4.3 | 3.6 | 4.6 | no op | 4.5 |
+| ota1_settling | 1e-4 | 3.8e-06 | 1.7e-05 | 3.2e-06 | 9.7e-07 | 3.5e-06 | 1.9e-06 | 4.0e-06 |
+| resonator_gain | 3e-4 to 5e-4 | 4.02e-04 | 4.06e-04 | 3.98e-04 | 4.00e-04 | 3.99e-04 | 3.99e-04 | 4.00e-04 |
 | loop_equations, cycles | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| wake_bias, us | 10 | 0.87 | 0.87 | 0.87 | 0.87 | 0.87 | 1.07 | 0.87 |
-| wake_cm1, us | 10 | 0.87 | 2.24 | 0.87 | 1.26 | 1.07 | 1.26 | 1.07 |
-| wake_cm2, us | 10 | 0.09 | 3.80 | 0.09 | 0.09 | 0.09 | 0.09 | 0.09 |
+| chop_phases_apart, share of the supply | 0.5 | 0.129 | 0.053 | 0.115 | 0.105 | 0.131 | 0.048 | 0.080 |
+| wake_bias, us | 10 | 0.87 | 0.87 | 0.87 | 0.87 | 0.87 | 0.87 | 0.87 |
+| wake_cm1, us | 10 | 0.87 | 1.65 | 0.87 | 1.07 | 0.87 | 1.07 | 0.87 |
+| wake_cm2, us | 10 | 0.09 | 4.00 | 0.09 | 0.87 | 0.09 | 0.87 | 0.09 |
 | wake_valid, us | 10 | 6.64 | 6.64 | 6.64 | 6.64 | 6.64 | 6.64 | 6.64 |
-| wake_valid_after_settling, us | 0 or more | 5.77 | 2.84 | 5.77 | 5.38 | 5.57 | 5.38 | 5.57 |
+| wake_valid_after_settling, us | 0 or more | 5.77 | 2.64 | 5.77 | 5.57 | 5.77 | 5.57 | 5.77 |
+| chop_phases_apart_wake, share of the supply | 0.5 | 0.122 | 0.064 | 0.145 | 0.107 | 0.123 | 0.060 | 0.080 |
 
 "no op" marks a run that found no operating point: the stability bench at fs, -20 C, 1.08 V failed
-gmin and source stepping and then the transient operating point ("timestep too small"), so its
-phase margins and OTA1's noise estimate were not measured there. It is not mended and stands in
-`signoff/pending`. Every other row is met at every crossing, and the whole-circuit decks reached
-their operating points at all of them. The stability run's noise figure was not copied into this
-table. The switch bench
-gave at most 4.4 ns of R*C at ss_passives_bcs and at most 0.59 ns at the two fast crossings in its last
-run (2026-12-23, schematic switch network without Cg, whose 0.5 um switches drive 3 fF). The case
-ff_hot_low stays the row ota1_settling_low_supply (`at = {vdd = 1.08}` at ff_hot) of
-`signoff/demwake.toml`.
+gmin and source stepping and then the transient operating point, as it did with the unchopped OTA1,
+so its phase margins and OTA1's noise estimate were not measured there. It is not mended and stands
+in `signoff/pending`. Every other row is met at every crossing. At ss_cold the loop deck with
+chgtol = 1e-13 collapsed at 7.1 us (Run time); through `tools/deck.py` it ran again at the defaults
+and read no miss. The switch bench gave at most 4.4 ns of R*C at ss_cold and at most 0.59 ns at
+ff_hot_low (Switches). The case ff_hot_low stays the row ota1_settling_low_supply (`at = {vdd =
+1.08}` at ff_hot) of `signoff/demwake.toml`.
 
 ### Switches
 
-`make switches` runs `bench/switches.sp` outside CI, on the switch network's schematic. It was run once
-on 2026-12-23 at ss_cold and at ff, 85 C, 1.08 V. Each figure is the switch's worst on-resistance over the voltages it passes, times
-the capacitance it drives. The budget is 8 ns at ss_cold.
+`make switches` runs `bench/switches.sp` outside CI, on the switch network's schematic. It was last run
+on 2026-12-24 at ss_cold and at ff, 85 C, 1.08 V (ff_hot_low), with Cs1 at 1.9 pF. Each figure is the
+switch's worst on-resistance over the voltages it passes, times the capacitance it drives. The budget
+is 8 ns at ss_cold.
 
 | switch | passes | ss_cold | ff, 85 C, 1.08 V |
 |---|---|---|---|
-| Cs1 input gate, 32 um | 0.15 to 0.95 V | 2.76 ns (4.3 ns with the 1 kohm source) | 0.23 ns |
-| Cs1 to vcmi and to the virtual ground, NMOS 10 um | 0.35 V | 0.43 ns | 0.25 ns |
-| Cs1 to vrefp, PMOS 10 um | 0.95 V | 0.55 ns | 0.37 ns |
-| Cs1 to vrefn, NMOS 5 um | 0.15 V | 0.34 ns | 0.30 ns |
+| Cs1 input gate, 40 um | 0.15 to 0.95 V | 2.80 ns (4.7 ns with the 1 kohm source) | 0.23 ns |
+| Cs1 to vcmi and to the virtual ground, NMOS 13 um | 0.35 V | 0.40 ns | 0.24 ns |
+| Cs1 to vrefp, PMOS 13 um | 0.95 V | 0.53 ns | 0.36 ns |
+| Cs1 to vrefn, NMOS 6.5 um | 0.15 V | 0.32 ns | 0.29 ns |
 | Cs2 from x1, gate 5 um | 0.35 to 0.75 V | 3.50 ns | 0.25 ns |
 | Cs2 to vcmi and to the virtual ground, NMOS 2 um | 0.35 V | 0.51 ns | 0.25 ns |
 | Cs2 to vcm, gate 5 um | 0.55 V | 3.29 ns | 0.21 ns |
@@ -382,20 +429,25 @@ the capacitance it drives. The budget is 8 ns at ss_cold.
 
 ### Headroom
 
-In the swing run of the earlier CI run (OTA1's schematic, 0.73 pF sense capacitors), OTA1's
-outputs reach 0.24 to 0.84 V during the DAC kicks at tt, and its virtual grounds fall to 0.074 V at tt and 0.045 V at ss_cold (waveform extremes, not
-samples). They no longer dip below ground as they did with the smaller input pair, so no junction at
-the virtual ground conducts, and the loop equations hold in every counted cycle.
+In the swing run of the CI run, OTA1's outputs reach 0.022 to 0.97 V during the DAC kicks at tt,
+0.015 to 0.86 V at ss_cold and 0.053 to 1.06 V at ff_hot, and its virtual grounds fall to -0.118,
+-0.122 and -0.107 V (waveform extremes, not samples). With 0.39 pF sense capacitors in place of 2.2 pF
+the outputs no longer hold the virtual grounds up during the kick. The n+ junctions of the switches at
+the virtual grounds then see at most 0.12 V of forward bias for a few nanoseconds, well below turn-on,
+and x1 sampled at the fall of p1 peaks at 0.28 to 0.30 Vref, with no counted cycle breaking the loop
+equations.
 
 ### Run time
 
-In the clean-clone CI run named above, on 8 cores, `make check` took 1,663 s of wall time and 11,295 s
+In the clean-clone CI run named above, on 8 cores, `make check` took 1,639 s of wall time and 10,128 s
 of CPU (user plus system), as `.ci/run` prints them: the Python tests, drawing and extracting OTA1,
-and the whole `signoff run` of both configurations with their five planted faults. The budget is
+and the whole `signoff run` of both configurations with their six planted faults. The budget is
 12,000 s of CPU, which keeps a 2-core machine within 120 minutes. Runs of one commit have differed by
-up to about 10% on this machine.
+up to about 10% on this machine. The chopper had added 29 to 41% to the CPU of a whole-circuit run,
+and chgtol = 1e-13 beside trtol = 25 took that back (the last rows of the table below). The CI run
+before the chopper took 11,295 s.
 
-An earlier clean CI run of this change, before the relief below, took 13,179 s of CPU: the resonator
+An earlier clean CI run, before the first reliefs below, took 13,179 s of CPU: the resonator
 bench, the model's three seeds and a tenth more time in every whole-circuit run with OTA1's CMFB
 reference copy had added about 3,200 s to the 9,965 s of the run before. Each relief was checked once
 against the tight run:
@@ -407,12 +459,24 @@ against the tight run:
 | resonator over 20 cycles instead of 40 | 174 s and 101 s at ff_hot | g 4.001e-4 against 3.984e-4 |
 | settling step held 6 cycles after the reset instead of 16 | 139 s and 67 s | residuals within 5% (OTA1 noise and settling, above) |
 | Cf2 unit-size fault held by model_ideal_sqnr instead of model_sndr | 122 s and 2 s a corner | 73.6 dB against the 86.5 dB limit (model, typical capacitors) |
+| chgtol = 1e-13 beside trtol = 25, loop deck, chopped, OTA1's schematic, tt | 114 s and 65 s | x2_step_mean 0.052341 against 0.052357; no miss |
+| the same, convert | 666 s and 337 s | mean error 0 in both; no equation miss |
+| the same, swing | 668 s and 344 s | sampled OTA1 peak 0.2848 against 0.2844, OTA2 peak 0.255 against 0.260; no equation miss |
+| the same, wake (against trtol = 7 alone) | 388 s and 242 s | the same wake figures |
+| the same, settling (against trtol = 7 alone) | | the same residuals |
+| the same, resonator, OTA1 extracted (against trtol = 7 alone) | about 150 s and 60 s of wall time, run side by side | g 4.004e-4 against 3.982e-4 |
 
 The relaxed swing runs are the ones that the agreement command made in the tight run's CI, so they
 are the same deck at the same corner. The swing trajectories part after a decision near the
 threshold flips, as convert's did; the tight run's own peak at tt had moved from 0.288 to 0.256 when
-the summer's operating point changed. The wake deck at trtol = 25 gave the same figures at ss_cold
-and took 297 s against 289 s, so it stays tight.
+the summer's operating point changed. The wake deck at trtol = 25 alone gave the same figures at
+ss_cold and took 297 s against 289 s. chgtol is the charge below which a capacitor's truncation error
+is judged against chgtol instead of its own charge, so it relaxes the step on the clock buffers, the
+chop clock and the switches' gates and keeps it on the integrating capacitors. The chopper had raised
+the CPU of a loop run by 29 to 41% (`doc/failures/chopper-cpu-rate.md`), and chgtol took that back.
+reltol = 1e-3 was tried on the chopped circuit instead and refused, because swing's sampled OTA1 peak
+rose to 0.53 and 12 decisions broke the quantizer equation. The power and powerdown decks stay at the
+tight tolerances.
 
 The planted circuit faults rerun short benches: the Cs2 phase slip the 40-cycle loop bench, and the
 Cf2 unit size and Cg on its own side the coefficients bench, at three corners each.
@@ -433,16 +497,22 @@ extracted):
 | trtol = 25 (kept for convert and swing) | convert, tt, mismatch sample 2 | 496 s against 663 s | same mean error and equation checks; x2 within 9.6 mV until a bit flipped at cycle 117 |
 
 Mean errors and loop-equation misses moved under none of these settings. The reltol settings were
-not adopted because they moved the swing and comparator figures. `tools/deck.py` runs a deck again
-at the default where the relaxed step collapses and prints tolerance_reruns.
+not adopted because they moved the swing and comparator figures. `tools/deck.py` runs the convert,
+swing, loop and chopper decks, and runs a deck again at the defaults where the relaxed step collapses
+and prints tolerance_reruns. The loop deck at trtol = 25 and chgtol = 1e-13 collapsed at 7.1 us at
+ss_cold, where trtol = 25 alone ran through with no miss (x2_step_mean 0.047931), which is why it
+moved there (`doc/failures/loop-chgtol-collapse.md`). In the CI run the loop deck at ss_cold ran again
+at the defaults (tolerance_reruns = 1), and no other run of the four decks did. The wake, settling
+and resonator decks carry the relaxed options themselves and ran through at all ten corners of
+`bench/crossings.toml`.
 
 ## Blocks
 
 | block | file | contents |
 |---|---|---|
-| ota1 | `cells/ota1.sp` | current-mirror OTA, PMOS input pair, B = 1 with 45 uA a branch, NMOS and PMOS output cascodes, SC CMFB with its reference cmref from a half copy of an output branch, holding load, CMFB preset and power-down pulls; drawn in `layout/ota1.py` |
-| ota2 | `cells/ota2.sp` | the same topology with B = 3 at about 19 uA, without the holding load |
-| swnet | `cells/swnet.sp` | Cs1, Ci1, Cs2, Ci2, the resonator Cg, Cf0 to Cf2, switches, clock buffers and complements, DAC gating, integrator reset, dout buffer |
+| ota1 | `cells/ota1.sp` | current-mirror OTA, PMOS input pair with a 25 uA tail, B = 3, NMOS and PMOS output cascodes, chopper at the pair's gates and at both cascodes' sources, SC CMFB with its reference cmref from a sixth of an output branch, holding load, CMFB preset and power-down pulls; drawn in `layout/ota1.py` |
+| ota2 | `cells/ota2.sp` | the same topology with B = 3 at about 19 uA, long devices for flicker noise, no chopper and no holding load |
+| swnet | `cells/swnet.sp` | Cs1, Ci1, Cs2, Ci2, the resonator Cg, Cf0 to Cf2, switches, clock buffers and complements, DAC gating, integrator reset, the chop clock's divide-by-two and its phases, dout buffer |
 | comp | `cells/comp.sp` | PMOS-input StrongARM clocked by p1, outputs reset low, buffered into a NOR SR latch |
 | bias | `cells/bias.sp` | cascoded mirror from iref with a resistor-set cascode bias, decoupled outputs, power-down pulls and iref shunt |
 | demwake | `cells/demwake.sp` | top level with estimated wire loads `cw_<net>` on the nets that no drawn cell carries |
@@ -453,8 +523,9 @@ at the default where the relaxed step collapses and prints tolerance_reruns.
 | block | ports |
 |---|---|
 | demwake | vdda vssa inp inn vrefp vrefn vcm vcmi iref p1 p1d p2 p2d pd rst dout |
-| ota1, ota2 | vdd vss inp inn outp outn vcm vbp vbpc vbnc p1 p1b p2 p2b pd cmfb cmctl rst rstb |
-| swnet | vdd vss inp inn x1p x1n x2p x2n v1p v1n v2p v2n sp sn vrefp vrefn vcm vcmi p1 p1d p2 p2d d db rst rsta rstb ck1 ck1b ck2 ck2b ckc dout |
+| ota1 | vdd vss inp inn outp outn vcm vbp vbpc vbnc p1 p1b p2 p2b pd cmfb cmctl rst rstb ch1 ch1b ch2 ch2b |
+| ota2 | vdd vss inp inn outp outn vcm vbp vbpc vbnc p1 p1b p2 p2b pd cmfb cmctl rst rstb |
+| swnet | vdd vss inp inn x1p x1n x2p x2n v1p v1n v2p v2n sp sn vrefp vrefn vcm vcmi p1 p1d p2 p2d d db rst rsta rstb ck1 ck1b ck2 ck2b ckc dout ch1 ch1b ch2 ch2b |
 | comp | vdd vss inp inn clk d db |
 | bias | vdd vss iref pd vbp1 vbp2 vbpc |
 | demwake_seq | clk rst_n en pd rst valid, with RESET_CYCLES = 16 and VALID_CYCLES = 16 |
@@ -467,22 +538,21 @@ outputs drive the analog top level's pins of the same names.
 These differ from the Demwake architecture document (sections Blocks, Sleep and wake, Benches and CPU
 time), each for the reason given.
 
-- OTA1's mirror ratio is 1, not 3, with a 90 uA tail and 45 uA sources, and its CMFB reference copy
-  draws 22 uA, so OTA1 draws about 200 uA at tt instead of the planned 80 uA and the macro 293 uW
-  instead of 180 uW. The mirror's flicker noise was more than twice its budget at B = 3
-  (`doc/failures/ota1-flicker-noise.md`).
+- The chop clock's divider is clocked by the fall of p2, not by the rise of p1, so the chopper
+  toggles in the gap before p1. Toggled together with the p1 edges of OTA1's CMFB, its holding load
+  and the summer, its residue followed x2 and read as a negative g in the resonator bench
+  (`doc/failures/chop-toggle-resonator.md`).
+- OTA1's tail is 25 uA instead of about 20 uA, with a 48/0.5 um pair, because at 20 uA slewing left
+  the largest DAC step short of settling (`doc/failures/ota1-slew-tail.md`). With its CMFB reference
+  copy OTA1 draws 92 to 113 uA instead of the planned 80 uA.
 - OTA1 has a 0.29 pF capacitor joined across its outputs in p1 only. It brings the holding phase's
-  crossover down towards that of the integrating phase (26.5 and 28.3 MHz at tt). It floats in p2
-  and keeps its charge.
-- OTA1's CMFB sense capacitors are 2.2 pF, because its long sources put about 10 pF on the CMFB
-  node, and in p2 the sense capacitors alone must bring its output common mode back after each DAC
-  step before the fall of p2.
+  crossover down towards that of the integrating phase. It floats in p2 and keeps its charge.
 - Each OTA's CMFB node (cmfb) and its output sources' gate (cmctl) are separate pins, joined in the
   top level, so that the stability bench can open the common-mode loop at the pins.
 - The OTAs take rst and rstb. While rst is high a switch holds the CMFB node at a preset, because the
   reset holds the outputs at vcm and hides the common-mode error from the CMFB. OTA1's preset and its
-  switched capacitors' reference are cmref, from a half copy of its output branch, so that its
-  common mode does not step when rst falls; OTA2's are still vbp2.
+  switched capacitors' reference are cmref, from a sixth-size copy of its output branch, so that
+  its common mode does not step when rst falls; OTA2's are still vbp2.
 - The bias block's iref pin is also the NMOS cascode bias. A 27 kohm rppd resistor sets it I*R above
   the mirror gate, which holds the mirror devices' drain voltage near 0.25 V at every corner.
 - vbp1, vbp2, vbpc and the cascode bias have MIM decoupling (1 pF and 0.5 pF). Without it each DAC
@@ -503,21 +573,25 @@ time), each for the reason given.
 
 ## Open items
 
-`signoff/pending` lists the three review findings that wait for OTA1's chopper: the loop-equation
-checks on two-cycle sums (DR17), the CPU rate of a chopped loop run (DR19) and the chop clock's
-divider (DR20), and the stability bench's lost operating point at fs, -20 C, 1.08 V (Crossings). Every row of the specification is built and met. The two stretch rows, which gate
-nothing, are missed: model_sndr_stretch (86 dB) reads 83.9 to 84.6 dB over the corners, against an
-ideal SQNR of 88.2 to 88.9 dB with the resonator, and powerdown_current_stretch (0.2 uA) reads 0.40
-uA. Only OTA1 is drawn; the other blocks are simulated from their schematics.
+`signoff/pending` lists one item: the stability bench's lost operating point at fs, -20 C, 1.08 V
+(Crossings). Every row of the specification is built and met. The two stretch rows, which gate
+nothing, are missed: model_sndr_stretch (86 dB) reads 82.0 to 83.2 dB over the corners, against an
+ideal SQNR of 88.3 to 88.4 dB with the resonator, because OTA1's sampled thermal noise now takes the place
+that its flicker noise held before the chopper (`doc/failures/ota1-folded-thermal-noise.md`, three
+sizings of OTA1 recorded). powerdown_current_stretch (0.2 uA) reads 0.40 uA at ff_hot. Only
+OTA1 is drawn; the other blocks are simulated from their schematics.
 
 Known weaknesses that no row shows:
 
 - The comparator's input pair kicks the floating summer at each decision, which flipped a decision
   of the loop bench at ss_cold while OTA1's common mode was far from vcm
   (`doc/failures/comparator-kickback-ss-cold.md`). It is not mended.
-- OTA2 still presets to vbp2 and is the last common mode to settle at ss_cold (3.80 us).
+- OTA2 still presets to vbp2 and is the last common mode to settle at ss_cold.
 - The stability bench still gives the CMFB switched capacitors their DC path from vbp, so its
-  operating point sits about 10 mV off in OTA1's output common mode against the circuit's cmref.
+  operating point sits a few millivolts off in OTA1's output common mode against the circuit's cmref.
+- OTA1's virtual grounds dip to about -0.12 V during the DAC kicks (Headroom).
+- The wake, settling and resonator decks carry the relaxed tolerances without a rerun at the
+  defaults; they ran through at all ten corners.
 
 The review cases and what covers each are in `doc/design_review.rst`, and each design failure met
 so far has a note in `doc/failures/`.

@@ -8,9 +8,11 @@ SystemVerilog releases the bias, holds the integrators in reset and then raises 
 built on sg13_lv devices and cap_cmim.
 
 The loop is v[n] = sign(u + 10*x1 + 10*x2), x1 += 0.2*(u - v) - g*x2, x2 += 0.5*x1, in units of the
-0.8 V differential reference. The resonator capacitor Cg (3.0 fF a side, g = Cg/Ci1 = 4.0e-4) feeds x2
+0.8 V differential reference. The resonator capacitor Cg (3.8 fF a side, g = Cg/Ci1 = 4.0e-4) feeds x2
 back crossed into OTA1's input, so the noise transfer function is ((z - 1)^2 + g*k2)/(z^2 + g*k2),
-with its zeros near 20 kHz/sqrt(3), and the signal transfer function stays one.
+with its zeros near 20 kHz/sqrt(3), and the signal transfer function stays one. OTA1 is chopped at
+fs/2 by a divide-by-two on the fall of p2, so its offset and flicker noise leave the band. Cs1 is
+1.9 pF and Ci1 9.5 pF.
 
 ## Pins
 
@@ -46,7 +48,8 @@ p1d p2 p2d pd rst dout; the sequencer (`rtl/demwake_seq.sv`) drives its pd and r
 ## Sources of the figures
 
 Every figure below comes from the `signoff run` of both configurations that `.ci/run` made in a
-clean clone on 2026-12-24 at commit "CPU relief, each checked against the tight run: swing through tools/deck.py at trtol = 25, loop deck at trtol = 25, resonator over 20 cycles, settling held 6 cycles after the reset; Cf2 fault held by the ideal-SQNR row", unless a row says otherwise. That run ended in SIGNOFF PASS for both configurations. Its
+clean clone on 2026-12-24 at commit "DR17, DR19 and DR20 built: review rows leave the pending list;
+level sweep on the chopped circuit", unless a row says otherwise. That run ended in SIGNOFF PASS for both configurations. Its
 sources are:
 
 - **transistors**: the whole circuit or a block in ngspice, with OTA1's extracted netlist
@@ -70,19 +73,34 @@ files of that run (`make plots PLOT_RUN=build/signoff/demwake`); the level curve
 |---|---|---|---|---|---|
 | convert_dc_typical, convert_dc: bitstream mean over 256 cycles minus the +0.5 FS input | 0.02 FS | 0.0000 | 0.0000 | 0.0000 | transistors |
 | convert_dc_mismatch, 5 samples at tt, worst | 0.02 FS | 0.0000 | | | transistors |
-| ota1_swing: OTA1 output sampled at the fall of p1, peak over Vref, -3 dBFS 20 kHz | 0.5 | 0.281 | 0.292 | 0.303 | transistors |
+| ota1_swing: OTA1 output sampled at the fall of p1, peak over Vref, -3 dBFS 20 kHz | 0.5 | 0.279 | 0.293 | 0.302 | transistors |
 | convert_, swing_ and loop_equations: counted cycles that break the loop equations | 0 | 0 | 0 | 0 | transistors |
 
-The convert and swing benches run at a relaxed time-step tolerance (trtol = 25) and again at
-ngspice's default where the step collapses (README, Run time).
+The convert, swing, loop and chopper benches run at relaxed time-step tolerances (trtol = 25,
+chgtol = 1e-13) and again at ngspice's defaults where the step collapses (README, Run time).
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| resonator_gain: g from x1's drift with x2 held at +-0.5 Vref, u equal to v, 20 cycles | 3e-4 to 5e-4 | 3.98e-4 | 3.99e-4 | 4.00e-4 | transistors |
-| model_ideal_sqnr: ideal OTAs, no noise, the netlist's capacitors and Cg's sign | 86.5 dB | 88.93 | 88.22 | 88.37 | model |
+| resonator_gain: g from x1's drift with x2 held at +-0.5 Vref, u equal to v, 20 cycles | 3e-4 to 5e-4 | 4.00e-4 | 4.02e-4 | 4.03e-4 | transistors |
+| model_ideal_sqnr: ideal OTAs, no noise, the netlist's capacitors and Cg's sign | 86.5 dB | 88.25 | 88.43 | 88.26 | model |
 
-The ideal loop reads 85.05 dB without Cg and 80.7 dB with Cg dumping on its own side, which the
-planted fault `tests/faults/cg_same_side.patch` checks.
+The ideal loop read 85.05 dB without Cg and 80.7 dB with Cg dumping on its own side, which the
+planted fault `tests/faults/cg_same_side.patch` checks (runs before the chopper).
+
+## Chopper
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| chopper_residual_offset: OTA1's offset left in the first integrator's mean step, at its input, 5 mismatch samples, worst | 0.5 mV | 0.31 | | | transistors |
+| chop_phases_apart: highest min(ch1, ch2) over the loop run, share of the supply | 0.5 | 0.112 | 0.067 | 0.116 | transistors |
+| chop_phases_apart_wake: the same over the wake run | 0.5 | 0.094 | 0.063 | 0.140 | transistors |
+| chop_phases_apart_powerdown: the same over the power-down run | 0.5 | | | 0.145 | transistors |
+| chop_first_state: chop state at the first counted decision | 2 | 2 | 2 | 2 | transistors |
+| chop_alternation: counted decisions that repeat the state before | 0 | 0 | 0 | 0 | transistors |
+
+The chop clock divides by two on the fall of p2, so OTA1 changes chop state in the gap before p1.
+rsta holds it in state 1 through power-down and reset. Over the five mismatch samples the chopper
+bench fitted OTA1 offsets of 0.84 to 7.4 mV and left 0.14 to 0.31 mV in the mean step.
 
 ## Model
 
@@ -91,7 +109,8 @@ The model (`model/demwake.py`) takes, at each corner and in the same run:
 - the capacitors from an AC run of each cap_cmim unit size in the switch network's netlist;
 - OTA1's (extracted) and OTA2's gain A0(1 + b1*vo + b2*vo^2), fitted to a slow ramp of each OTA with
   its CMFB clocked, sampled at the end of each p2 over the output range that the swing reaches;
-- each OTA's input noise from `.noise` (flicker and white, as a spectrum, folded at fs), and kT/C of
+- each OTA's input noise from `.noise` (flicker and white, as a spectrum, folded at fs; OTA1's moved
+  by the chop square wave's odd harmonics first), and kT/C of
   Cs1, Cs2 and the summer at the corner's temperature, injected with a fixed seed;
 - the comparator offset, 2.44 mV, the worst of the five mismatch samples of the comp_offset row (CI
   run of 2026-12-23), applied with both signs, the worse one counting;
@@ -100,35 +119,36 @@ The model (`model/demwake.py`) takes, at each corner and in the same run:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| model_sndr: -6 dBFS, 1 kHz, 2^17 samples, 20 kHz, worst of seeds 1 to 3 and both offset signs | 78 dB | 84.0 dB | 84.6 dB | 83.9 dB |
+| model_sndr: -6 dBFS, 1 kHz, 2^17 samples, 20 kHz, worst of seeds 1 to 3 and both offset signs | 78 dB | 83.2 dB | 83.1 dB | 82.0 dB |
 | model_sndr_stretch | 86 dB | missed | missed | missed |
-| model_agreement: rms of sampled x1, model replaying the transistor run | 10% | 0.19% | 0.074% | 0.094% |
+| model_agreement: rms of sampled x1, model replaying the transistor run | 10% | 0.15% | 0.14% | 0.033% |
 | model_known_answer: in-band quantization noise against the linearized prediction | 3 dB | 0.009 dB | | |
 
-The stretch of 86 dB is missed by 1.4 to 2.1 dB. The ideal loop with the resonator reads 88.2 to
-88.9 dB, so the circuit's noise, mostly OTA1's flicker noise and kT/C, takes the rest.
+The stretch of 86 dB is missed by 2.8 to 4.0 dB. The ideal loop with the resonator reads 88.3 to
+88.4 dB, so the circuit's noise takes the rest, most of it OTA1's thermal noise sampled at the fall of
+p2 and folded into the band (README, Model).
 
 ### Fitted parameters
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| OTA1 A0 (extracted), dB | 50.02 | 52.28 | 47.04 |
-| OTA1 b1, b2 (1/V, 1/V^2) | 0.063, -0.158 | 0.203, -0.370 | 0.057, -0.329 |
-| OTA1 gain at the edge of its fit (0.4 V), dB | 49.57 | 50.96 | 46.36 |
-| OTA2 A0, dB | 49.01 | 49.50 | 48.67 |
-| OTA2 b1, b2 (1/V, 1/V^2) | 0.019, -0.153 | 0.022, -0.185 | 0.039, -0.402 |
-| OTA2 gain at the edge of its fit (0.48 V), dB | 48.61 | 49.03 | 47.65 |
-| Cs1, Ci1, pF | 1.5029, 7.5145 | 1.6524, 8.2620 | 1.3534, 6.7670 |
+| OTA1 A0 (extracted), dB | 47.88 | 49.86 | 47.56 |
+| OTA1 b1, b2 (1/V, 1/V^2) | 0.005, -0.038 | 0.061, -0.341 | 0.008, -0.111 |
+| OTA1 gain at the edge of its fit (0.4 V), dB | 47.81 | 49.15 | 47.38 |
+| OTA2 A0, dB | 42.79 | 43.92 | 42.75 |
+| OTA2 b1, b2 (1/V, 1/V^2) | 0.004, -0.031 | 0.017, -0.205 | 0.007, -0.086 |
+| OTA2 gain at the edge of its fit (0.48 V), dB | 42.71 | 43.42 | 42.55 |
+| Cs1, Ci1, pF | 1.8961, 9.4803 | 2.0848, 10.4237 | 1.7074, 8.5369 |
 | Cs2, Ci2, pF | 0.2497, 0.4995 | 0.2745, 0.5489 | 0.2250, 0.4500 |
 | Cf0, Cf1, Cf2, pF | 0.0605, 0.6054, 0.6054 | 0.0665, 0.6649, 0.6649 | 0.0546, 0.5460, 0.5460 |
-| Cg, fF | 3.013 | 3.292 | 2.734 |
-| k1, k2, g | 0.200, 0.500, 0.000401 | 0.200, 0.500, 0.000398 | 0.200, 0.500, 0.000404 |
-| OTA1 input noise in band, own and folded, uV | 8.11, 10.73 | 7.59, 9.76 | 8.71, 11.92 |
-| OTA2 input noise in band, own and folded, uV | 79.1, 84.8 | 73.0, 78.6 | 85.3, 92.2 |
+| Cg, fF | 3.804 | 4.159 | 3.449 |
+| k1, k2, g | 0.200, 0.500, 0.000401 | 0.200, 0.500, 0.000399 | 0.200, 0.500, 0.000404 |
+| OTA1 input noise in band, own unchopped, own chopped, folded, uV | 37.2, 2.77, 14.30 | 34.4, 2.61, 13.72 | 40.1, 3.09, 16.06 |
+| OTA2 input noise in band, own and folded, uV | 39.3, 47.3 | 36.9, 43.3 | 41.7, 51.6 |
 
 The gain fit spans the output range that the swing run reaches (OTA1 0.5 Vref, OTA2 0.6 Vref), and
-the model bench fails if a state of its run leaves it; at -6 dBFS x1 peaks at 0.35 to 0.36 Vref and
-x2 at 0.31 Vref. OTA2's noise enters behind the first integrator, whose gain in the band makes it
+the model bench fails if a state of its run leaves it; at -6 dBFS x1 peaks at 0.34 to 0.35 Vref and
+x2 at 0.30 to 0.32 Vref. OTA2's noise enters behind the first integrator, whose gain in the band makes it
 small at the input although its own figure is large.
 
 ### Noise budget as the model's run reads it
@@ -140,20 +160,20 @@ quantization is the bare loop's. It is an estimate from `.noise` and kT/C. The s
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_db, worst of 3 seeds and both offset signs, dB | 84.01 | 84.63 | 83.85 |
-| worst of both signs, seeds 1, 2 and 3, dB | 84.01, 85.48, 84.68 | 85.55, 85.56, 84.63 | 83.85, 84.77, 83.86 |
-| best reading of the six, dB | 85.53 | 86.07 | 85.25 |
-| sqnr_db: ideal OTAs, no noise, no offset, dB | 88.93 | 88.22 | 88.37 |
-| quantization, uV | 10.1 | 11.0 | 10.8 |
-| kT/C, uV | 7.3 | 6.9 | 6.4 |
-| OTA1's noise, uV | 10.7 | 8.9 | 11.1 |
-| OTA2's noise, uV | 5.5 | 0.6 | 5.9 |
-| OTA1's settling residual, uV | 4.0 | 3.4 | 5.0 |
-| the OTAs' finite gain, uV | 3.1 | 4.5 | 4.0 |
-| comparator offset, uV | 5.5 | -2.4 | 4.3 |
-| all, from the worse sign's SNDR, uV | 16.5 | 15.3 | 17.3 |
-| kT/C of Cs1 alone as injected, uV | 6.52 | 5.71 | 7.51 |
-| OTA1's noise as injected, uV | 9.21 | 8.28 | 10.36 |
+| sndr_db, worst of 3 seeds and both offset signs, dB | 83.24 | 83.10 | 81.98 |
+| worst of both signs, seeds 1, 2 and 3, dB | 83.24, 83.78, 83.56 | 83.50, 83.70, 83.10 | 81.98, 83.15, 82.54 |
+| best reading of the six, dB | 84.00 | 84.17 | 83.33 |
+| sqnr_db: ideal OTAs, no noise, no offset, dB | 88.25 | 88.43 | 88.26 |
+| quantization, uV | 11.0 | 10.7 | 11.0 |
+| kT/C, uV | 8.0 | 6.7 | 8.9 |
+| OTA1's noise, uV | 13.9 | 13.9 | 16.5 |
+| OTA2's noise, uV | 3.4 | 4.1 | 5.8 |
+| OTA1's settling residual, uV | 3.2 | 5.9 | 5.1 |
+| the OTAs' finite gain, uV | 0.9 | 4.3 | 7.2 |
+| comparator offset, uV | 1.0 | 6.2 | 5.5 |
+| all, from the worse sign's SNDR, uV | 18.7 | 18.7 | 21.1 |
+| kT/C of Cs1 alone as injected, uV | 5.81 | 5.09 | 6.69 |
+| OTA1's noise as injected, uV | 14.33 | 13.75 | 16.10 |
 
 A negative share means that removing the source raised the noise. The shares do not add up in
 quadrature to the whole, because each source also moves the loop's quantization pattern, and with
@@ -168,14 +188,13 @@ Over the worse offset sign:
 
 | figure | value |
 |---|---|
-| dynamic range: median of SNDR minus level over -80 to -20 dBFS | 91.1 dB |
-| peak SNDR, inside the fitted range | 85.7 dB at -4 dBFS |
+| dynamic range: median of SNDR minus level over -80 to -20 dBFS | 89.5 dB |
+| peak SNDR, inside the fitted range | 84.7 dB at -5 dBFS |
 | x2 beyond OTA2's fitted range (0.6 Vref) | from -1.5 dBFS |
-| overload: the states run away | 0 dBFS |
+| overload: the states run away | not reached up to 0 dBFS |
 
-Between -1.5 and -0.25 dBFS the loop still converts (65 to 81 dB), but x2 peaks at 0.67 to 2.00 Vref,
-beyond the range over which OTA2's gain was fitted, so those figures are left out of the curve and
-the figures in the table.
+From -1.5 dBFS upwards x2 peaks beyond the range over which OTA2's gain was fitted, so those figures
+are left out of the curve and the figures in the table.
 
 ![Model spectrum at tt](model-spectrum.png)
 
@@ -188,7 +207,7 @@ input u[n], bitstream v[n] and x2[n] through the model's first integrator with t
 OTA1 gain, settling and g, and compares the rms of x1 sampled at the fall of p1. It fails on any cycle
 that breaks x1[n+1] = x1[n] + k1*(u - v) - g*x2[n], x2[n+1] = x2[n] + k2*x1[n] or
 v[n] = sign(u + c1*x1 + c2*x2) outside the band of the loop-equation rows, so a dead second
-integrator cannot pass. The rms differs by 0.19% at tt.
+integrator cannot pass. The rms differs by 0.15% at tt.
 
 ![OTA1 sampled output, transistors and model, at tt](ota1-sampled.png)
 
@@ -196,15 +215,16 @@ integrator cannot pass. The rms differs by 0.19% at tt.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ota1_dc_gain: OTA1 with its CMFB, DC gain at its output common mode | 40 dB | 50.0 | 53.3 | 47.0 |
-| ota1_dc_gain_extracted, OTA1 alone in `signoff/ota1.toml` (extracted) | 40 dB | 50.0 | 53.3 | 47.0 |
-| ota1_phase_margin, lower of the two phases | 60 deg | 69.8 | 71.7 | 68.6 |
-| ota2_phase_margin, lower of the two phases | 60 deg | 81.7 | 96.7 | 78.6 |
-| ota1_cm_phase_margin | 45 deg | 70.2 | 71.9 | 73.1 |
-| ota2_cm_phase_margin | 45 deg | 85.4 | 92.2 | 85.4 |
-| ota1_noise: input-referred, 20 Hz to 20 kHz, estimate from `.noise` | 10 uV | 8.11 | 7.59 | 8.70 |
-| ota1_settling: residual at the fall of p2, share of the largest DAC step | 1e-4 | 2.4e-5 | 1.5e-5 | 3.5e-5 |
-| ota1_settling_low_supply: the same at ff, 85 C, 1.08 V | 1e-4 | | | 5.5e-5 |
+| ota1_dc_gain: OTA1 with its CMFB, DC gain at its output common mode | 40 dB | 47.9 | 50.4 | 47.5 |
+| ota1_dc_gain_extracted, OTA1 alone in `signoff/ota1.toml` (extracted) | 40 dB | 47.9 | 50.4 | 47.5 |
+| ota1_phase_margin, lower of the two phases | 60 deg | 75.4 | 79.8 | 73.3 |
+| ota2_phase_margin, lower of the two phases | 60 deg | 69.2 | 78.3 | 67.0 |
+| ota1_cm_phase_margin | 45 deg | 76.1 | 89.1 | 76.9 |
+| ota2_cm_phase_margin | 45 deg | 81.8 | 91.8 | 82.4 |
+| ota1_noise: input-referred, 20 Hz to 20 kHz, chopped, estimate from `.noise` | 10 uV | 3.86 | 3.64 | 4.32 |
+| OTA1's noise as above, unchopped | | 37.2 | 34.4 | 40.1 |
+| ota1_settling: residual at the fall of p2, share of the largest DAC step | 1e-4 | 3.6e-6 | 2.9e-5 | 1.2e-6 |
+| ota1_settling_low_supply: the same at ff, 85 C, 1.08 V | 1e-4 | | | 3.8e-6 |
 | comp_decision: from the fall of p1, 1 mV input | 2 ns | 0.89 | 1.38 | 0.69 |
 | comp_hold_high: lowest d after a +1 mV decision | 0.97 V | 1.190 | 1.071 | 1.312 |
 | comp_hold_low: highest d after a -1 mV decision | 0.1 V | 0.0003 | 0.0007 | 0.0002 |
@@ -218,20 +238,20 @@ comes from the block's own bench in `bench/`, with OTA1's extracted netlist wher
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| power: all that the supplies, references and iref deliver, 1.2 V, 27 C | 350 uW | 293 | | |
+| power: all that the supplies, references and iref deliver, 1.2 V, 27 C | 350 uW | 175 | | |
 | powerdown_current: vdda, clocks and iref stopped, 85 C | 2 uA | | | 0.40 |
 | powerdown_current_stretch | 0.2 uA | | | 0.40, missed |
-| wake_bias: from en until the bias current stays within 1% | 10 us | 0.87 | 1.07 | 0.87 |
-| wake_cm1: until OTA1's output common mode stays within 10 mV | 10 us | 1.07 | 2.43 | 0.87 |
+| wake_bias: from en until the bias current stays within 1% | 10 us | 0.87 | 0.87 | 0.87 |
+| wake_cm1: until OTA1's output common mode stays within 10 mV | 10 us | 0.87 | 1.85 | 0.09 |
 | wake_cm2: the same for OTA2 | 10 us | 0.09 | 3.80 | 0.09 |
 | wake_valid: until valid rises | 10 us | 6.64 | 6.64 | 6.64 |
-| wake_valid_after_settling: valid after the last of the three above (own row) | 0 us or more | 5.57 | 2.84 | 5.77 |
+| wake_valid_after_settling: valid after the last of the three above (own row) | 0 us or more | 5.77 | 2.84 | 5.77 |
 
-OTA1's CMFB preset and reference come from a half copy of its output branch (cmref), so its output
-common mode no longer steps when rst falls (it settled at 7.12 us at ss_cold with the earlier preset at
-vbp), and the bias settles within 1.1 us. The copy draws 22 uA, which took power at tt from 268 to
-293 uW. At the crossings ff_hot_low, ss_passives_bcs and ff_passives_wcs OTA1's common mode settled at
-0.87, 2.24 and 0.87 us (wake bench, run once at each, 2026-12-24).
+OTA1's CMFB preset and reference come from a sixth-size copy of its output branch (cmref), so its
+output common mode does not step when rst falls. OTA1 draws about 102 uA at tt (the ota1_dc bench),
+against about 200 uA before the chopper, and power at tt fell from 293 to 175 uW. At the seven
+crossings of `bench/crossings.toml` OTA1's common mode settled within 1.65 us and OTA2's within 4.00
+us, with valid at 6.64 us (wake bench, run once at each, 2026-12-24; README, Crossings).
 
 Power at tt is the whole of what the bench's supplies, references and reference current deliver
 with the modulator running. The power-down current is vdda's, with the clocks and iref stopped,
@@ -258,7 +278,7 @@ both corners, which its repair holds 0.1 ns above zero. The timing uses one nomi
 
 | part | area | source |
 |---|---|---|
-| OTA1 with its CMFB, drawn | 27,879 um2 (107.6 x 259.1 um) | as signoff reports for the drawn cell |
+| OTA1 with its chopper and CMFB, drawn | 9,480 um2 (50.2 x 188.9 um) | as signoff reports for the drawn cell |
 | sequencer, standard cells | 733.0 um2 in 43 cells; die 93.12 x 95.76 um, core 57.6 x 60.48 um, which the stock power grid sets | as the flow's final report gives it, without fill |
 
 The other blocks are not drawn yet, so the macro's area is not known.
@@ -276,8 +296,9 @@ Each is a patch that CI applies to a copy, and must fail the named row:
 | `tests/faults/cf2_unit_size.patch` | Cf2's ten units drawn 3.15 um square, c2 falls from 10 to about 2.5 | model_ideal_sqnr | yes |
 | `tests/faults/cg_same_side.patch` | Cg dumps x2 into OTA1's input on its own side | model_ideal_sqnr | yes |
 | `tests/faults/seq_sync_clear.patch` | en clears the sequencer on the next clock edge | seq_bench | yes |
+| `tests/faults/chop_clock_held.patch` | the chop clock's slave stage never clocked, so OTA1 stays in one chop state | chopper_residual_offset | yes |
 
-signoff reports each fault only as caught, not the figure that the faulted copy gave. By hand, Cg on its own side read 80.7 dB in the ideal loop and g = -3.97e-4 on transistors at tt, and the Cf2 unit size 73.6 dB in the ideal loop with typical capacitors.
+signoff reports each fault only as caught, not the figure that the faulted copy gave. By hand, Cg on its own side read 80.7 dB in the ideal loop and g = -3.97e-4 on transistors at tt, and the Cf2 unit size 73.6 dB in the ideal loop with typical capacitors. The chop clock held read 0.71 to 7.63 mV on the chopper bench over its five samples (scratch copy, tt).
 
 ## What was not run
 
@@ -288,3 +309,7 @@ signoff reports each fault only as caught, not the figure that the faulted copy 
 - Noise is an estimate from `.noise` and kT/C: ngspice has no periodic noise analysis and its devices
   are silent in transient, so no transistor run carries noise.
 - The flow's timing uses one nominal RC corner; no GDS of the sequencer is streamed.
+- The stability bench found no operating point at fs, -20 C, 1.08 V, so the phase margins and OTA1's
+  noise estimate are not measured at that crossing (`signoff/pending`).
+- OTA1's chopped noise is an estimate: its spectrum is moved by the chop square wave's harmonics in
+  the model and in the row ota1_noise. No run carries the chopper's own switching noise.
