@@ -31,16 +31,20 @@ cdout dout 0 20f
 * gives them one, at about 1 pA each.
 .options rshunt=1e12
 
+* Relaxed as the loop deck: trtol = 25 and chgtol = 1e-13 gave the same wake figures as trtol = 7 alone
+* at tt with the chopper and OTA1's schematic, in 242 s of CPU against 388 s.
+.options trtol=25 chgtol=1e-13
+
 .control
 set num_threads=1
 * With the extracted OTA1 the operating point at tt fell through to ngspice's transient one, whose default
 * 100 ns first step then failed ('timestep too small'). A 10 ns step converges at every corner.
 optran 1 1 1 10n 10u 0
-save p1 en valid xdut.x1p xdut.x1n xdut.x2p xdut.x2n @n.xdut.xbias.xp1.nsg13_lv_pmos[ids]
+save p1 en valid xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.ch1 xdut.ch2 @n.xdut.xbias.xp1.nsg13_lv_pmos[ids]
 tran 0.5n 13u 0 2n
 let ibias = @n.xdut.xbias.xp1.nsg13_lv_pmos[ids]
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt p1 en valid ibias xdut.x1p xdut.x1n xdut.x2p xdut.x2n
+wrdata wake.txt p1 en valid ibias xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.ch1 xdut.ch2
 .endc
 .end

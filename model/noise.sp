@@ -17,7 +17,7 @@ xbias vdd 0 iref pd vbp1 vbp2 vbpc bias
 * OTA1 INTEGRATING
 * The integrating phase of the stability bench: Cs1 on the reference through its switches, Ci1 across,
 * OTA2's sampling switches and the summer as p2 leaves them. Its output noise is what the fall of p2 freezes.
-xo1i vdd 0 g1ip g1in x1ip x1in vcm vbp1 vbpc iref 0 vdd vdd 0 0 cmfb1i cmctl1i 0 vdd ota1
+xo1i vdd 0 g1ip g1in x1ip x1in vcm vbp1 vbpc iref 0 vdd vdd 0 0 cmfb1i cmctl1i 0 vdd vdd 0 0 vdd ota1
 vd1ip g1ip w1ip dc 0 ac 1
 vd1in g1in w1in 0
 vc1i cmctl1i cmfb1i 0
@@ -27,16 +27,16 @@ bdc1in m1in 0 v = v(vcmi) + 0.5*(v(x1ip)-v(x1in))
 ldc1in m1in w1in 1G
 bcm1i q1i 0 v = v(vbp1) + 0.5*(v(x1ip)+v(x1in)) - v(vcm)
 lcm1i q1i cmfb1i 1G
-xci1ip w1ip x1in cap_cmim w=70.7u l=70.7u
-xci1in w1in x1ip cap_cmim w=70.7u l=70.7u
+xci1ip w1ip x1in cap_cmim w=79.4u l=79.4u
+xci1in w1in x1ip cap_cmim w=79.4u l=79.4u
 xr1ip w1ip 0 vcmi 0 sg13_lv_nmos w=2u l=0.13u
 xr1in w1in 0 vcmi 0 sg13_lv_nmos w=2u l=0.13u
-xv1ip w1ip vdd b1ip 0 sg13_lv_nmos w=10u l=0.13u
-xcs1ip b1ip a1ip cap_cmim w=31.6u l=31.6u
-xhi1ip a1ip 0 vrefp vdd sg13_lv_pmos w=10u l=0.13u
-xv1in w1in vdd b1in 0 sg13_lv_nmos w=10u l=0.13u
-xcs1in b1in a1in cap_cmim w=31.6u l=31.6u
-xlo1in a1in vdd vrefn 0 sg13_lv_nmos w=5u l=0.13u
+xv1ip w1ip vdd b1ip 0 sg13_lv_nmos w=13u l=0.13u
+xcs1ip b1ip a1ip cap_cmim w=35.5u l=35.5u
+xhi1ip a1ip 0 vrefp vdd sg13_lv_pmos w=13u l=0.13u
+xv1in w1in vdd b1in 0 sg13_lv_nmos w=13u l=0.13u
+xcs1in b1in a1in cap_cmim w=35.5u l=35.5u
+xlo1in a1in vdd vrefn 0 sg13_lv_nmos w=6.5u l=0.13u
 xs2ipn x1ip 0 vcm 0 sg13_lv_nmos w=5u l=0.13u
 xs2ipp x1ip vdd vcm vdd sg13_lv_pmos w=5u l=0.13u
 xs2inn x1in 0 vcm 0 sg13_lv_nmos w=5u l=0.13u
@@ -90,7 +90,7 @@ cw2in x2in 0 50f
 * Copies whose feedback nodes are held by 1 uF, as in the stability bench, give each OTA's own input
 * noise. On Ci alone the gate-current noise would be read through 1/(2*pi*f*Ci), whereas the sampled
 * integrator takes it through T/Cs.
-xo1n vdd 0 g1np g1nn x1np x1nn vcm vbp1 vbpc iref vdd 0 0 vdd 0 cmfb1n cmfb1n 0 vdd ota1
+xo1n vdd 0 g1np g1nn x1np x1nn vcm vbp1 vbpc iref vdd 0 0 vdd 0 cmfb1n cmfb1n 0 vdd vdd 0 0 vdd ota1
 vd1np g1np w1np dc 0 ac 1
 bdc1np m1np 0 v = v(vcmi) + 0.5*(v(x1nn)-v(x1np))
 ldc1np m1np w1np 1G

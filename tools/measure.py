@@ -141,17 +141,41 @@ def differential(wave, plus, minus, edges):
 
 
 def equation_misses(inputs, stream, x1, x2, g):
-    """Cycles in which the sampled states break the loop's difference equations (all in Vref).
+    """Two-cycle windows in which the sampled states break the loop's difference equations (all in Vref).
 
     g is the resonator's feedback from x2 into the first integrator, x1[n+1] - x1[n] = k1*(u - v) - g*x2.
+    The chopped OTA1 puts an offset of alternating sign on each sampled step, which cancels over two cycles,
+    so each integrator's change over two cycles is held to the sum of its two expected steps.
     """
     step1 = K1 * (inputs[:-1] - stream[:-1]) - g * x2[:-1]
     step2 = K2 * x1[:-1]
-    miss1 = np.abs(np.diff(x1) - step1) > STEP_TOLERANCE + STEP_SHARE * np.abs(step1)
-    miss2 = np.abs(np.diff(x2) - step2) > STEP_TOLERANCE + STEP_SHARE * np.abs(step2)
+    pair1 = step1[:-1] + step1[1:]
+    pair2 = step2[:-1] + step2[1:]
+    miss1 = np.abs(x1[2:] - x1[:-2] - pair1) > STEP_TOLERANCE + STEP_SHARE * np.abs(pair1)
+    miss2 = np.abs(x2[2:] - x2[:-2] - pair2) > STEP_TOLERANCE + STEP_SHARE * np.abs(pair2)
     total = inputs + C1 * x1 + C2 * x2
     sign = (np.abs(total) > SIGN_BAND) & (np.sign(total) != stream)
     return int(miss1.sum()), int(miss2.sum()), int(sign.sum())
+
+
+def chop_states(wave, edges):
+    """Chop state at each edge: 1 with ch1 high, 2 with ch2 high."""
+    return np.where(sample(wave["time"], wave["xdut.ch1"] - wave["xdut.ch2"], edges) > 0, 1.0, 2.0)
+
+
+def chop_both_high_ratio(wave):
+    """Highest min(ch1, ch2) over the whole run, from its operating point, as a share of the supply."""
+    return float(np.max(np.minimum(wave["xdut.ch1"], wave["xdut.ch2"]))) / (2 * midlevel(wave["p1"]))
+
+
+def chop_figures(wave, edges):
+    """Both chop phases over the whole run, and their state in the counted cycles."""
+    states = chop_states(wave, edges)
+    return {
+        "chop_both_high_ratio": chop_both_high_ratio(wave),
+        "chop_first_state": states[0],
+        "chop_repeats": float(np.sum(states[1:] == states[:-1])),
+    }
 
 
 def loop_figures(wave, inputs_from, cycles, g):
@@ -167,6 +191,7 @@ def loop_figures(wave, inputs_from, cycles, g):
         "integrator2_misses": float(miss2),
         "quantizer_misses": float(sign),
         "equation_misses": float(miss1 + miss2 + sign),
+        **chop_figures(wave, edges),
     }
 
 
@@ -216,6 +241,31 @@ def loop_bench_figures(wave, g, cycles=CYCLES):
     return figures
 
 
+def chopper_figures(wave, g, cycles=CYCLES):
+    """OTA1's offset in the first integrator's step errors, e = c0 + c1*x1 + c2*(u - v) + a*s, s the chop sign.
+
+    Unchopped, an offset Vos adds k1*Vos to every step. Chopped, each step carries (2 - k1)*s*Vos, which
+    averages out, and c0 is what is left. Both are given back at OTA1's input, in mV.
+    """
+    edges, vref, inputs, stream, x1, x2, misses = loop_figures(wave, ("inp_s", "inn_s"), cycles, g)
+    error = np.diff(x1) - (K1 * (inputs[:-1] - stream[:-1]) - g * x2[:-1])
+    sign = np.where(chop_states(wave, edges)[:-1] == 1, 1.0, -1.0)
+    columns = [np.ones_like(error), x1[:-1], inputs[:-1] - stream[:-1]]
+    if np.ptp(sign) > 0:
+        columns.append(sign)
+    fit = np.linalg.lstsq(np.column_stack(columns), error, rcond=None)[0]
+    alternation = fit[3] if len(fit) == 4 else 0.0
+    volts = vref.mean() * 1e3
+    figures = {
+        "steps": float(error.size),
+        "residual_offset_mv": abs(fit[0]) * volts / K1,
+        "ota1_offset_mv": abs(alternation) * volts / (2 - K1),
+        "step_error_mean": float(error.mean()),
+    }
+    figures.update(misses)
+    return figures
+
+
 def final_value(samples):
     """Mean of the last samples of a quantity sampled at the falls of p1."""
     if samples.size <= FINAL_SAMPLES:
@@ -248,20 +298,22 @@ def wake_figures(wave):
         "valid_us": (valid[0] - start) * 1e6,
         "bias_final_ua": bias * 1e6,
     }
+    figures["chop_both_high_ratio"] = chop_both_high_ratio(wave)
     settled = max(figures["bias_settle_us"], figures["cm1_settle_us"], figures["cm2_settle_us"])
     figures["valid_after_settled_us"] = figures["valid_us"] - settled
     return figures
 
 
 LOOP_NODES = ["time", "p1", "rst", "dout", "inp_s", "inn_s", "vrefp_s", "vrefn_s",
-              "xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n"]
+              "xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n", "xdut.ch1", "xdut.ch2"]
 
 BENCHES = {
     "convert": (convert_figures, LOOP_NODES),
     "loop": (loop_bench_figures, LOOP_NODES),
+    "chopper": (chopper_figures, LOOP_NODES),
     "swing": (swing_figures, LOOP_NODES + ["xdut.v1p", "xdut.v1n"]),
     "wake": (wake_figures, ["time", "p1", "en", "valid", "ibias", "xdut.x1p", "xdut.x1n",
-                            "xdut.x2p", "xdut.x2n"]),
+                            "xdut.x2p", "xdut.x2n", "xdut.ch1", "xdut.ch2"]),
 }
 
 
