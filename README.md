@@ -245,7 +245,7 @@ CMFB reference copy a sixth of an output branch. It draws about 102 uA at tt (th
 against about 200 uA before. Cs1 is 1.9 pF and Ci1 9.5 pF (k1 still 0.2), for kT/C, and the input
 switches were scaled by 1.26 to hold their R*C.
 
-Three rows of the project's own check the chopper on transistors:
+Rows of the project's own check the chopper on transistors:
 
 - chopper_residual_offset. `bench/chopper.sp` runs the whole circuit for 41 decisions at tt over the
   convert bench's five mismatch samples, and `tools/measure.py` fits each first-integrator step error
@@ -283,11 +283,11 @@ with the value that the same cycle settles to when p2 is held for 1.5 us.
 
 The noise and crossover figures come from the stability bench's logs of the same CI run. ss_cold is
 the slowest case for settling, because the largest DAC step slews OTA1 for much of p2: 1e-4 of the
-step is reached about 82 ns into the 89.5 ns of p2 there (`doc/failures/ota1-slew-tail.md`).
+step is reached about 82 ns after the rise of p2 there (`doc/failures/ota1-slew-tail.md`).
 
 The chopped estimate leaves out the thermal noise of the integrating phase that the fall of p2
 samples. The model takes it as the images of the closed loop's output noise folded into the band,
-and there it is now OTA1's largest share (Model, below, and `doc/failures/ota1-folded-thermal-noise.md`).
+and there it is now OTA1's largest share (Model, above, and `doc/failures/ota1-folded-thermal-noise.md`).
 
 ### OTA1 layout
 
@@ -300,6 +300,7 @@ NMOS cascodes and the mirrors, the PMOS chopper between the output sources and t
 The CMFB sense and switched capacitors stand in two columns below the devices with the holding
 capacitor under them. Each group has its guard ring, with tap lines between rows for the latch-up
 rule.
+
 `signoff/ota1.toml` judges the drawn cell alone: zero DRC errors in the kit's KLayout deck, an LVS
 match in Magic and netgen, and the row ota1_dc_gain_extracted at every corner. signoff reports an
 area of 9,480 um2 (50.2 x 188.9 um), against 27,879 um2 for the unchopped OTA1.
@@ -307,8 +308,8 @@ area of 9,480 um2 (50.2 x 188.9 um), against 27,879 um2 for the unchopped OTA1.
 Magic extracts OTA1 finger by finger, 237 devices against the schematic's 56. `make extracted`
 merges the parallel fingers of Magic's netlist into multi-finger devices with
 `tools/merge_fingers.py`, keeping every extracted capacitor, and both configurations simulate the
-merged netlist, which a whole-circuit run finger by finger took three times as long with the earlier
-OTA1. The merge leaves out Magic's `pre_layout=0`, which the kit's MOS wrappers never read: with it
+merged netlist. With the earlier OTA1 a whole-circuit run on the finger-by-finger netlist took three
+times as long. The merge leaves out Magic's `pre_layout=0`, which the kit's MOS wrappers never read: with it
 kept the stability bench's operating point failed at ss_cold, and the wake bench starts its
 transient operating point with a 10 ns step (`doc/failures/extracted-operating-point.md`).
 
@@ -322,8 +323,8 @@ after RESET_CYCLES = 16 and VALID_CYCLES = 16, and the row wake_valid_after_sett
 last of the bias and both common modes has settled, at every corner.
 
 With the unchopped OTA1, its output common mode used to step when rst fell and then take
-microseconds to return (7.12 us at ss_cold, after valid). The preset held the CMFB node at vbp, but the loop settles with it 6.5 to 12.8
-mV above vbp, because vbp comes from 0.5 um diodes and the output sources are 2.5 um long. With about
+microseconds to return (7.12 us at ss_cold, after valid). The preset held the CMFB node at vbp, but
+the loop settles with it 6.5 to 12.8 mV above vbp, because vbp comes from 0.5 um diodes and the output sources are 2.5 um long. With about
 10 pF of source gate against 4.4 pF of sense capacitance, the step at the release was about 3.3 times
 that, and the switched capacitors, also referred to vbp, took it back by 15% a cycle (9% at ss_cold,
 where a 1 um preset switch also let the CMFB node lag vbp while the bias started). OTA1 now has its
