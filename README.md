@@ -574,9 +574,9 @@ time), each for the reason given.
 
 ## Open items
 
-`signoff/pending` lists one item: the stability bench's lost operating point at fs, -20 C, 1.08 V
-(Crossings). Every row of the specification is built and met. The two stretch rows, which gate
-nothing, are missed: model_sndr_stretch (86 dB) reads 82.0 to 83.2 dB over the corners, against an
+`signoff/pending` lists the stability bench's lost operating point at fs, -20 C, 1.08 V
+(Crossings), and prints the two stretch rows as missed with their figures. Every row of the
+specification is built and met. The two stretch rows, which gate nothing, are missed: model_sndr_stretch (86 dB) reads 82.0 to 83.2 dB over the corners, against an
 ideal SQNR of 88.3 to 88.4 dB with the resonator, because OTA1's sampled thermal noise now takes the place
 that its flicker noise held before the chopper (`doc/failures/ota1-folded-thermal-noise.md`, three
 sizings of OTA1 recorded). powerdown_current_stretch (0.2 uA) reads 0.40 uA at ff_hot. Only
