@@ -49,7 +49,7 @@ def loop_run(stream, inputs, x1=None, cycles_reset=4, vref=0.8):
         "xdut.v1p": np.full_like(time, 0.35),
         "xdut.v1n": np.full_like(time, 0.35),
     }
-    # the chop clock toggles at each rise of p1 and rests in state 1 through the reset
+    # the chop clock toggles once a cycle, before p1, and rests in state 1 through the reset
     chop = np.floor(time / PERIOD).astype(int) - cycles_reset
     second = (chop >= 0) & (chop % 2 == 0)
     wave["xdut.ch1"] = np.where(second, 0.0, VDD)
@@ -273,7 +273,7 @@ def test_doubled_first_integrator_gain_is_caught():
     assert miss1 > 100
 
 
-# A 10 mV OTA1 offset, chopped at the start of p1, puts 1.8 times 10 mV of alternating sign on each sampled
+# A 10 mV OTA1 offset, chopped once a cycle before p1, puts 1.8 times 10 mV of alternating sign on each sampled
 # step of x1 (0.8 V reference).
 CHOP_ALTERNATION = 1.8 * 10e-3 / 0.8
 
