@@ -75,9 +75,8 @@ cw_ckc ckc 0 10f
 * The summer nodes reach only capacitors and open switches in p1, so they start at vcmi, where p2 leaves them.
 .ic v(dq)=0 v(dqb)={vdd} v(sp)=0.35 v(sn)=0.35
 
-* Relaxed as the loop deck: trtol = 25 and chgtol = 1e-13, checked against trtol = 7 alone at tt with
-* the chopper: see the README's run-time table.
-.options trtol=25 chgtol=1e-13
+* Relaxed, g 4.004e-4 against 3.982e-4 at trtol = 7 alone at tt with the chopper.
+.include bench/relaxed.inc
 
 .control
 set num_threads=1

@@ -77,9 +77,8 @@ cw_ckc ckc 0 10f
 * LATCH START
 .ic v(dq)=0 v(dqb)={vdd}
 
-* Relaxed as the loop deck: trtol = 25 and chgtol = 1e-13 gave the same residuals as trtol = 7 alone
-* at tt with the chopper and OTA1's schematic.
-.options trtol=25 chgtol=1e-13
+* Relaxed, with the same residuals as trtol = 7 alone at tt with the chopper and OTA1's schematic.
+.include bench/relaxed.inc
 
 .control
 set num_threads=1

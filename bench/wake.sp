@@ -31,9 +31,9 @@ cdout dout 0 20f
 * gives them one, at about 1 pA each.
 .options rshunt=1e12
 
-* Relaxed as the loop deck: trtol = 25 and chgtol = 1e-13 gave the same wake figures as trtol = 7 alone
-* at tt with the chopper and OTA1's schematic, in 242 s of CPU against 388 s.
-.options trtol=25 chgtol=1e-13
+* Relaxed, with the same wake figures as trtol = 7 alone at tt with the chopper and OTA1's schematic, in
+* 242 s of CPU against 388 s.
+.include bench/relaxed.inc
 
 .control
 set num_threads=1

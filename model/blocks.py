@@ -239,6 +239,12 @@ def chopped_psd(input_noise, fs, frequency):
     return chopped + (1 - weight) * source_density[-1]
 
 
+def inband_uv(frequency, density):
+    """rms in uV of a noise density over its points up to 20 kHz."""
+    band = np.asarray(frequency) <= 20e3
+    return 1e6 * np.sqrt(np.trapezoid(np.asarray(density)[band], np.asarray(frequency)[band]))
+
+
 def folded_psd(input_noise, sampled_noise, fs, points=400):
     """Spectral density of an OTA's input noise as the fall of p2 samples it, on 20 Hz to fs/2.
 
@@ -317,18 +323,15 @@ def characterise(folder, header, netlist, temperature):
     for ota, sample, integrating in (("ota1", "cs1", "ci1"), ("ota2", "cs2", "ci2")):
         own = read_noise(os.path.join(folder, f"{ota}_input_noise.txt"), "inoise_spectrum", fs / 2)
         if ota == "ota1":
-            info["ota1_unchopped_inband_uv"] = 1e6 * np.sqrt(np.trapezoid(own[1][own[0] <= 20e3],
-                                                                           own[0][own[0] <= 20e3]))
+            info["ota1_unchopped_inband_uv"] = inband_uv(*own)
             own = (own[0], chopped_psd(own, fs, own[0]))
         frequency, density = read_noise(os.path.join(folder, f"{ota}_noise.txt"), "onoise_spectrum", 0.9e9)
         # The noise gain 1 + Cs/Ci leaves out the pair's gate capacitance, so the images read high.
         sampled = (frequency, density / (1 + caps[sample] / caps[integrating]) ** 2)
         grid, folded = folded_psd(own, sampled, fs)
         psd[ota] = (tuple(grid), tuple(folded))
-        inband = grid <= 20e3
-        info[f"{ota}_inband_uv"] = 1e6 * np.sqrt(np.trapezoid(folded[inband], grid[inband]))
-        direct = own[0] <= 20e3
-        info[f"{ota}_own_inband_uv"] = 1e6 * np.sqrt(np.trapezoid(own[1][direct], own[0][direct]))
+        info[f"{ota}_inband_uv"] = inband_uv(grid, folded)
+        info[f"{ota}_own_inband_uv"] = inband_uv(*own)
 
     loop = replace(
         coefficient_loop(caps, sign),

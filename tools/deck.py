@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """A whole-circuit deck run as a command bench, at relaxed time-step tolerances.
 
-The deck runs at trtol = 25 (ngspice's default is 7) and chgtol = 1e-13 (default 1e-14), and again at
+The deck runs at the tolerances of bench/relaxed.inc, trtol = 25 (ngspice's default is 7) and
+chgtol = 1e-13 (default 1e-14), and again at
 the defaults where the relaxed run's time step collapses ("Timestep too small"); the figure
 tolerance_reruns says so. chgtol is the charge below which a capacitor's truncation error is judged
 against chgtol instead of its own charge, so it relaxes the step on the clock buffers, the chop clock,
@@ -33,7 +34,14 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import blocks  # noqa: E402
 import measure  # noqa: E402
 
-RELAXED = ".options trtol=25 chgtol=1e-13"
+
+def relaxed_options():
+    """The .options line of bench/relaxed.inc, which the decks that run on their own include."""
+    with open(os.path.join(ROOT, "bench", "relaxed.inc")) as handle:
+        return next(line.strip() for line in handle if line.lower().startswith(".options"))
+
+
+RELAXED = relaxed_options()
 COLLAPSE = "Timestep too small"
 DECKS = ("convert", "swing", "loop", "chopper")
 

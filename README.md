@@ -504,7 +504,8 @@ and prints tolerance_reruns. The loop deck at trtol = 25 and chgtol = 1e-13 coll
 ss_cold, where trtol = 25 alone ran through with no miss (x2_step_mean 0.047931), which is why it
 moved there (`doc/failures/loop-chgtol-collapse.md`). In the CI run the loop deck at ss_cold ran again
 at the defaults (tolerance_reruns = 1), and no other run of the four decks did. The wake, settling
-and resonator decks carry the relaxed options themselves and ran through at all ten corners of
+and resonator decks include the same options from `bench/relaxed.inc`, whose line `tools/deck.py`
+also reads, with no rerun at the defaults; they ran through at all ten corners of
 `bench/crossings.toml`.
 
 ## Blocks
@@ -602,7 +603,7 @@ so far has a note in `doc/failures/`.
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
-| `bench/` | plain ngspice decks, and the `.inc` fragments (supplies, running clocks, sequencer) that several decks share |
+| `bench/` | plain ngspice decks, and the `.inc` fragments (supplies, running clocks, sequencer, relaxed tolerances) that several decks share |
 | `rtl/` | the sequencer and its make fragment |
 | `bench/seq/` | the sequencer's self-checking SystemVerilog bench and its reset test |
 | `model/` | the cycle model (`demwake.py`), its block simulations and fits (`blocks.py`, `gain.sp`, `noise.sp`), the FFT and SNDR code (`spectrum.py`) and the model's benches (`run.py`) |
