@@ -3,7 +3,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/demwake.toml
 
-.PHONY: all test signoff check convert switches crossings layout extracted model seq flow sweep plots clean
+.PHONY: all test signoff check convert switches crossings layout extracted model seq flow sweep leakage plots clean
 
 all: rtl
 
@@ -64,6 +64,11 @@ flow:
 # the model's SNDR against input level at tt, outside CI, into doc/sweep.csv with its date
 sweep: rtl extracted
 	$(PYTHON) model/run.py sweep --output doc/sweep.csv
+
+# each device's share of the power-down current at ff_hot, from a transient of the powerdown bench, outside CI
+leakage: rtl extracted
+	signoff sim $(CONFIG) powerdown --corner ff_hot --samples 0 --out build/leakage/run
+	$(PYTHON) tools/leakage.py build/leakage/run/spec/powerdown/ff_hot build/leakage/split | tee build/leakage/table.md
 
 # the datasheet's plots, outside CI, from the signoff sim runs that tools/plots.py names or, with
 # PLOT_RUN=build/signoff/demwake, from a whole signoff run

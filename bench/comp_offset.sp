@@ -29,7 +29,7 @@ cinp inp 0 1.3p    ; summer bottom plates
 cinn inn 0 1.3p
 
 * COMPARATOR
-xcomp vdd 0 inp inn clk d db comp
+xcomp vdd 0 inp inn clk d db 0 comp
 
 * DAC GATING LOAD
 cd d 0 10f

@@ -55,8 +55,8 @@ xbias vdda 0 iref pd vbp1 vbp2 vbpc bias
 xota1 vdda 0 v1n v1p x1p x1n vcm vbp1 vbpc iref ck1 ck1b ck2 ck2b pd cm1 cm1 rsta rstb ch1 ch1b ch2 ch2b ota1
 xota2 vdda 0 v2n v2p x2p x2n vcm vbp2 vbpc iref ck1 ck1b ck2 ck2b pd cm2 cm2 rsta rstb ota2
 xswnet vdda 0 inp inn x1p x1n x2p x2n v1p v1n v2p v2n sp sn vrefp vrefn vcm vcmi
-+ p1 p1d p2 p2d d db rst rsta rstb ck1 ck1b ck2 ck2b ckc dout ch1 ch1b ch2 ch2b swnet
-xcomp vdda 0 sp sn ckc dq dqb comp
++ p1 p1d p2 p2d d db rst rsta rstb ck1 ck1b ck2 ck2b ckc dout ch1 ch1b ch2 ch2b pd swnet
+xcomp vdda 0 sp sn ckc dq dqb pd comp
 cdout dout 0 20f
 
 * WIRE LOADS

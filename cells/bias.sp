@@ -1,7 +1,7 @@
 .subckt bias vdd vss iref pd vbp1 vbp2 vbpc
 
 * POWER-DOWN INVERTER
-xpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.5u                 ; long, off in power-down
 xpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * REFERENCE STACK

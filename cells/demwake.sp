@@ -11,10 +11,10 @@ xota2 vdda vssa v2n v2p x2p x2n vcm vbp2 vbpc iref ck1 ck1b ck2 ck2b pd cm2 cm2 
 
 * SWITCHES, CAPACITORS AND CLOCKS
 xswnet vdda vssa inp inn x1p x1n x2p x2n v1p v1n v2p v2n sp sn vrefp vrefn vcm vcmi
-+ p1 p1d p2 p2d d db rst rsta rstb ck1 ck1b ck2 ck2b ckc dout ch1 ch1b ch2 ch2b swnet
++ p1 p1d p2 p2d d db rst rsta rstb ck1 ck1b ck2 ck2b ckc dout ch1 ch1b ch2 ch2b pd swnet
 
 * QUANTIZER
-xcomp vdda vssa sp sn ckc d db comp
+xcomp vdda vssa sp sn ckc d db pd comp
 
 * WIRE LOADS
 * Estimates until the core is drawn: routing plus the Metal5 plate of each MIM stack to substrate. x1 and

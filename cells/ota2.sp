@@ -62,7 +62,7 @@ xprn cmfb rst vbp vss sg13_lv_nmos w=1u l=0.13u
 xprp cmfb rstb vbp vdd sg13_lv_pmos w=1u l=0.13u
 
 * POWER DOWN
-xpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.5u                              ; long, off in power-down
 xpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xoff cmctl pdb vdd vdd sg13_lv_pmos w=2u l=0.13u
 

@@ -1,46 +1,73 @@
 .subckt swnet vdd vss inp inn x1p x1n x2p x2n v1p v1n v2p v2n sp sn vrefp vrefn vcm vcmi
-+ p1 p1d p2 p2d d db rst rsta rstb ck1 ck1b ck2 ck2b ckc dout ch1 ch1b ch2 ch2b
++ p1 p1d p2 p2d d db rst rsta rstb ck1 ck1b ck2 ck2b ckc dout ch1 ch1b ch2 ch2b pd
+
+* POWER-DOWN STATE
+* pd forces every switch open, the reset closed and the chop state 1, whatever the pins hold. Each gate
+* then has a known output, and its off device sits on a rail that is cut in power-down: vddh under
+* outputs held low, vssf under outputs held high. Every leaking path has two devices off in series, where
+* the minimum-length gates leaked 266 nA at ff_hot with the clocks stopped. The held state also keeps
+* the inputs and references apart in power-down.
+xpdbp pdb pd vdd vdd sg13_lv_pmos w=2u l=0.5u                            ; long, off in power-down
+xpdbn pdb pd vss vss sg13_lv_nmos w=1u l=0.13u
+xhdr vddh pd vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8               ; long, at equal drive about a third of a short one's leakage
+xftr vssf pdb vss vss sg13_lv_nmos w=16u l=0.13u ng=4             ; short, because a longer NMOS leaks more here
+xdech vddh vss cap_cmim w=36u l=36u
 
 * CLOCK BUFFERS
-xbuf_p1an p1_in p1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* The held rails only serve the edges that close switches. Every edge that opens one, and so every
+* sampling instant, runs from vdd and vss.
+xbuf_p1an p1_in p1 p1_as vss sg13_lv_nmos w=1u l=0.13u
+xbuf_p1ag p1_as pdb vss vss sg13_lv_nmos w=1u l=0.13u
 xbuf_p1ap p1_in p1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbuf_p1aq p1_in pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xbuf_p1bn ck1 p1_in vss vss sg13_lv_nmos w=4u l=0.13u
-xbuf_p1bp ck1 p1_in vdd vdd sg13_lv_pmos w=8u l=0.13u
-xbuf_p1cn ck1b ck1 vss vss sg13_lv_nmos w=4u l=0.13u
+xbuf_p1bp ck1 p1_in vddh vdd sg13_lv_pmos w=8u l=0.13u
+xbuf_p1cn ck1b ck1 vssf vss sg13_lv_nmos w=4u l=0.13u
 xbuf_p1cp ck1b ck1 vdd vdd sg13_lv_pmos w=8u l=0.13u
 
-xbuf_p1dan p1d_in p1d vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbuf_p1dan p1d_in p1d p1d_as vss sg13_lv_nmos w=1u l=0.13u
+xbuf_p1dag p1d_as pdb vss vss sg13_lv_nmos w=1u l=0.13u
 xbuf_p1dap p1d_in p1d vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbuf_p1daq p1d_in pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xbuf_p1dbn ck1d p1d_in vss vss sg13_lv_nmos w=4u l=0.13u
-xbuf_p1dbp ck1d p1d_in vdd vdd sg13_lv_pmos w=8u l=0.13u
-xbuf_p1dcn ck1db ck1d vss vss sg13_lv_nmos w=4u l=0.13u
+xbuf_p1dbp ck1d p1d_in vddh vdd sg13_lv_pmos w=8u l=0.13u
+xbuf_p1dcn ck1db ck1d vssf vss sg13_lv_nmos w=4u l=0.13u
 xbuf_p1dcp ck1db ck1d vdd vdd sg13_lv_pmos w=8u l=0.13u
 
-xbuf_p2an p2_in p2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbuf_p2an p2_in p2 p2_as vss sg13_lv_nmos w=1u l=0.13u
+xbuf_p2ag p2_as pdb vss vss sg13_lv_nmos w=1u l=0.13u
 xbuf_p2ap p2_in p2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbuf_p2aq p2_in pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xbuf_p2bn ck2 p2_in vss vss sg13_lv_nmos w=4u l=0.13u
-xbuf_p2bp ck2 p2_in vdd vdd sg13_lv_pmos w=8u l=0.13u
-xbuf_p2cn ck2b ck2 vss vss sg13_lv_nmos w=4u l=0.13u
+xbuf_p2bp ck2 p2_in vddh vdd sg13_lv_pmos w=8u l=0.13u
+xbuf_p2cn ck2b ck2 vssf vss sg13_lv_nmos w=4u l=0.13u
 xbuf_p2cp ck2b ck2 vdd vdd sg13_lv_pmos w=8u l=0.13u
 
-xbuf_p2dan p2d_in p2d vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbuf_p2dan p2d_in p2d p2d_as vss sg13_lv_nmos w=1u l=0.13u
+xbuf_p2dag p2d_as pdb vss vss sg13_lv_nmos w=1u l=0.13u
 xbuf_p2dap p2d_in p2d vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbuf_p2daq p2d_in pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xbuf_p2dbn ck2d p2d_in vss vss sg13_lv_nmos w=4u l=0.13u
-xbuf_p2dbp ck2d p2d_in vdd vdd sg13_lv_pmos w=8u l=0.13u
-xbuf_p2dcn ck2db ck2d vss vss sg13_lv_nmos w=4u l=0.13u
+xbuf_p2dbp ck2d p2d_in vddh vdd sg13_lv_pmos w=8u l=0.13u
+xbuf_p2dcn ck2db ck2d vssf vss sg13_lv_nmos w=4u l=0.13u
 xbuf_p2dcp ck2db ck2d vdd vdd sg13_lv_pmos w=8u l=0.13u
 
 * COMPARATOR CLOCK
-* The comparator's clock has a buffer of its own, so that the switch load doesn't slow its edge.
+* The comparator's clock has a buffer of its own, so that the switch load doesn't slow its edge. It is held
+* high in power-down, the comparator's reset.
+xbuf_pcap pc_ax pd vdd vdd sg13_lv_pmos w=2u l=0.13u
+xbuf_pcaq pc_in p1 pc_ax vdd sg13_lv_pmos w=2u l=0.13u
 xbuf_pcan pc_in p1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbuf_pcap pc_in p1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbuf_pcbn ckc pc_in vss vss sg13_lv_nmos w=2u l=0.13u
+xbuf_pcag pc_in pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbuf_pcbn ckc pc_in vssf vss sg13_lv_nmos w=2u l=0.13u
 xbuf_pcbp ckc pc_in vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * RESET BUFFER
+xbuf_rstap rst_ax pd vdd vdd sg13_lv_pmos w=2u l=0.13u
+xbuf_rstaq rstb rst rst_ax vdd sg13_lv_pmos w=2u l=0.13u
 xbuf_rstan rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbuf_rstap rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbuf_rstbn rsta rstb vss vss sg13_lv_nmos w=1u l=0.13u
+xbuf_rstag rstb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbuf_rstbn rsta rstb vssf vss sg13_lv_nmos w=1u l=0.13u
 xbuf_rstbp rsta rstb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * CHOP CLOCK
@@ -52,19 +79,19 @@ xchmpa chmx chd vdd vdd sg13_lv_pmos w=1u l=0.13u                       ; master
 xchmpb chm ck2b chmx vdd sg13_lv_pmos w=1u l=0.13u
 xchmna chm ck2 chmy vss sg13_lv_nmos w=0.5u l=0.13u
 xchmnb chmy chd vss vss sg13_lv_nmos w=0.5u l=0.13u
-xchspa chsx chm vdd vdd sg13_lv_pmos w=1.5u l=0.13u                     ; slave, a NOR with rsta, drives while p2 is low
+xchspa chsx chm vddh vdd sg13_lv_pmos w=1.5u l=0.13u                     ; slave, a NOR with rsta, drives while p2 is low
 xchspb chsy ck2 chsx vdd sg13_lv_pmos w=1.5u l=0.13u
 xchspc chq rsta chsy vdd sg13_lv_pmos w=1.5u l=0.13u
 xchsna chq ck2b chsz vss sg13_lv_nmos w=0.5u l=0.13u
 xchsnb chsz chm vss vss sg13_lv_nmos w=0.5u l=0.13u
 xchsnc chq rsta vss vss sg13_lv_nmos w=0.5u l=0.13u
-xchdn chd chq vss vss sg13_lv_nmos w=0.5u l=0.13u
+xchdn chd chq vssf vss sg13_lv_nmos w=0.5u l=0.13u
 xchdp chd chq vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * CHOP PHASES
 * Two cross-coupled NORs, so a phase rises only after the other has fallen.
-xch1na ch1 chq vss vss sg13_lv_nmos w=1u l=0.13u
-xch1nb ch1 ch2 vss vss sg13_lv_nmos w=1u l=0.13u
+xch1na ch1 chq vssf vss sg13_lv_nmos w=1u l=0.13u
+xch1nb ch1 ch2 vssf vss sg13_lv_nmos w=1u l=0.13u
 xch1pa ch1x chq vdd vdd sg13_lv_pmos w=3u l=0.13u
 xch1pb ch1 ch2 ch1x vdd sg13_lv_pmos w=3u l=0.13u
 xch2na ch2 chd vss vss sg13_lv_nmos w=1u l=0.13u
@@ -72,30 +99,33 @@ xch2nb ch2 ch1 vss vss sg13_lv_nmos w=1u l=0.13u
 xch2pa ch2x chd vdd vdd sg13_lv_pmos w=3u l=0.13u
 xch2pb ch2 ch1 ch2x vdd sg13_lv_pmos w=3u l=0.13u
 xch1bn ch1b ch1 vss vss sg13_lv_nmos w=1u l=0.13u
-xch1bp ch1b ch1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xch2bn ch2b ch2 vss vss sg13_lv_nmos w=1u l=0.13u
+xch1bp ch1b ch1 vddh vdd sg13_lv_pmos w=2u l=0.13u
+xch2bn ch2b ch2 vssf vss sg13_lv_nmos w=1u l=0.13u
 xch2bp ch2b ch2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * OUTPUT BUFFER
-xbuf_outan dout_in d vss vss sg13_lv_nmos w=0.5u l=0.13u
+* Gated by pdb, so dout is low in power-down whatever d was left at.
+xbuf_outan dout_in d dout_as vss sg13_lv_nmos w=1u l=0.13u
+xbuf_outag dout_as pdb vssf vss sg13_lv_nmos w=1u l=0.13u
 xbuf_outap dout_in d vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbuf_outaq dout_in pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xbuf_outbn dout dout_in vss vss sg13_lv_nmos w=2u l=0.13u
-xbuf_outbp dout dout_in vdd vdd sg13_lv_pmos w=4u l=0.13u
+xbuf_outbp dout dout_in vddh vdd sg13_lv_pmos w=4u l=0.13u
 
 * DAC GATING
 * Each reference switch closes on p2d, after d has been latched, so the two of a side never conduct together.
 xdac_hpn1 hi_pb ck2d dac_hp_mid vss sg13_lv_nmos w=2u l=0.13u
-xdac_hpn2 dac_hp_mid d vss vss sg13_lv_nmos w=2u l=0.13u
+xdac_hpn2 dac_hp_mid d vssf vss sg13_lv_nmos w=2u l=0.13u
 xdac_hpp1 hi_pb ck2d vdd vdd sg13_lv_pmos w=2u l=0.13u
 xdac_hpp2 hi_pb d vdd vdd sg13_lv_pmos w=2u l=0.13u
 xdac_hnn1 hi_nb ck2d dac_hn_mid vss sg13_lv_nmos w=2u l=0.13u
-xdac_hnn2 dac_hn_mid db vss vss sg13_lv_nmos w=2u l=0.13u
+xdac_hnn2 dac_hn_mid db vssf vss sg13_lv_nmos w=2u l=0.13u
 xdac_hnp1 hi_nb ck2d vdd vdd sg13_lv_pmos w=2u l=0.13u
 xdac_hnp2 hi_nb db vdd vdd sg13_lv_pmos w=2u l=0.13u
 xdac_lpn lo_p hi_nb vss vss sg13_lv_nmos w=2u l=0.13u
-xdac_lpp lo_p hi_nb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdac_lpp lo_p hi_nb vddh vdd sg13_lv_pmos w=4u l=0.13u
 xdac_lnn lo_n hi_pb vss vss sg13_lv_nmos w=2u l=0.13u
-xdac_lnp lo_n hi_pb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdac_lnp lo_n hi_pb vddh vdd sg13_lv_pmos w=4u l=0.13u
 
 * INPUT SAMPLING, P SIDE
 * Cs1 samples on its OTA plate first (ck1 falls before ck1d), so the charge it keeps doesn't depend on u.

@@ -4,8 +4,9 @@ Design review
 The architecture was reviewed before any circuit work by reviewers who had only the requirements
 and the architecture. They worked failing cases through it by hand and with short runs of the ideal
 loop. A second reading of the architecture added S1 and S2, a review of the first whole circuit
-added DR11 to DR14, and a review of the second plan (NTF zero, chopped OTA1, sleep and wake) added
-DR15 to DR21. Each finding below was fixed in the
+added DR11 to DR14, a review of the second plan (NTF zero, chopped OTA1, sleep and wake) added
+DR15 to DR21, and a review of the power-down rails and the shorter wake-up added DR22 to DR24. Each
+finding below was fixed in the
 architecture or in the circuit, and each names the test or run that covers it. "Now" means that the
 test exists and runs in CI or was run by hand as stated. "Waits" means that the part it needs is not
 built yet, and the case stands in ``signoff/pending``.
@@ -248,3 +249,33 @@ built yet, and the case stands in ``signoff/pending``.
        and powerdown decks converged by Newton at all ten corners in short runs; the loop bench at
        all ten read no miss (README, Crossings, for the run and its date). The stability bench found
        no operating point at fs_cold_low, which stands in ``signoff/pending``.
+   * - DR22
+     - high
+     - With the comparator's supply cut, d keeps or loses its last decision, and the output buffer
+       had no held state: in a slice at ff_hot, a second stage on vdd and vss drove dout high against
+       an NMOS pull-down on pd and drew 964 uA after d = 1, and leaked 103 nA after d = 0. A powerdown
+       bench entered from one input only ever meets one polarity.
+     - The output buffer is gated by pdb instead of d: its first stage is NAND(d, pdb), held high with
+       its NMOS stack on vssf, and the second stage is an inverter held low with its PMOS on vddh, so
+       dout is low in power-down whatever d was left at. The pull-down on pd is gone.
+     - Now: the powerdown deck (+0.5 FS) and ``bench/powerdown_negative.sp`` (-0.5 FS) enter power-down
+       with the last decision high and low; both print d before power-down and dout in it, and
+       ``powerdown_current_negative`` holds the second at ff_hot.
+   * - DR23
+     - medium
+     - pd comes from the sequencer on vddd but reaches PMOS gates on vdda (the headers, the
+       power-down inverters, the NOR gates). With pd 50 mV below vdda a slice's header leak doubled,
+       and with vddd at 1.08 V against vdda at 1.32 V it rose to 0.72 uA.
+     - No level shifter: the macro has no vddd pin, and every corner has vddd equal to vdda. The
+       port table and the datasheet require pd and rst to swing to vdda.
+     - Run once: the powerdown deck at ff_hot with vddd at 1.27 V read 0.210 uA against 0.148 uA
+       (README, Power-down).
+   * - DR24
+     - low
+     - The kit's model reads the off current of one wide PMOS finger far below that of the same width
+       in narrow fingers (a 64/0.5 um single finger 1.2 nA against 16 nA as eight 8 um fingers), and
+       a wide NMOS finger above it, so a header netlisted as one finger hides about 24 nA.
+     - The headers are netlisted in fingers of 8 um or less (64 um with ng=8, 48 um with ng=8), the
+       footer with ng=4, as they are to be drawn.
+     - Now: ``make leakage`` splits the power-down current by device from a transient of the
+       powerdown bench at ff_hot (README, Power-down).

@@ -5,8 +5,8 @@
 `timescale 1ns / 1ns
 
 module demwake_seq #(
-  parameter int RESET_CYCLES = 16,  // clk cycles from pd release to rst release
-  parameter int VALID_CYCLES = 16   // clk cycles from rst release to valid
+  parameter int RESET_CYCLES = 12,  // clk cycles from pd release to rst release
+  parameter int VALID_CYCLES = 10   // clk cycles from rst release to valid
 ) (
   input  logic clk,    // p1
   input  logic rst_n,  // power-on reset

@@ -141,6 +141,8 @@ def wake_run(tau_bias, tau_cm, valid_at, disturbance=0.0):
         "en": np.where(on, VDD, 0.0),
         "valid": np.where(time >= start + valid_at, VDD, 0.0),
         "ibias": 2.5e-6 * (1 - np.exp(-elapsed / tau_bias)) * on,
+        "idda": np.where(on, 100e-6, 10e-9),
+        "vdda": np.full_like(time, VDD),
         "xdut.x1p": common + 0.05,
         "xdut.x1n": common - 0.05,
         "xdut.x2p": np.full_like(time, 0.55),
@@ -158,6 +160,8 @@ def test_wake_settling_times_have_known_answers():
     assert np.log(30) * 0.5 <= figures["cm1_settle_us"] <= np.log(30) * 0.5 + PERIOD * 1e6
     assert figures["valid_us"] == pytest.approx(6.6, abs=0.001)
     assert figures["bias_final_ua"] == pytest.approx(2.5, rel=1e-3)
+    # 100 uA at 1.2 V from en to valid
+    assert figures["wake_energy_nj"] == pytest.approx(100e-6 * VDD * 6.6e-6 * 1e9, rel=1e-3)
 
 
 def test_wake_counts_the_last_time_the_band_is_left():
@@ -170,6 +174,79 @@ def test_wake_without_valid_fails():
     wave["valid"][:] = 0.0
     with pytest.raises(measure.MeasureError, match="valid"):
         measure.wake_figures(wave)
+
+
+def restart_run(valid_at, early_valid=False):
+    """en high at 1 us, low from 2.6 to 3.0 us, high again; pd follows it with the sequencer's delay."""
+    wave = wake_run(0.2e-6, 0.5e-6, 1.0e-6)
+    time = wave["time"]
+    wave["en"] = np.where((time >= 1e-6) & ((time < 2.6e-6) | (time >= 3e-6)), VDD, 0.0)
+    wave["pd"] = np.where(((time >= 1.4e-6) & (time < 2.6e-6)) | (time >= 3.4e-6), 0.0, VDD)
+    wave["valid"] = np.where(time >= 3e-6 + valid_at, VDD, 0.0)
+    if early_valid:
+        wave["valid"] = np.where((time >= 2.2e-6) & (time < 2.6e-6), VDD, wave["valid"])
+    return wave
+
+
+def test_restart_counts_from_the_last_rise_of_en():
+    figures = measure.wake_restart_figures(restart_run(4.6e-6))
+    assert figures["valid_us"] == pytest.approx(4.6, abs=0.001)
+    assert figures["pd_restart_ratio"] == pytest.approx(1.0)
+    assert figures["early_valid_ratio"] == pytest.approx(0.0)
+    assert figures["valid_after_settled_us"] == pytest.approx(4.6 - figures["cm1_settle_us"], abs=0.001)
+
+
+def test_restart_catches_a_valid_before_the_last_rise_of_en():
+    assert measure.wake_restart_figures(restart_run(4.6e-6, early_valid=True))["early_valid_ratio"] == 1.0
+
+
+def test_restart_catches_pd_left_low():
+    wave = restart_run(4.6e-6)
+    wave["pd"] = np.where(wave["time"] >= 1.4e-6, 0.0, VDD)
+    assert measure.wake_restart_figures(wave)["pd_restart_ratio"] == 0.0
+
+
+def test_restart_without_a_second_rise_fails():
+    wave = restart_run(4.6e-6)
+    wave["en"] = np.where(wave["time"] >= 1e-6, VDD, 0.0)
+    with pytest.raises(measure.MeasureError, match="rise again"):
+        measure.wake_restart_figures(wave)
+
+
+def stopped_run(clocks_at, valid_after, pd_release=None):
+    """en high at 1 us with p1 held high until clocks_at; valid valid_after past the first fall of p1."""
+    wave = wake_run(0.2e-6, 0.5e-6, 1.0e-6)
+    time = wave["time"]
+    wave["p1"] = np.where(time < clocks_at, VDD, clock_p1(time))
+    first_fall = (np.ceil((clocks_at - 90e-9) / PERIOD) + 90e-9 / PERIOD) * PERIOD
+    release = first_fall + 0.4e-6 if pd_release is None else pd_release
+    wave["pd"] = np.where(time >= release, 0.0, VDD)
+    wave["valid"] = np.where(time >= first_fall + valid_after, VDD, 0.0)
+    wave["idda"] = np.where(time < clocks_at, 10e-9, 100e-6)
+    return wave, first_fall
+
+
+def test_stopped_counts_from_the_first_fall_of_p1():
+    wave, first_fall = stopped_run(3e-6, 4.6e-6)
+    figures = measure.wake_stopped_figures(wave)
+    assert figures["valid_us"] == pytest.approx(4.6, abs=0.001)
+    assert figures["valid_after_en_us"] == pytest.approx(4.6 + (first_fall - 1e-6) * 1e6, abs=0.001)
+    assert figures["pd_stopped_ratio"] == pytest.approx(1.0)
+    assert figures["stopped_current_ua"] == pytest.approx(0.01, rel=1e-3)
+    assert figures["early_valid_ratio"] == pytest.approx(0.0)
+
+
+def test_stopped_catches_pd_released_without_clocks():
+    wave, _ = stopped_run(3e-6, 4.6e-6, pd_release=2e-6)
+    assert measure.wake_stopped_figures(wave)["pd_stopped_ratio"] == 0.0
+
+
+def test_stopped_without_clocks_fails():
+    wave, _ = stopped_run(3e-6, 4.6e-6)
+    wave["p1"][:] = VDD
+    wave["p1"][0] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.wake_stopped_figures(wave)
 
 
 def test_settle_fails_when_the_end_is_outside_the_band():

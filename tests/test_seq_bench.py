@@ -122,7 +122,7 @@ THREE_FLOPS = [
     ("      enable_sync <= 1'b0;\n", "      enable_sync <= 1'b0;\n      enable_late <= 1'b0;\n"),
     ("      pd          <= !enable_sync;", "      enable_late <= enable_sync;\n      pd          <= !enable_late;"),
 ]
-LONG_RESET = [("parameter int RESET_CYCLES = 16", "parameter int RESET_CYCLES = 17")]
+LONG_RESET = [("parameter int RESET_CYCLES = 12", "parameter int RESET_CYCLES = 13")]
 DEAF = [("assign awake_n = rst_n & en;", "assign awake_n = en;")]
 
 

@@ -273,16 +273,13 @@ def final_value(samples):
     return samples[-FINAL_SAMPLES:].mean()
 
 
-def wake_figures(wave):
+def rises(wave, name):
+    return crossings(wave["time"], wave[name], midlevel(wave["p1"]), falling=False)
+
+
+def settling_from(wave, start):
+    """Settling of the bias current and both output common modes, from start, at the falls of p1."""
     time = wave["time"]
-    level = midlevel(wave["p1"])
-    enable = crossings(time, wave["en"], level, falling=False)
-    valid = crossings(time, wave["valid"], level, falling=False)
-    if enable.size == 0:
-        raise MeasureError("en never rises")
-    if valid.size == 0:
-        raise MeasureError("valid never rises")
-    start = enable[0]
     edges = falling_edges(time, wave["p1"])
     edges = edges[edges > start]
     current = sample(time, wave["ibias"], edges)
@@ -291,18 +288,103 @@ def wake_figures(wave):
     bias = final_value(current)
     if bias <= 0:
         raise MeasureError("no bias current at the end of the run")
-    figures = {
+    return {
         "bias_settle_us": (settle_time(edges, current, bias, BIAS_BAND * bias) - start) * 1e6,
         "cm1_settle_us": (settle_time(edges, common1, final_value(common1), CM_BAND) - start) * 1e6,
         "cm2_settle_us": (settle_time(edges, common2, final_value(common2), CM_BAND) - start) * 1e6,
-        "valid_us": (valid[0] - start) * 1e6,
         "bias_final_ua": bias * 1e6,
     }
-    figures["chop_both_high_ratio"] = chop_both_high_ratio(wave)
+
+
+def valid_after(wave, start):
+    """Time from start to the first rise of valid after it, and the settling figures from start."""
+    valid = rises(wave, "valid")
+    valid = valid[valid > start]
+    if valid.size == 0:
+        raise MeasureError("valid never rises")
+    figures = settling_from(wave, start)
+    figures["valid_us"] = (valid[0] - start) * 1e6
     settled = max(figures["bias_settle_us"], figures["cm1_settle_us"], figures["cm2_settle_us"])
     figures["valid_after_settled_us"] = figures["valid_us"] - settled
     return figures
 
+
+def share_of_supply(wave, name, start, stop, pick):
+    """Highest or lowest value of a logic node from start to stop, as a share of the supply."""
+    time = wave["time"]
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise MeasureError(f"no samples of {name} between {start:.4g} and {stop:.4g} s")
+    return float(pick(wave[name][inside])) / (2 * midlevel(wave["p1"]))
+
+
+def energy(wave, start, stop):
+    """Energy drawn from vdda between two times, by the trapezoid rule."""
+    time = wave["time"]
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("too few samples to integrate the supply current")
+    power = wave["idda"][inside] * wave["vdda"][inside]
+    return float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(time[inside])))
+
+
+def wake_figures(wave):
+    enable = rises(wave, "en")
+    if enable.size == 0:
+        raise MeasureError("en never rises")
+    figures = valid_after(wave, enable[0])
+    figures["wake_energy_nj"] = energy(wave, enable[0], enable[0] + figures["valid_us"] * 1e-6) * 1e9
+    figures["chop_both_high_ratio"] = chop_both_high_ratio(wave)
+    return figures
+
+
+def wake_restart_figures(wave):
+    """en rises, falls and rises again: the wake counts from the last rise, and pd rose in between."""
+    time = wave["time"]
+    enable = rises(wave, "en")
+    disable = crossings(time, wave["en"], midlevel(wave["p1"]), falling=True)
+    if enable.size < 2 or disable.size == 0:
+        raise MeasureError("en does not rise, fall and rise again")
+    start = enable[-1]
+    low = disable[(disable > enable[0]) & (disable < start)]
+    if low.size == 0:
+        raise MeasureError("en does not fall between its rises")
+    figures = valid_after(wave, start)
+    figures["early_valid_ratio"] = share_of_supply(wave, "valid", time[0], start, np.max)
+    figures["pd_restart_ratio"] = share_of_supply(wave, "pd", low[0], start, np.max)
+    figures["chop_both_high_ratio"] = chop_both_high_ratio(wave)
+    return figures
+
+
+def wake_stopped_figures(wave):
+    """en rises while the clocks are stopped: asleep until they start, then a whole wake from there."""
+    time = wave["time"]
+    enable = rises(wave, "en")
+    if enable.size == 0:
+        raise MeasureError("en never rises")
+    edges = falling_edges(time, wave["p1"])
+    edges = edges[edges > enable[0]]
+    if edges.size == 0:
+        raise MeasureError("the clocks never start")
+    start = edges[0]
+    figures = valid_after(wave, start)
+    figures["valid_after_en_us"] = figures["valid_us"] + (start - enable[0]) * 1e6
+    figures["early_valid_ratio"] = share_of_supply(wave, "valid", time[0], start, np.max)
+    figures["pd_stopped_ratio"] = share_of_supply(wave, "pd", enable[0], start, np.min)
+    gap = start - enable[0]
+    quiet = (time >= enable[0] + 0.25 * gap) & (time <= enable[0] + 0.75 * gap)
+    if np.count_nonzero(quiet) < 2:
+        raise MeasureError("too few samples while the clocks are stopped")
+    times = time[quiet]
+    current = wave["idda"][quiet]
+    charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(times))
+    figures["stopped_current_ua"] = float(charge / (times[-1] - times[0])) * 1e6
+    figures["chop_both_high_ratio"] = chop_both_high_ratio(wave)
+    return figures
+
+
+WAKE_NODES = ["time", "p1", "en", "pd", "valid", "idda", "vdda", "ibias", "xdut.x1p", "xdut.x1n",
+              "xdut.x2p", "xdut.x2n", "xdut.ch1", "xdut.ch2"]
 
 LOOP_NODES = ["time", "p1", "rst", "dout", "inp_s", "inn_s", "vrefp_s", "vrefn_s",
               "xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n", "xdut.ch1", "xdut.ch2"]
@@ -312,8 +394,9 @@ BENCHES = {
     "loop": (loop_bench_figures, LOOP_NODES),
     "chopper": (chopper_figures, LOOP_NODES),
     "swing": (swing_figures, LOOP_NODES + ["xdut.v1p", "xdut.v1n"]),
-    "wake": (wake_figures, ["time", "p1", "en", "valid", "ibias", "xdut.x1p", "xdut.x1n",
-                            "xdut.x2p", "xdut.x2n", "xdut.ch1", "xdut.ch2"]),
+    "wake": (wake_figures, WAKE_NODES),
+    "wake_restart": (wake_restart_figures, WAKE_NODES),
+    "wake_stopped": (wake_stopped_figures, WAKE_NODES),
 }
 
 
@@ -352,14 +435,16 @@ def main(argv):
     figures, names = BENCHES[bench]
     options = {}
     if args.cycles is not None:
-        if bench == "wake":
-            parser.error("the wake bench counts no decisions")
+        if bench.startswith("wake"):
+            parser.error("the wake benches count no decisions")
         options["cycles"] = args.cycles
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        wave = read_waveforms(os.path.join(folder, bench + ".txt"), names)
-        if bench != "wake":
+        if bench.startswith("wake"):
+            wave = read_waveforms(os.path.join(folder, "wake.txt"), names)
+        else:
+            wave = read_waveforms(os.path.join(folder, bench + ".txt"), names)
             options["g"] = resonator_gain(run_netlist(folder))
         results = figures(wave, **options)
     except MeasureError as error:

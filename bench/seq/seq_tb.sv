@@ -12,8 +12,8 @@ module seq_tb;
   localparam longint WINDOW = 100;
 
   // SEQUENCE
-  localparam int RESET_CYCLES = 16;
-  localparam int VALID_CYCLES = 16;
+  localparam int RESET_CYCLES = 12;
+  localparam int VALID_CYCLES = 10;
   localparam int PD_EDGE = 2;
   localparam int RST_EDGE = PD_EDGE + RESET_CYCLES;
   localparam int VALID_EDGE = RST_EDGE + VALID_CYCLES;
