@@ -4,18 +4,18 @@
 * POWER-DOWN STATE
 * pd forces every switch open, the reset closed and the chop state 1, whatever the pins hold. Each gate
 * then has a known output, and its off device sits on a rail that is cut in power-down: vddh under
-* outputs held low, vssf under outputs held high. Every leaking path has two devices off in series, where
-* the minimum-length gates leaked 266 nA at ff_hot with the clocks stopped. The held state also keeps
-* the inputs and references apart in power-down.
+* outputs held low, vssf under outputs held high, where the minimum-length gates leaked 266 nA at
+* ff_hot with the clocks stopped. Only gates whose edges close switches use these rails. Every edge that
+* opens a switch, so every sampling instant, the comparator's clock and the chop phases, runs from vdd
+* and vss. The held state also keeps the inputs and references apart in power-down.
 xpdbp pdb pd vdd vdd sg13_lv_pmos w=2u l=0.5u                            ; long, off in power-down
 xpdbn pdb pd vss vss sg13_lv_nmos w=1u l=0.13u
 xhdr vddh pd vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8               ; long, at equal drive about a third of a short one's leakage
 xftr vssf pdb vss vss sg13_lv_nmos w=16u l=0.13u ng=4             ; short, because a longer NMOS leaks more here
 xdech vddh vss cap_cmim w=36u l=36u
+xdecf vssf vss cap_cmim w=26u l=26u
 
 * CLOCK BUFFERS
-* The held rails only serve the edges that close switches. Every edge that opens one, and so every
-* sampling instant, runs from vdd and vss.
 xbuf_p1an p1_in p1 p1_as vss sg13_lv_nmos w=1u l=0.13u
 xbuf_p1ag p1_as pdb vss vss sg13_lv_nmos w=1u l=0.13u
 xbuf_p1ap p1_in p1 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -59,7 +59,7 @@ xbuf_pcap pc_ax pd vdd vdd sg13_lv_pmos w=2u l=0.13u
 xbuf_pcaq pc_in p1 pc_ax vdd sg13_lv_pmos w=2u l=0.13u
 xbuf_pcan pc_in p1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xbuf_pcag pc_in pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbuf_pcbn ckc pc_in vssf vss sg13_lv_nmos w=2u l=0.13u
+xbuf_pcbn ckc pc_in vss vss sg13_lv_nmos w=2u l=0.13u
 xbuf_pcbp ckc pc_in vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * RESET BUFFER
@@ -67,7 +67,7 @@ xbuf_rstap rst_ax pd vdd vdd sg13_lv_pmos w=2u l=0.13u
 xbuf_rstaq rstb rst rst_ax vdd sg13_lv_pmos w=2u l=0.13u
 xbuf_rstan rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u
 xbuf_rstag rstb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbuf_rstbn rsta rstb vssf vss sg13_lv_nmos w=1u l=0.13u
+xbuf_rstbn rsta rstb vss vss sg13_lv_nmos w=1u l=0.13u
 xbuf_rstbp rsta rstb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * CHOP CLOCK
@@ -90,8 +90,8 @@ xchdp chd chq vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * CHOP PHASES
 * Two cross-coupled NORs, so a phase rises only after the other has fallen.
-xch1na ch1 chq vssf vss sg13_lv_nmos w=1u l=0.13u
-xch1nb ch1 ch2 vssf vss sg13_lv_nmos w=1u l=0.13u
+xch1na ch1 chq vss vss sg13_lv_nmos w=1u l=0.13u
+xch1nb ch1 ch2 vss vss sg13_lv_nmos w=1u l=0.13u
 xch1pa ch1x chq vdd vdd sg13_lv_pmos w=3u l=0.13u
 xch1pb ch1 ch2 ch1x vdd sg13_lv_pmos w=3u l=0.13u
 xch2na ch2 chd vss vss sg13_lv_nmos w=1u l=0.13u
@@ -99,8 +99,8 @@ xch2nb ch2 ch1 vss vss sg13_lv_nmos w=1u l=0.13u
 xch2pa ch2x chd vdd vdd sg13_lv_pmos w=3u l=0.13u
 xch2pb ch2 ch1 ch2x vdd sg13_lv_pmos w=3u l=0.13u
 xch1bn ch1b ch1 vss vss sg13_lv_nmos w=1u l=0.13u
-xch1bp ch1b ch1 vddh vdd sg13_lv_pmos w=2u l=0.13u
-xch2bn ch2b ch2 vssf vss sg13_lv_nmos w=1u l=0.13u
+xch1bp ch1b ch1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xch2bn ch2b ch2 vss vss sg13_lv_nmos w=1u l=0.13u
 xch2bp ch2b ch2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * OUTPUT BUFFER

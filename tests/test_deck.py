@@ -8,7 +8,7 @@ import deck  # noqa: E402
 
 
 def test_deck_reads_in_relative_includes(tmp_path):
-    path = deck.write_deck(str(tmp_path), "convert", "/abs/header.spice", "/abs/cells.spice", relaxed=True)
+    path = deck.write_deck(str(tmp_path), "convert", "/abs/header.spice", "/abs/cells.spice", deck.RELAXED)
     text = open(path).read()
     assert ".include /abs/header.spice" in text and ".include /abs/cells.spice" in text
     assert ".include cells/demwake.sp" not in text and ".subckt demwake" in text
@@ -18,8 +18,14 @@ def test_deck_reads_in_relative_includes(tmp_path):
 
 
 def test_tight_deck_has_no_relaxed_tolerance(tmp_path):
-    path = deck.write_deck(str(tmp_path), "convert", "/abs/header.spice", "/abs/cells.spice", relaxed=False)
+    path = deck.write_deck(str(tmp_path), "convert", "/abs/header.spice", "/abs/cells.spice", None)
     assert "trtol" not in open(path).read()
+
+
+def test_fallback_deck_has_trtol_alone(tmp_path):
+    path = deck.write_deck(str(tmp_path), "convert", "/abs/header.spice", "/abs/cells.spice", deck.TRTOL_ONLY)
+    text = open(path).read()
+    assert ".options trtol=25" in text and "chgtol" not in text
 
 
 def test_collapse_is_read_from_the_log(tmp_path):
@@ -32,21 +38,34 @@ def test_collapse_is_read_from_the_log(tmp_path):
 
 def test_rerun_only_on_a_collapse(tmp_path, monkeypatch):
     calls = []
+    collapsing = set()
 
     def fake(folder, path, log_name):
         calls.append(log_name)
-        if log_name.endswith("relaxed.log"):
+        if log_name in collapsing:
             (tmp_path / log_name).write_text(message)
             raise deck.blocks.BlockError("ngspice reported an error")
         return ""
 
     monkeypatch.setattr(deck.blocks, "run_ngspice", fake)
     message = "Timestep too small"
+    collapsing = {"convert_relaxed.log"}
     assert deck.run(str(tmp_path), "convert", "/h", "/n") == 1
-    assert calls == ["convert_relaxed.log", "convert_tight.log"]
+    assert calls == ["convert_relaxed.log", "convert_trtol.log"]
+
+    calls.clear()
+    collapsing = {"convert_relaxed.log", "convert_trtol.log"}
+    assert deck.run(str(tmp_path), "convert", "/h", "/n") == 2
+    assert calls == ["convert_relaxed.log", "convert_trtol.log", "convert_tight.log"]
+
+    calls.clear()
+    collapsing = {"convert_relaxed.log", "convert_trtol.log", "convert_tight.log"}
+    with pytest.raises(deck.blocks.BlockError):
+        deck.run(str(tmp_path), "convert", "/h", "/n")
 
     calls.clear()
     message = "Error: unknown subckt"
+    collapsing = {"convert_relaxed.log"}
     with pytest.raises(deck.blocks.BlockError):
         deck.run(str(tmp_path), "convert", "/h", "/n")
     assert calls == ["convert_relaxed.log"]

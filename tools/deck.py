@@ -2,9 +2,9 @@
 """A whole-circuit deck run as a command bench, at relaxed time-step tolerances.
 
 The deck runs at the tolerances of bench/relaxed.inc, trtol = 25 (ngspice's default is 7) and
-chgtol = 1e-13 (default 1e-14), and again at
-the defaults where the relaxed run's time step collapses ("Timestep too small"); the figure
-tolerance_reruns says so. chgtol is the charge below which a capacitor's truncation error is judged
+chgtol = 1e-13 (default 1e-14). Where the time step collapses ("Timestep too small") it runs again at
+trtol = 25 alone, and where that collapses too, at the defaults; the figure tolerance_reruns counts
+the reruns. chgtol is the charge below which a capacitor's truncation error is judged
 against chgtol instead of its own charge, so it relaxes the step on the clock buffers, the chop clock,
 the comparator and the switches' gates, and leaves it on the integrating capacitors, which hold
 picocoulombs.
@@ -22,7 +22,10 @@ Each was checked once against the tighter run at tt:
   quantizer equation.
 - The loop deck at trtol = 25 and chgtol = 1e-13 collapsed at 7.1 us at ss_cold (OTA1 extracted), where
   trtol = 25 alone ran through with no miss. The loop and chopper decks therefore run here as well, so
-  that such a run is made again at the defaults.
+  that such a run is made again.
+- With the power-down rails in the switch network, the convert, swing and loop decks collapsed at ff_hot
+  at both relaxed settings' first step and reran at the defaults, which took 2,700 s more CPU in one CI
+  run. trtol = 25 alone is the first fallback since then, as it was checked against the defaults above.
 """
 import argparse
 import os
@@ -42,6 +45,8 @@ def relaxed_options():
 
 
 RELAXED = relaxed_options()
+TRTOL_ONLY = ".options trtol=25"
+SETTINGS = (("relaxed", RELAXED), ("trtol", TRTOL_ONLY), ("tight", None))
 COLLAPSE = "Timestep too small"
 DECKS = ("convert", "swing", "loop", "chopper")
 
@@ -57,13 +62,13 @@ def expand(lines):
             yield line
 
 
-def write_deck(folder, bench, header, netlist, relaxed):
-    """bench/<bench>.sp with the corner's header and netlist, its includes read in."""
+def write_deck(folder, bench, header, netlist, options):
+    """bench/<bench>.sp with the corner's header and netlist, its includes read in, and an .options line."""
     with open(os.path.join(ROOT, "bench", f"{bench}.sp")) as handle:
         title, *body = handle.read().splitlines()
     lines = [title, f".include {header}", f".include {netlist}"]
-    if relaxed:
-        lines.append(RELAXED)
+    if options:
+        lines.append(options)
     lines += list(expand(body))
     path = os.path.join(folder, f"{bench}.sp")
     with open(path, "w") as handle:
@@ -80,23 +85,22 @@ def collapsed(folder, log_name):
 
 
 def run(folder, bench, header, netlist):
-    """Run the deck relaxed, and tight where the relaxed run's step collapsed; returns the reruns."""
-    deck = write_deck(folder, bench, header, netlist, relaxed=True)
-    try:
-        blocks.run_ngspice(folder, deck, f"{bench}_relaxed.log")
-        return 0
-    except blocks.BlockError:
-        if not collapsed(folder, f"{bench}_relaxed.log"):
-            raise
-    settings = " ".join(RELAXED.split()[1:])
-    print(f"{bench}: the time step collapsed at {settings}, so the deck runs again at ngspice's defaults",
-          file=sys.stderr)
-    partial = os.path.join(folder, f"{bench}.txt")
-    if os.path.isfile(partial):
-        os.remove(partial)
-    deck = write_deck(folder, bench, header, netlist, relaxed=False)
-    blocks.run_ngspice(folder, deck, f"{bench}_tight.log")
-    return 1
+    """Run the deck at each setting in turn until one runs through; returns the reruns."""
+    for reruns, (name, options) in enumerate(SETTINGS):
+        if reruns:
+            print(f"{bench}: the time step collapsed at {SETTINGS[reruns - 1][0]} tolerances, so the deck "
+                  f"runs again at {name} ones", file=sys.stderr)
+            partial = os.path.join(folder, f"{bench}.txt")
+            if os.path.isfile(partial):
+                os.remove(partial)
+        deck = write_deck(folder, bench, header, netlist, options)
+        log_name = f"{bench}_{name}.log"
+        try:
+            blocks.run_ngspice(folder, deck, log_name)
+            return reruns
+        except blocks.BlockError:
+            if options is None or not collapsed(folder, log_name):
+                raise
 
 
 def main(argv):
