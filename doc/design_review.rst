@@ -175,9 +175,9 @@ built yet, and the case stands in ``signoff/pending``.
        from a half copy of its output branch (cmref), with an 8 um preset switch
        (``doc/failures/cmfb-preset-reference.md``).
      - Now: the row ``wake_valid_after_settling`` holds valid after the last of the bias and both
-       common modes at every corner (2.84 us of margin at ss_cold in CI). The wake bench was run
-       once at the crossings ff_hot_low, ss_passives_bcs and ff_passives_wcs on the final OTA1
-       (README, Wake-up).
+       common modes at every corner (1.67 us of margin at ss_cold in CI with valid at 4.69 us), and
+       ``wake_valid_5us`` holds valid within 5 us. The wake bench was run once at the seven crossings
+       (README, Wake-up and Crossings).
    * - DR16
      - high
      - Nothing saw the resonator's sign. The model found capacitors by name, and g*x2 (about 2e-4
@@ -268,7 +268,7 @@ built yet, and the case stands in ``signoff/pending``.
        and with vddd at 1.08 V against vdda at 1.32 V it rose to 0.72 uA.
      - No level shifter: the macro has no vddd pin, and every corner has vddd equal to vdda. The
        port table and the datasheet require pd and rst to swing to vdda.
-     - Run once: the powerdown deck at ff_hot with vddd at 1.27 V read 0.210 uA against 0.148 uA
+     - Run once: the powerdown deck at ff_hot with vddd at 1.27 V read 0.232 uA against 0.171 uA
        (README, Power-down).
    * - DR24
      - low

@@ -53,6 +53,7 @@ make flow        # the sequencer through the stock OpenROAD flow, slack at its s
 make check       # the Python tests, then signoff run on both configurations
 make crossings   # outside CI: each block's shortest bench at the corners of bench/crossings.toml
 make sweep       # outside CI: the model's SNDR against input level at tt, into doc/sweep.csv
+make leakage     # outside CI: each device's share of the power-down current at ff_hot
 make plots       # outside CI: the datasheet's plots from the runs that the comments in tools/plots.py name
 ```
 
@@ -69,8 +70,8 @@ blocks' schematics with estimated wire loads; signoff's tables call such a figur
 because not every block is drawn. Model figures come from `model/demwake.py` with its parameters
 fitted at the same corner in the same run. Unless stated otherwise each figure comes from the
 `signoff run` of both configurations that `.ci/run` made in a clean clone on 2026-12-24 (commit
-"DR17, DR19 and DR20 built: review rows leave the pending list; level sweep on the chopped
-circuit"), whose tables a run leaves in `build/signoff/demwake/spec/table.md` and
+"Opening edges, the comparator clock and the chop phases from vdd and vss; vssf decoupled; trtol
+alone as the first fallback"), whose tables a run leaves in `build/signoff/demwake/spec/table.md` and
 `build/signoff/ota1/spec/table.md`. Both configurations ended in SIGNOFF PASS. The datasheet
 (`doc/datasheet.md`) gives the same figures with the model's parameters and noise budget.
 
@@ -78,7 +79,7 @@ circuit"), whose tables a run leaves in `build/signoff/demwake/spec/table.md` an
 |---|---|---|---|---|---|
 | convert_dc_typical, convert_dc: mean error, +0.5 FS | 0.02 FS | 0.0000 | 0.0000 | 0.0000 | transistors |
 | convert_dc_mismatch, 5 samples at tt, worst | 0.02 FS | 0.0000 | | | transistors |
-| ota1_swing: sampled peak over Vref, -3 dBFS | 0.5 | 0.279 | 0.293 | 0.302 | transistors |
+| ota1_swing: sampled peak over Vref, -3 dBFS | 0.5 | 0.279 | 0.297 | 0.320 | transistors |
 | ota1_dc_gain | 40 dB | 47.9 | 50.4 | 47.5 | transistors |
 | ota1_dc_gain_extracted (`signoff/ota1.toml`) | 40 dB | 47.9 | 50.4 | 47.5 | extracted |
 | ota1_phase_margin, lower phase | 60 deg | 75.4 | 79.8 | 73.3 | transistors |
@@ -87,17 +88,21 @@ circuit"), whose tables a run leaves in `build/signoff/demwake/spec/table.md` an
 | ota2_cm_phase_margin | 45 deg | 81.8 | 91.8 | 82.4 | transistors |
 | model_sndr: -6 dBFS, 1 kHz, worst of 3 seeds and both offset signs | 78 dB | 83.2 | 83.1 | 82.0 | model |
 | model_sndr_stretch (gates nothing) | 86 dB | 83.2 | 83.1 | 82.0 | model, missed |
-| model_agreement: rms of sampled x1 | 10% | 0.15 | 0.14 | 0.033 | model against transistors |
+| model_agreement: rms of sampled x1 | 10% | 0.12 | 0.16 | 0.0031 | model against transistors |
 | model_known_answer | 3 dB | 0.009 | | | model, ideal |
 | model_ideal_sqnr (own row): ideal OTAs, the netlist's coefficients | 86.5 dB | 88.3 | 88.4 | 88.3 | model |
-| resonator_gain (own row): g on transistors | 3e-4 to 5e-4 | 4.00e-4 | 4.02e-4 | 4.03e-4 | transistors |
+| resonator_gain (own row): g on transistors | 3e-4 to 5e-4 | 4.00e-4 | 4.02e-4 | 4.00e-4 | transistors |
 | wake_bias | 10 us | 0.87 | 0.87 | 0.87 | transistors |
-| wake_cm1 | 10 us | 0.87 | 1.85 | 0.09 | transistors |
-| wake_cm2 | 10 us | 0.09 | 3.80 | 0.09 | transistors |
-| wake_valid | 10 us | 6.64 | 6.64 | 6.64 | transistors |
-| wake_valid_after_settling (own row) | 0 us or more | 5.77 | 2.84 | 5.77 | transistors |
-| powerdown_current | 2 uA | | | 0.40 | transistors |
-| powerdown_current_stretch (gates nothing) | 0.2 uA | | | 0.40 | transistors, missed |
+| wake_cm1 | 10 us | 0.87 | 1.65 | 0.87 | transistors |
+| wake_cm2 | 10 us | 0.09 | 3.02 | 0.09 | transistors |
+| wake_valid | 10 us | 4.69 | 4.69 | 4.69 | transistors |
+| wake_valid_5us (own row) | 5 us | 4.69 | 4.69 | 4.69 | transistors |
+| wake_valid_after_settling (own row) | 0 us or more | 3.82 | 1.67 | 3.82 | transistors |
+| wake_restart_ and wake_stopped_ rows (own rows, Wake-up) | | met | | | transistors |
+| powerdown_current | 2 uA | | | 0.171 | transistors |
+| powerdown_current_corners (own row) | 2 uA | 0.0071 | 0.0013 | | transistors |
+| powerdown_current_negative (own row), entered from -0.5 FS | 2 uA | | | 0.171 | transistors |
+| powerdown_current_stretch and _negative_stretch (gate nothing) | 0.2 uA | | | 0.171 | transistors, met |
 | power | 350 uW | 175 | | | transistors |
 | seq_bench: failures against the reference model | 0 | 0 | | | RTL, Icarus |
 | seq_reset: unknown outputs after reset | 0 | 0 | | | RTL, Icarus |
@@ -106,11 +111,11 @@ circuit"), whose tables a run leaves in `build/signoff/demwake/spec/table.md` an
 | ota1_noise (own row, chopped estimate from `.noise`) | 10 uV | 3.86 | 3.64 | 4.32 | transistors |
 | ota1_settling (own row) | 1e-4 | 3.6e-6 | 2.9e-5 | 1.2e-6 | transistors |
 | ota1_settling_low_supply (own row, ff at 1.08 V) | 1e-4 | | | 3.8e-6 | transistors |
-| comp_decision (own row) | 2 ns | 0.89 | 1.38 | 0.69 | transistors |
-| comp_offset (own row), 5 samples at tt, worst | 10 mV | 2.44 | | | transistors |
-| chopper_residual_offset (own row), 5 samples at tt, worst | 0.5 mV | 0.31 | | | transistors |
-| chop_phases_apart, _wake (own rows): highest min(ch1, ch2) over the supply | 0.5 | 0.112, 0.094 | 0.067, 0.063 | 0.116, 0.140 | transistors |
-| chop_phases_apart_powerdown (own row) | 0.5 | | | 0.145 | transistors |
+| comp_decision (own row) | 2 ns | 0.96 | 1.47 | 0.75 | transistors |
+| comp_offset (own row), 5 samples at tt, worst | 10 mV | 2.93 | | | transistors |
+| chopper_residual_offset (own row), 5 samples at tt, worst | 0.5 mV | 0.43 | | | transistors |
+| chop_phases_apart, _wake (own rows): highest min(ch1, ch2) over the supply | 0.5 | 0.080, 0.096 | 0.071, 0.067 | 0.160, 0.139 | transistors |
+| chop_phases_apart_powerdown (own row) | 0.5 | 0.095 | 0.067 | 0.146 | transistors |
 | chop_first_state, chop_alternation (own rows) | 2, 0 | 2, 0 | 2, 0 | 2, 0 | transistors |
 | convert_, swing_ and loop_equations (own rows) | 0 cycles | 0 | 0 | 0 | transistors |
 
@@ -133,9 +138,12 @@ OTA1 mean, which moves by several mV over the five samples and shows that mismat
 
 Power at tt is 175 uW in all, against 293 uW with the unchopped OTA1, which drew about 200 uA.
 The comparator's offset, the input at which the decision flips, is 0 mV at every corner
-without mismatch. With mismatch at tt the five samples read +2.35, +1.55, -0.13, -2.44 and +1.82 mV
-(signs from `signoff sim signoff/demwake.toml comp_offset --corner tt`), so the row comp_offset (at
-most 10 mV) is met with 2.44 mV, and the model applies 2.44 mV with both signs.
+without mismatch. With mismatch at tt the five samples read -1.43, +0.14, -2.40, +0.76 and +2.93 mV
+(signs from the same run's comp_offset logs), so the row comp_offset (at most 10 mV) is met with
+2.93 mV. The model still applies 2.44 mV, the worst of the earlier draws, with both signs
+(Open items). The comparator's header and the new devices of
+the switch network and bias block changed the order in which the mismatch draws fall on the devices,
+so these five samples are other draws than the earlier ones (+2.35, +1.55, -0.13, -2.44, +1.82 mV).
 
 ### Resonator
 
@@ -250,9 +258,11 @@ Rows of the project's own check the chopper on transistors:
 - chopper_residual_offset. `bench/chopper.sp` runs the whole circuit for 41 decisions at tt over the
   convert bench's five mismatch samples, and `tools/measure.py` fits each first-integrator step error
   to OTA1's offset with the chop sign, x1 and u - v. What stays in the mean step, referred to OTA1's
-  input, must be at most 0.5 mV. The CI run read 0.14 to 0.31 mV over the samples, whose fitted
-  OTA1 offsets were 0.84 to 7.4 mV.
-- chop_phases_apart (loop bench), chop_phases_apart_wake and chop_phases_apart_powerdown (at ff_hot):
+  input, must be at most 0.5 mV. The CI run read 0.22 to 0.43 mV over the samples, whose fitted
+  OTA1 offsets were 0.83 to 7.4 mV. Before the power-down rails the five samples, other draws, read
+  0.14 to 0.31 mV; without mismatch the residual at tt read 0.25 mV on the circuit with the rails and
+  0.29 mV on the one before (`signoff sim ... chopper --corner tt --samples 0`).
+- chop_phases_apart (loop bench), chop_phases_apart_wake and chop_phases_apart_powerdown:
   the highest value of min(ch1, ch2) over the run, from its operating point, as a share of the supply,
   at most 0.5.
 - chop_first_state (2) and chop_alternation (no repeated state) in the loop bench's counted cycles.
@@ -316,34 +326,140 @@ transient operating point with a 10 ns step (`doc/failures/extracted-operating-p
 `signoff/demwake.toml` gives OTA1 its layout, so every bench there simulates the extracted OTA1. The
 wires between OTA1 and the switch network are not drawn and carry no load.
 
+### Power-down
+
+In power-down (pd high) the switch network holds every switch open, the integrators' reset closed,
+the comparator in reset (ckc high) and chop state 1, whatever the clock pins and rst hold. The first
+stage of each clock chain is a NAND with pdb, and the comparator clock's and the reset buffer's are
+NORs with pd. Each gate's output is then known, and its off device sits on a rail that is cut in
+power-down: vddh, fed from vdd by a 64/0.5 um PMOS header in eight fingers with 1.9 pF of MIM, under
+every output held low, and vssf, fed from vss by a 16/0.13 um NMOS footer, under every output held
+high. Every edge that opens a loop switch, and so every sampling instant, still runs from vdd and
+vss; the held rails serve only the edges that close switches. The comparator and its latch run from
+vddc behind a 48/0.5 um header with 1 pF of MIM. dout is buffered from NAND(d, pdb), so it is low in
+power-down whatever d was left at. The power-down inverters of the bias block and OTA2 have 0.5 um
+PMOS. OTA1, which is drawn, did not change.
+
+Two facts of the kit set these choices. At ff, 85 C and 1.32 V, with Vgs = 0, a 1 um sg13_lv_pmos
+leaks 4.3, 1.3, 0.65 and 0.33 nA at 0.13, 0.18, 0.26 and 0.5 um, while an sg13_lv_nmos leaks 1.9, 4.3,
+8.4 and 13.1 nA, more as it gets longer. Two 1 um minimum-length devices off in series leak 0.40 nA
+(NMOS) and 1.2 nA (PMOS). So the headers are long PMOS and the footer a short NMOS.
+
+| power-down current, vdda | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| powerdown_current (+0.5 FS before power-down) | 2 uA | 0.0071 | 0.0013 | 0.171 |
+| powerdown_current_negative (-0.5 FS before power-down, own row) | 2 uA | | | 0.171 |
+| powerdown_current_stretch and _negative_stretch | 0.2 uA | | | met |
+
+At the crossing ff_passives_wcs the powerdown bench read 0.172 uA. The two decks enter power-down
+with the last decision high and low (d before power-down 1.32 V and 0 V at ff_hot), and dout reads
+below 1 uV in both. pd and rst come from the sequencer, whose supply vddd equals vdda at every corner.
+The macro has no vddd pin and no level shifter, so pd must reach vdda: with vddd at 1.27 V the
+powerdown deck at ff_hot read 0.232 uA (`signoff sim signoff/demwake.toml powerdown --corner ff_hot
+--at vddd=1.27`, run once), above the stretch and within the 2 uA limit.
+
+`make leakage` splits the power-down current at ff_hot by device. It runs the powerdown bench and then
+`tools/leakage.py`, which gives every transistor with a terminal on a cell's supply port a 0 V source
+of its own and runs the same transient again, averaging each source over the last microsecond as the
+bench averages idda. Before the held rails (the circuit of the CI run named above) the 0.40 uA was
+indeed the off current of minimum-length logic that kept its supply in power-down, as the
+architecture expected, and not the long OTA devices:
+
+| group, before | devices | nA at ff_hot | share |
+|---|---:|---:|---:|
+| clock buffers | 12 | 172.1 | 43% |
+| DAC gating | 6 | 35.0 | 9% |
+| bias | 6 | 33.0 | 8% |
+| chop clock and phases | 12 | 28.9 | 7% |
+| OTA1 (extracted) | 24 | 27.8 | 7% |
+| comparator core | 5 | 22.5 | 6% |
+| comparator SR latch | 4 | 19.9 | 5% |
+| OTA2 | 16 | 14.7 | 4% |
+| comparator clock buffer | 2 | 13.8 | 3% |
+| comparator output buffers | 4 | 10.4 | 3% |
+| output buffer | 2 | 9.0 | 2% |
+| reset buffer | 2 | 6.9 | 2% |
+| bias power-down inverter | 1 | 4.3 | 1% |
+| switches (PMOS wells) | 28 | 1.9 | 0% |
+| sum of the devices, and the bench's idda | 124 | 400.2 | 100% |
+
+With the held rails (`make leakage` on the circuit of this section, 2026-12-24) the bias block's
+copies and the OTAs lead:
+
+| group, now | devices | nA at ff_hot | share |
+|---|---:|---:|---:|
+| bias | 6 | 33.0 | 19% |
+| OTA1 (extracted) | 24 | 30.3 | 18% |
+| clock buffers | 16 | 25.8 | 15% |
+| chop clock and phases | 12 | 22.5 | 13% |
+| switch network's held rails (the header) | 1 | 13.0 | 8% |
+| comparator clock buffer | 3 | 11.7 | 7% |
+| OTA2 | 16 | 10.7 | 6% |
+| comparator header | 1 | 10.3 | 6% |
+| reset buffer | 3 | 4.7 | 3% |
+| DAC gating | 6 | 3.6 | 2% |
+| switches (PMOS wells) | 28 | 1.9 | 1% |
+| comparator core, latch and buffers | 13 | 1.6 | 1% |
+| output buffer | 3 | 1.3 | 1% |
+| power-down inverters | 2 | 0.9 | 1% |
+| sum of the devices, and the bench's idda | 134 | 171.1 | 100% |
+
+The bias block's 33 nA flows through its pull-ups into the NMOS copies, two long devices off in
+series, 12.6 nA a copy. A minimum-length foot switch under each copy took about 30 nA off but cost the
+stability bench its operating point at sf_cold_low, so it is not in the circuit
+(`doc/failures/bias-foot-operating-point.md`). Of OTA1's 30 nA, 10 nA is its tail. The chop phases,
+the comparator's clock and rsta stay on vdd and vss, because their edges open switches or start a
+decision, and they hold 23 nA of the rest; with them on the held rails the total was 0.148 uA, but the
+relaxed whole-circuit runs collapsed at ff_hot (`doc/failures/held-rails-timestep-collapse.md`).
+
 ### Wake-up
 
-The wake bench starts the macro and its sequencer from power-down. valid rises at 6.64 us after en,
-after RESET_CYCLES = 16 and VALID_CYCLES = 16, and the row wake_valid_after_settling holds it after the
-last of the bias and both common modes has settled, at every corner.
+The wake bench starts the macro and its sequencer from power-down with en just after a rise of p1,
+the slowest phase for the synchroniser. pd falls at the second rise of p1 after en, rst
+RESET_CYCLES = 12 cycles later and valid VALID_CYCLES = 10 cycles after that, at the 24th rise: 4.69
+us after en at every corner, and about 4.49 us when en comes just before a rise. The counts were 16
+and 16 (valid at 6.64 us). The row wake_valid_5us holds valid within 5 us at every corner, and
+wake_valid_after_settling holds it after the last of the bias and both common modes has settled.
 
-With the unchopped OTA1, its output common mode used to step when rst fell and then take
-microseconds to return (7.12 us at ss_cold, after valid). The preset held the CMFB node at vbp, but
-the loop settles with it 6.5 to 12.8 mV above vbp, because vbp comes from 0.5 um diodes and the output sources are 2.5 um long. With about
-10 pF of source gate against 4.4 pF of sense capacitance, the step at the release was about 3.3 times
-that, and the switched capacitors, also referred to vbp, took it back by 15% a cycle (9% at ss_cold,
-where a 1 um preset switch also let the CMFB node lag vbp while the bias started). OTA1 now has its
-own reference, cmref, from a copy of its output branch, diode-connected through matching cascodes and
-opened in power-down. cmref is both the preset and the switched capacitors' reference, and it lies
-within a millivolt of the settled gate (`doc/failures/cmfb-preset-reference.md`). Since vbp1 no
-longer charges the CMFB node through the preset, the bias settles within about 1 us instead of 3.6
-us. In the chopped OTA1 the copy is a sixth of an output branch and draws 6 uA.
+The bias current settles within 1% 0.87 us after en at every corner, about 0.48 us after pd falls,
+so the synchroniser's two edges set most of it. It took 3.6 us while OTA1's CMFB preset still
+charged from vbp1; OTA1 now has its own reference, cmref, from a sixth-size copy of its output branch,
+which is both the preset and the switched capacitors' reference and lies within a millivolt of the
+settled gate (`doc/failures/cmfb-preset-reference.md`). The last to settle is OTA2's common mode at
+ss_cold: OTA2 still presets to vbp2, so its common mode sits 13 mV above its final value while the
+reset holds the integrators and settles within half a microsecond of the release of rst.
 
 | figure, us after en | tt | ss_cold | ff_hot | ff_hot_low | ss_passives_bcs | ff_passives_wcs | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low |
 |---|---|---|---|---|---|---|---|---|---|---|
 | bias within 1% | 0.87 | 0.87 | 0.87 | 0.87 | 0.87 | 0.87 | 0.87 | 0.87 | 0.87 | 0.87 |
-| OTA1 common mode within 10 mV | 0.87 | 1.85 | 0.09 | 0.87 | 1.65 | 0.87 | 1.07 | 0.87 | 1.07 | 0.87 |
-| OTA2 common mode within 10 mV | 0.09 | 3.80 | 0.09 | 0.09 | 4.00 | 0.09 | 0.87 | 0.09 | 0.87 | 0.09 |
-| valid | 6.64 | 6.64 | 6.64 | 6.64 | 6.64 | 6.64 | 6.64 | 6.64 | 6.64 | 6.64 |
+| OTA1 common mode within 10 mV | 0.87 | 1.65 | 0.87 | 0.87 | 1.46 | 0.87 | 1.07 | 1.07 | 1.07 | 1.07 |
+| OTA2 common mode within 10 mV | 0.09 | 3.02 | 0.09 | 0.09 | 3.21 | 0.09 | 0.87 | 0.09 | 0.68 | 0.09 |
+| valid | 4.69 | 4.69 | 4.69 | 4.69 | 4.69 | 4.69 | 4.69 | 4.69 | 4.69 | 4.69 |
+| wake-up energy, nJ | 0.67 | 0.53 | 0.83 | 0.64 | 0.53 | 0.85 | 0.56 | 0.60 | 0.57 | 0.61 |
 
-The three sign-off corners come from the CI run, the crossings from the wake bench run once at each
-on the chopped, extracted OTA1 (`signoff sim bench/crossings.toml wake --corner NAME`, 2026-12-24).
-OTA2 still presets to vbp2.
+The wake-up energy is the energy drawn from vdda between the rise of en and the rise of valid, from
+the same run (wake_energy_nj). The three sign-off corners come from the CI run, the crossings from the
+wake bench run once at each (Crossings).
+
+Two more decks of the family run at tt. `bench/wake_restart.sp` drops en for two cycles at 2.6 us,
+after pd has fallen and while rst holds the integrators. `bench/wake_stopped.sp` raises en and iref at
+1 us but starts the clocks only at 3 us.
+
+| case at tt (own rows) | limit | figure |
+|---|---|---|
+| wake_restart_pd: highest pd while en is low, share of the supply | 0.9 or more | 1.00 |
+| wake_restart_valid: last rise of en to valid | 4.4 to 5 us | 4.64 |
+| wake_restart_early_valid: highest valid before the last rise of en | 0.1 | 0 |
+| wake_restart_after_settling | 0 us or more | 3.82 |
+| wake_stopped_asleep: lowest pd until the clocks start, share of the supply | 0.9 or more | 1.00 |
+| wake_stopped_current: vdda with en high and the clocks stopped | 2 uA | 0.0070 |
+| wake_stopped_valid: first fall of p1 to valid | 4.4 to 5 us | 4.60 |
+| wake_stopped_early_valid | 0.1 | 0 |
+| wake_stopped_after_settling | 0 us or more | 3.82 |
+
+In both the macro went back to sleep or stayed asleep, and then ran a whole wake-up from the last
+rise of en or from the first clock edge, with valid after the settling. With the clocks stopped,
+valid rose 6.69 us after en.
 
 ### Operating points
 
@@ -372,12 +488,12 @@ StrongARM's input pair kicked the floating summer by about -30 mV against a +21 
 with the extracted OTA1 as in `signoff/demwake.toml`. Besides the three sign-off corners these are ff,
 85 C at 1.08 V (ff_hot_low), ss, -20 C, 1.08 V with res and cap bcs (ss_passives_bcs), ff, 85 C, 1.32 V
 with res and cap wcs (ff_passives_wcs), and sf and fs at 1.08 V at -20 C and 85 C with typical
-passives (sf_cold_low, sf_hot_low, fs_cold_low, fs_hot_low). On 2026-12-24, on the chopped circuit
-of the CI run above, the ota1_dc, stability, settling, resonator, wake and loop benches were run once
-at each of these seven and at ss_cold and ff_hot, each through `signoff sim bench/crossings.toml
-BENCH --corner NAME --samples 0` (the loop bench still as a deck with its own relaxed options), and
-the switch bench at ss_cold and ff_hot_low. The comparator and comparator offset benches, whose
-block did not change, were not run again.
+passives (sf_cold_low, sf_hot_low, fs_cold_low, fs_hot_low). On 2026-12-24 the settling, resonator,
+wake and loop benches were run once at each of these seven on the circuit of the CI run above, each
+through `signoff sim bench/crossings.toml BENCH --corner NAME --samples 0`. The ota1_dc and stability
+benches (bias block and OTAs only) and the comparator and comparator offset benches (comparator with
+its header) were run on the commit before it, whose bias block, OTAs and comparator are the same. The powerdown bench was run at ff_passives_wcs (0.172 uA, against
+0.171 uA at ff_hot). The switch bench, whose switches did not change, was not run again.
 
 | row | limit | ff_hot_low | ss_passives_bcs | ff_passives_wcs | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low |
 |---|---|---|---|---|---|---|---|---|
@@ -387,25 +503,30 @@ block did not change, were not run again.
 | ota1_cm_phase_margin, deg | 45 | 76.0 | 87.7 | 77.8 | 83.1 | 78.0 | no op | 77.2 |
 | ota2_cm_phase_margin, deg | 45 | 82.1 | 88.8 | 82.8 | 81.6 | 82.2 | no op | 81.4 |
 | ota1_noise, chopped, uV | 10 | 4.4 | 3.7 | 4.3 | 3.6 | 4.6 | no op | 4.5 |
-| ota1_settling | 1e-4 | 3.8e-06 | 1.7e-05 | 3.2e-06 | 9.7e-07 | 3.5e-06 | 1.9e-06 | 4.0e-06 |
-| resonator_gain | 3e-4 to 5e-4 | 4.02e-04 | 4.06e-04 | 3.98e-04 | 4.00e-04 | 3.99e-04 | 3.99e-04 | 4.00e-04 |
+| ota1_settling | 1e-4 | 3.8e-06 | 1.7e-05 | 3.2e-06 | 9.9e-07 | 3.5e-06 | no op | 4.0e-06 |
+| resonator_gain | 3e-4 to 5e-4 | 4.02e-04 | 4.06e-04 | 3.98e-04 | 4.01e-04 | 3.99e-04 | 4.00e-04 | 4.00e-04 |
+| comp_decision, ns | 2 | 1.03 | 1.47 | 0.75 | 1.15 | 1.22 | 1.20 | 1.27 |
+| comp_hold_high, V | 0.97 | 1.072 | 1.068 | 1.312 | 1.070 | 1.072 | 1.068 | 1.071 |
+| comp_never_both_high, V | 0.4 | 0.142 | 0.082 | 0.206 | 0.145 | 0.174 | 0.084 | 0.113 |
+| comp_offset without mismatch, mV | 10 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | loop_equations, cycles | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| chop_phases_apart, share of the supply | 0.5 | 0.129 | 0.053 | 0.115 | 0.105 | 0.131 | 0.048 | 0.080 |
+| chop_phases_apart, share of the supply | 0.5 | 0.136 | 0.069 | 0.115 | 0.124 | 0.131 | 0.052 | 0.083 |
 | wake_bias, us | 10 | 0.87 | 0.87 | 0.87 | 0.87 | 0.87 | 0.87 | 0.87 |
-| wake_cm1, us | 10 | 0.87 | 1.65 | 0.87 | 1.07 | 0.87 | 1.07 | 0.87 |
-| wake_cm2, us | 10 | 0.09 | 4.00 | 0.09 | 0.87 | 0.09 | 0.87 | 0.09 |
-| wake_valid, us | 10 | 6.64 | 6.64 | 6.64 | 6.64 | 6.64 | 6.64 | 6.64 |
-| wake_valid_after_settling, us | 0 or more | 5.77 | 2.64 | 5.77 | 5.57 | 5.77 | 5.57 | 5.77 |
-| chop_phases_apart_wake, share of the supply | 0.5 | 0.122 | 0.064 | 0.145 | 0.107 | 0.123 | 0.060 | 0.080 |
+| wake_cm1, us | 10 | 0.87 | 1.46 | 0.87 | 1.07 | 1.07 | 1.07 | 1.07 |
+| wake_cm2, us | 10 | 0.09 | 3.21 | 0.09 | 0.87 | 0.09 | 0.68 | 0.09 |
+| wake_valid and wake_valid_5us, us | 10 and 5 | 4.69 | 4.69 | 4.69 | 4.69 | 4.69 | 4.69 | 4.69 |
+| wake_valid_after_settling, us | 0 or more | 3.82 | 1.47 | 3.82 | 3.62 | 3.62 | 3.62 | 3.62 |
+| chop_phases_apart_wake, share of the supply | 0.5 | 0.121 | 0.064 | 0.144 | 0.107 | 0.130 | 0.066 | 0.081 |
 
 "no op" marks a run that found no operating point: the stability bench at fs, -20 C, 1.08 V failed
-gmin and source stepping and then the transient operating point, as it did with the unchopped OTA1,
-so its phase margins and OTA1's noise estimate were not measured there. It is not mended and stands
-in `signoff/pending`. Every other row is met at every crossing. At ss_cold the loop deck with
-chgtol = 1e-13 collapsed at 7.1 us (Run time); through `tools/deck.py` it ran again at the defaults
-and read no miss. The switch bench gave at most 4.4 ns of R*C at ss_cold and at most 0.59 ns at
-ff_hot_low (Switches). The case ff_hot_low stays the row ota1_settling_low_supply (`at = {vdd =
-1.08}` at ff_hot) of `signoff/demwake.toml`.
+gmin and source stepping and then the transient operating point, as it did before the power-down
+rails, so its phase margins and OTA1's noise estimate were not measured there. It is not mended and
+stands in `signoff/pending`. The settling bench at the same crossing lost its operating point too
+after the last change to the switch network (1 pF on vssf and the opening-edge gates back on vdd and
+vss); it read 1.9e-6 there the commit before, and it stands in `signoff/pending` unmended. With foot switches under the bias copies the same bench also lost its
+operating point at sf_cold_low, and the feet were removed (`doc/failures/bias-foot-operating-point.md`).
+Every other row is met at every crossing. The case ff_hot_low stays the row
+ota1_settling_low_supply (`at = {vdd = 1.08}` at ff_hot) of `signoff/demwake.toml`.
 
 ### Switches
 
@@ -440,13 +561,18 @@ equations.
 
 ### Run time
 
-In the clean-clone CI run named above, on 8 cores, `make check` took 1,639 s of wall time and 10,128 s
+In the clean-clone CI run named above, on 8 cores, `make check` took 2,872 s of wall time and 14,597 s
 of CPU (user plus system), as `.ci/run` prints them: the Python tests, drawing and extracting OTA1,
-and the whole `signoff run` of both configurations with their six planted faults. The budget is
-12,000 s of CPU, which keeps a 2-core machine within 120 minutes. Runs of one commit have differed by
-up to about 10% on this machine. The chopper had added 29 to 41% to the CPU of a whole-circuit run,
-and chgtol = 1e-13 beside trtol = 25 took that back (the last rows of the table below). The CI run
-before the chopper took 11,295 s.
+and the whole `signoff run` of both configurations with their six planted faults. That is over the
+budget of 12,000 s of CPU, which keeps a 2-core machine within 120 minutes. During that run the
+crossing benches ran beside it on two more processes, and every whole-circuit run took about 1.8
+times its wall time of the run before; convert at ff_hot collapsed once at the relaxed tolerances and
+ran again at trtol = 25 alone. The CI run before it, with nothing beside it, took 13,646 s, because the
+convert, swing, agreement and loop decks at ff_hot all collapsed and ran again at the defaults
+(`doc/failures/held-rails-timestep-collapse.md`). The CI run before the power-down rails took 9,538 s.
+Runs of one commit have differed by up to about 10% on this machine. The power-down rails added the
+wake_restart, wake_stopped and powerdown_negative decks and the powerdown deck at tt and ss_cold,
+about 1,100 s together.
 
 An earlier clean CI run, before the first reliefs below, took 13,179 s of CPU: the resonator
 bench, the model's three seeds and a tenth more time in every whole-circuit run with OTA1's CMFB
@@ -514,8 +640,8 @@ also reads, with no rerun at the defaults; they ran through at all ten corners o
 |---|---|---|
 | ota1 | `cells/ota1.sp` | current-mirror OTA, PMOS input pair with a 25 uA tail, B = 3, NMOS and PMOS output cascodes, chopper at the pair's gates and at both cascodes' sources, SC CMFB with its reference cmref from a sixth of an output branch, holding load, CMFB preset and power-down pulls; drawn in `layout/ota1.py` |
 | ota2 | `cells/ota2.sp` | the same topology with B = 3 at about 19 uA, long devices for flicker noise, no chopper and no holding load |
-| swnet | `cells/swnet.sp` | Cs1, Ci1, Cs2, Ci2, the resonator Cg, Cf0 to Cf2, switches, clock buffers and complements, DAC gating, integrator reset, the chop clock's divide-by-two and its phases, dout buffer |
-| comp | `cells/comp.sp` | PMOS-input StrongARM clocked by p1, outputs reset low, buffered into a NOR SR latch |
+| swnet | `cells/swnet.sp` | Cs1, Ci1, Cs2, Ci2, the resonator Cg, Cf0 to Cf2, switches, clock buffers and complements, DAC gating, integrator reset, the chop clock's divide-by-two and its phases, dout buffer, the power-down state and its held rails vddh and vssf |
+| comp | `cells/comp.sp` | PMOS-input StrongARM clocked by p1, outputs reset low, buffered into a NOR SR latch, all behind a supply header cut in power-down |
 | bias | `cells/bias.sp` | cascoded mirror from iref with a resistor-set cascode bias, decoupled outputs, power-down pulls and iref shunt |
 | demwake | `cells/demwake.sp` | top level with estimated wire loads `cw_<net>` on the nets that no drawn cell carries |
 | demwake_seq | `rtl/demwake_seq.sv` | wake-up sequencer, run in the wake and powerdown benches through d_cosim with Icarus |
@@ -527,13 +653,13 @@ also reads, with no rerun at the defaults; they ran through at all ten corners o
 | demwake | vdda vssa inp inn vrefp vrefn vcm vcmi iref p1 p1d p2 p2d pd rst dout |
 | ota1 | vdd vss inp inn outp outn vcm vbp vbpc vbnc p1 p1b p2 p2b pd cmfb cmctl rst rstb ch1 ch1b ch2 ch2b |
 | ota2 | vdd vss inp inn outp outn vcm vbp vbpc vbnc p1 p1b p2 p2b pd cmfb cmctl rst rstb |
-| swnet | vdd vss inp inn x1p x1n x2p x2n v1p v1n v2p v2n sp sn vrefp vrefn vcm vcmi p1 p1d p2 p2d d db rst rsta rstb ck1 ck1b ck2 ck2b ckc dout ch1 ch1b ch2 ch2b |
-| comp | vdd vss inp inn clk d db |
+| swnet | vdd vss inp inn x1p x1n x2p x2n v1p v1n v2p v2n sp sn vrefp vrefn vcm vcmi p1 p1d p2 p2d d db rst rsta rstb ck1 ck1b ck2 ck2b ckc dout ch1 ch1b ch2 ch2b pd |
+| comp | vdd vss inp inn clk d db pd |
 | bias | vdd vss iref pd vbp1 vbp2 vbpc |
-| demwake_seq | clk rst_n en pd rst valid, with RESET_CYCLES = 16 and VALID_CYCLES = 16 |
+| demwake_seq | clk rst_n en pd rst valid, with RESET_CYCLES = 12 and VALID_CYCLES = 10 |
 
 The macro's en, rst_n and valid pins, and vddd and vssd, belong to the sequencer. Its pd and rst
-outputs drive the analog top level's pins of the same names.
+outputs drive the analog top level's pins of the same names, and must swing to vdda (Power-down).
 
 ## Departures from the architecture
 
@@ -572,16 +698,22 @@ time), each for the reason given.
   integrators' plates too, because in p1 those nodes reach only capacitors and open switches.
 - The resonator bench holds the comparator's clock high, so that its kickback, which follows its
   decision, does not read as g.
+- The sequencer releases rst 12 cycles after pd and raises valid 10 cycles later, not 16 and 16, so
+  that valid rises within 5 us of en. The common modes still settle first at every corner and crossing.
+- In power-down the switch network holds a fixed state with its gates' off devices on cut rails, and
+  the comparator runs behind its own header. The architecture named longer channels and stacked off
+  devices; a longer sg13_lv_nmos leaks more, so the NMOS side is stacked on a short footer.
 
 ## Open items
 
 `signoff/pending` lists the stability bench's lost operating point at fs, -20 C, 1.08 V
-(Crossings), and prints the two stretch rows as missed with their figures. Every row of the
-specification is built and met. The two stretch rows, which gate nothing, are missed: model_sndr_stretch (86 dB) reads 82.0 to 83.2 dB over the corners, against an
-ideal SQNR of 88.3 to 88.4 dB with the resonator, because OTA1's sampled thermal noise now takes the place
-that its flicker noise held before the chopper (`doc/failures/ota1-folded-thermal-noise.md`, three
-sizings of OTA1 recorded). powerdown_current_stretch (0.2 uA) reads 0.40 uA at ff_hot. Only
-OTA1 is drawn; the other blocks are simulated from their schematics.
+(Crossings), and prints model_sndr_stretch as missed with its figures. Every row of the specification
+is built and met, and so is the power-down stretch of 0.2 uA (0.171 uA at ff_hot). The SNDR stretch,
+which gates nothing, is missed: model_sndr_stretch (86 dB) reads 82.0 to 83.2 dB over the corners,
+against an ideal SQNR of 88.3 to 88.4 dB with the resonator, because OTA1's sampled thermal noise now
+takes the place that its flicker noise held before the chopper
+(`doc/failures/ota1-folded-thermal-noise.md`, three sizings of OTA1 recorded). Only OTA1 is drawn; the
+other blocks are simulated from their schematics.
 
 Known weaknesses that no row shows:
 
@@ -589,6 +721,11 @@ Known weaknesses that no row shows:
   of the loop bench at ss_cold while OTA1's common mode was far from vcm
   (`doc/failures/comparator-kickback-ss-cold.md`). It is not mended.
 - OTA2 still presets to vbp2 and is the last common mode to settle at ss_cold.
+- The model's comparator offset (`model/blocks.py`) is the 2.44 mV of the earlier mismatch draws, not
+  the 2.93 mV worst of the draws since the power-down rails. A quantizer offset reaches the band
+  through the noise transfer function, and the model was not rerun with the larger value.
+- pd and rst must swing to vdda. With the sequencer's supply 50 mV below vdda the power-down current
+  at ff_hot rises from 0.171 to 0.232 uA (Power-down).
 - The stability bench still gives the CMFB switched capacitors their DC path from vbp, so its
   operating point sits a few millivolts off in OTA1's output common mode against the circuit's cmref.
 - OTA1's virtual grounds dip to about -0.12 V during the DAC kicks (Headroom).
@@ -612,6 +749,7 @@ so far has a note in `doc/failures/`.
 | `tools/measure.py` | figures of the whole-circuit benches from their waveforms, tested in `tests/` |
 | `tools/netlist.py` | the switch network's capacitor units and the resonator's wiring and sign, read from a netlist, tested in `tests/` |
 | `tools/merge_fingers.py` | merges the parallel fingers of an extracted netlist, tested in `tests/` |
+| `tools/leakage.py` | splits the power-down current by device from a transient of the powerdown bench (`make leakage`), tested in `tests/` |
 | `tools/deck.py` | runs a whole-circuit deck as a command bench at the relaxed time-step tolerance |
 | `tools/seq_bench.py`, `tools/seq_reset.py` | run the sequencer's bench and reset test in Icarus and print their figures |
 | `tools/plots.py` | the datasheet's plots, drawn from the runs' files (outside CI) |

@@ -19,7 +19,7 @@ fs/2 by a divide-by-two on the fall of p2, so its offset and flicker noise leave
 | pin | direction | level |
 |---|---|---|
 | vdda, vssa | supply | 1.08 to 1.32 V, analog |
-| vddd, vssd | supply | the sequencer's digital supply, moved with vdda in every run |
+| vddd, vssd | supply | the sequencer's digital supply, equal to vdda in every run; pd and rst must swing to vdda |
 | inp, inn | input | common mode 0.55 V, full scale 0.8 V differential peak, each driven through 1 kohm |
 | vrefp, vrefn | input | 0.95 V and 0.15 V (Vref = 0.8 V), through 20 ohm in the benches |
 | vcm | input | 0.55 V, the signal and OTA output common mode |
@@ -29,7 +29,7 @@ fs/2 by a divide-by-two on the fall of p2, so its offset and flicker noise leave
 | en | input | enable, asynchronous: en low powers the macro down at once, with or without a clock |
 | rst_n | input | power-on reset of the sequencer |
 | dout | output | bitstream, d read after the fall of p1 |
-| valid | output | high once the loop has run VALID_CYCLES = 16 cycles out of reset |
+| valid | output | high once the loop has run VALID_CYCLES = 10 cycles out of reset, 24 cycles after en |
 
 The analog top level (`cells/demwake.sp`) has the pins vdda vssa inp inn vrefp vrefn vcm vcmi iref p1
 p1d p2 p2d pd rst dout; the sequencer (`rtl/demwake_seq.sv`) drives its pd and rst from en and rst_n.
@@ -48,8 +48,8 @@ p1d p2 p2d pd rst dout; the sequencer (`rtl/demwake_seq.sv`) drives its pd and r
 ## Sources of the figures
 
 Every figure below comes from the `signoff run` of both configurations that `.ci/run` made in a
-clean clone on 2026-12-24 at commit "DR17, DR19 and DR20 built: review rows leave the pending list;
-level sweep on the chopped circuit", unless a row says otherwise. That run ended in SIGNOFF PASS for both configurations. Its
+clean clone on 2026-12-24 at commit "Opening edges, the comparator clock and the chop phases from vdd
+and vss; vssf decoupled; trtol alone as the first fallback", unless a row says otherwise. That run ended in SIGNOFF PASS for both configurations. Its
 sources are:
 
 - **transistors**: the whole circuit or a block in ngspice, with OTA1's extracted netlist
@@ -91,16 +91,16 @@ planted fault `tests/faults/cg_same_side.patch` checks (runs before the chopper)
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| chopper_residual_offset: OTA1's offset left in the first integrator's mean step, at its input, 5 mismatch samples, worst | 0.5 mV | 0.31 | | | transistors |
-| chop_phases_apart: highest min(ch1, ch2) over the loop run, share of the supply | 0.5 | 0.112 | 0.067 | 0.116 | transistors |
-| chop_phases_apart_wake: the same over the wake run | 0.5 | 0.094 | 0.063 | 0.140 | transistors |
-| chop_phases_apart_powerdown: the same over the power-down run | 0.5 | | | 0.145 | transistors |
+| chopper_residual_offset: OTA1's offset left in the first integrator's mean step, at its input, 5 mismatch samples, worst | 0.5 mV | 0.43 | | | transistors |
+| chop_phases_apart: highest min(ch1, ch2) over the loop run, share of the supply | 0.5 | 0.080 | 0.071 | 0.160 | transistors |
+| chop_phases_apart_wake: the same over the wake run | 0.5 | 0.096 | 0.067 | 0.139 | transistors |
+| chop_phases_apart_powerdown: the same over the power-down run | 0.5 | 0.095 | 0.067 | 0.146 | transistors |
 | chop_first_state: chop state at the first counted decision | 2 | 2 | 2 | 2 | transistors |
 | chop_alternation: counted decisions that repeat the state before | 0 | 0 | 0 | 0 | transistors |
 
 The chop clock divides by two on the fall of p2, so OTA1 changes chop state in the gap before p1.
 rsta holds it in state 1 through power-down and reset. Over the five mismatch samples the chopper
-bench fitted OTA1 offsets of 0.84 to 7.4 mV and left 0.14 to 0.31 mV in the mean step.
+bench fitted OTA1 offsets of 0.83 to 7.4 mV and left 0.22 to 0.43 mV in the mean step.
 
 ## Model
 
@@ -112,8 +112,9 @@ The model (`model/demwake.py`) takes, at each corner and in the same run:
 - each OTA's input noise from `.noise` (flicker and white, as a spectrum, folded at fs; OTA1's moved
   by the chop square wave's odd harmonics first), and kT/C of
   Cs1, Cs2 and the summer at the corner's temperature, injected with a fixed seed;
-- the comparator offset, 2.44 mV, the worst of the five mismatch samples of the comp_offset row (CI
-  run of 2026-12-23), applied with both signs, the worse one counting;
+- the comparator offset, 2.44 mV, the worst of the five mismatch samples of the comp_offset row in the
+  CI run of 2026-12-23, applied with both signs, the worse one counting. The run named above drew
+  other samples, whose worst is 2.93 mV; the model's constant was not moved to it;
 - OTA1's settling residual, the ota1_settling limit of 1e-4 of the largest DAC step;
 - Cg's size from the same AC run and its sign from the switches on its plates.
 
@@ -229,7 +230,7 @@ integrator cannot pass. The rms differs by 0.15% at tt.
 | comp_hold_high: lowest d after a +1 mV decision | 0.97 V | 1.190 | 1.071 | 1.312 |
 | comp_hold_low: highest d after a -1 mV decision | 0.1 V | 0.0003 | 0.0007 | 0.0002 |
 | comp_never_both_high: highest min(d, db) | 0.4 V | 0.145 | 0.081 | 0.247 |
-| comp_offset: 5 mismatch samples at tt, worst | 10 mV | 2.44 | | |
+| comp_offset: 5 mismatch samples at tt, worst | 10 mV | 2.93 | | |
 
 The ota1_noise, settling and comparator rows are the project's own, beside the specification's. Each
 comes from the block's own bench in `bench/`, with OTA1's extracted netlist where OTA1 takes part.
@@ -239,24 +240,41 @@ comes from the block's own bench in `bench/`, with OTA1's extracted netlist wher
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | power: all that the supplies, references and iref deliver, 1.2 V, 27 C | 350 uW | 175 | | |
-| powerdown_current: vdda, clocks and iref stopped, 85 C | 2 uA | | | 0.40 |
-| powerdown_current_stretch | 0.2 uA | | | 0.40, missed |
+| powerdown_current: vdda, clocks and iref stopped, 85 C | 2 uA | | | 0.171 |
+| powerdown_current_stretch | 0.2 uA | | | 0.171, met |
+| powerdown_current_negative, _negative_stretch (own rows): the same after -0.5 FS | 2 uA, 0.2 uA | | | 0.171 |
+| powerdown_current_corners (own row): the same at the other corners | 2 uA | 0.0071 | 0.0013 | |
 | wake_bias: from en until the bias current stays within 1% | 10 us | 0.87 | 0.87 | 0.87 |
-| wake_cm1: until OTA1's output common mode stays within 10 mV | 10 us | 0.87 | 1.85 | 0.09 |
-| wake_cm2: the same for OTA2 | 10 us | 0.09 | 3.80 | 0.09 |
-| wake_valid: until valid rises | 10 us | 6.64 | 6.64 | 6.64 |
-| wake_valid_after_settling: valid after the last of the three above (own row) | 0 us or more | 5.77 | 2.84 | 5.77 |
+| wake_cm1: until OTA1's output common mode stays within 10 mV | 10 us | 0.87 | 1.65 | 0.87 |
+| wake_cm2: the same for OTA2 | 10 us | 0.09 | 3.02 | 0.09 |
+| wake_valid, wake_valid_5us (own row): until valid rises | 10 us, 5 us | 4.69 | 4.69 | 4.69 |
+| wake_valid_after_settling: valid after the last of the three above (own row) | 0 us or more | 3.82 | 1.67 | 3.82 |
 
-OTA1's CMFB preset and reference come from a sixth-size copy of its output branch (cmref), so its
-output common mode does not step when rst falls. OTA1 draws about 102 uA at tt (the ota1_dc bench),
-against about 200 uA before the chopper, and power at tt fell from 293 to 175 uW. At the seven
-crossings of `bench/crossings.toml` OTA1's common mode settled within 1.65 us and OTA2's within 4.00
-us, with valid at 6.64 us (wake bench, run once at each, 2026-12-24; README, Crossings).
+### Sleep and wake
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| current asleep, vdda | 0.0071 uA | 0.0013 uA | 0.171 uA | powerdown bench, CI |
+| current with en high and the clocks still stopped | 0.0070 uA | | | wake_stopped bench, CI |
+| time to valid, en just after a rise of p1 | 4.69 us | 4.69 us | 4.69 us | wake bench, CI |
+| energy of one wake-up, vdda from en to valid | 0.67 nJ | 0.53 nJ | 0.83 nJ | wake bench, CI |
+
+valid rises at the 24th rise of p1 after en (RESET_CYCLES = 12, VALID_CYCLES = 10), 4.49 to 4.69 us
+after en at 5.12 MHz, depending on where en falls in the clock cycle. In power-down every switch is
+open, the integrators' reset is closed and dout is low, whatever the clock pins hold. pd and rst must
+swing to vdda: with the sequencer's supply 50 mV below vdda the current asleep at ff_hot was 0.232 uA
+(one run, README, Power-down). At the seven crossings valid rose at 4.69 us with at least 1.47 us
+after the last common mode had settled (ss_passives_bcs), and the wake-up took 0.53 to 0.85 nJ (wake
+bench, run once at each, 2026-12-24; README, Crossings).
+
+en dropped for two cycles in the middle of the reset put the macro back to sleep (pd 1.00 of the
+supply), and valid then rose 4.64 us after en's last rise; with the clocks started 2 us after en, pd
+stayed high until they started and valid rose 4.60 us after the first clock edge. Neither case raised
+valid early (own rows at tt, wake_restart and wake_stopped benches, CI).
 
 Power at tt is the whole of what the bench's supplies, references and reference current deliver
 with the modulator running. The power-down current is vdda's, with the clocks and iref stopped,
-entered from running with the clocks stopped on the edge on which en falls. The power-down stretch
-of 0.2 uA is missed.
+entered from running with the clocks stopped on the edge on which en falls.
 
 ![Wake-up at tt](wake.png)
 

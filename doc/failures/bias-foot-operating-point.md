@@ -3,7 +3,7 @@
 The bias block's NMOS copies are two long devices in series (a 2.5/1 um mirror under a 5/0.5 um
 cascode), and with both gates at vss in power-down each copy leaked 10 to 13 nA at ff_hot, because a
 longer sg13_lv_nmos leaks more. A 2 um minimum-length foot switch under each copy, gated by pdb, took
-each leg to about 1 nA, and the power-down current at ff_hot from 0.146 to 0.114 uA.
+each leg to about 1 nA, and the power-down current at ff_hot from 0.148 to 0.114 uA.
 
 With the feet in place the stability bench found no operating point at sf, -20 C, 1.08 V (gmin
 stepping, source stepping and the transient operating point all failed, trouble at the iref node),

@@ -22,6 +22,8 @@ Fix:
   charge (decision time at ss_cold 1.38 to 1.47 ns against 2 ns).
 - The power-down inverters of the bias block and OTA2 have 0.5 um PMOS.
 
-The powerdown bench then read 0.148 uA at ff_hot (`make leakage`). Foot switches under the bias copies
-took it to 0.114 uA but cost the stability bench its operating point at a crossing, so they were
-removed (`bias-foot-operating-point.md`).
+The powerdown bench then read 0.148 uA at ff_hot. Foot switches under the bias copies took it to
+0.114 uA but cost the stability bench its operating point at a crossing, so they were removed
+(`bias-foot-operating-point.md`). The gates whose edges open switches, the comparator's clock and the
+chop phases later went back to vdd and vss (`held-rails-timestep-collapse.md`), which leaves 0.171 uA
+(`make leakage`).
