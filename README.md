@@ -361,7 +361,8 @@ powerdown deck at ff_hot read 0.232 uA (`signoff sim signoff/demwake.toml powerd
 `make leakage` splits the power-down current at ff_hot by device. It runs the powerdown bench and then
 `tools/leakage.py`, which gives every transistor with a terminal on a cell's supply port a 0 V source
 of its own and runs the same transient again, averaging each source over the last microsecond as the
-bench averages idda. Before the held rails (the circuit of the CI run named above) the 0.40 uA was
+bench averages idda. Before the held rails (the circuit of the commit "Relaxed tolerances in one include; one in-band noise
+helper") the 0.40 uA was
 indeed the off current of minimum-length logic that kept its supply in power-down, as the
 architecture expected, and not the long OTA devices:
 
@@ -561,18 +562,19 @@ equations.
 
 ### Run time
 
-In the clean-clone CI run named above, on 8 cores, `make check` took 2,872 s of wall time and 14,597 s
-of CPU (user plus system), as `.ci/run` prints them: the Python tests, drawing and extracting OTA1,
-and the whole `signoff run` of both configurations with their six planted faults. That is over the
-budget of 12,000 s of CPU, which keeps a 2-core machine within 120 minutes. During that run the
-crossing benches ran beside it on two more processes, and every whole-circuit run took about 1.8
-times its wall time of the run before; convert at ff_hot collapsed once at the relaxed tolerances and
-ran again at trtol = 25 alone. The CI run before it, with nothing beside it, took 13,646 s, because the
-convert, swing, agreement and loop decks at ff_hot all collapsed and ran again at the defaults
-(`doc/failures/held-rails-timestep-collapse.md`). The CI run before the power-down rails took 9,538 s.
-Runs of one commit have differed by up to about 10% on this machine. The power-down rails added the
-wake_restart, wake_stopped and powerdown_negative decks and the powerdown deck at tt and ss_cold,
-about 1,100 s together.
+The last clean-clone CI run, on the commit after the one named above (which changed only the
+records, the pending list and the plots), took 2,265 s of wall time and 13,978 s of CPU (user plus
+system) for `make check` on 8 cores with nothing else of this project running, as `.ci/run` prints
+them: the Python tests, drawing and extracting OTA1, and the whole `signoff run` of both
+configurations with their six planted faults. That is over the budget of 12,000 s of CPU, which keeps
+a 2-core machine within 120 minutes; convert at ff_hot collapsed at the relaxed tolerances and ran again
+at trtol = 25 alone. The CI run named above took 14,597 s, with the crossing benches running
+beside it on two more processes, and the one before it 13,646 s, because the convert, swing,
+agreement and loop decks at ff_hot all collapsed at the relaxed tolerances and ran again at the
+defaults (`doc/failures/held-rails-timestep-collapse.md`). The CI run before the power-down rails took
+9,538 s. Runs of one commit have differed by up to about 10% on this machine. The power-down rails
+added the wake_restart, wake_stopped and powerdown_negative decks and the powerdown deck at tt and
+ss_cold, about 1,100 s together.
 
 An earlier clean CI run, before the first reliefs below, took 13,179 s of CPU: the resonator
 bench, the model's three seeds and a tenth more time in every whole-circuit run with OTA1's CMFB
@@ -706,8 +708,8 @@ time), each for the reason given.
 
 ## Open items
 
-`signoff/pending` lists the stability bench's lost operating point at fs, -20 C, 1.08 V
-(Crossings), and prints model_sndr_stretch as missed with its figures. Every row of the specification
+`signoff/pending` lists the stability and settling benches' lost operating points at fs, -20 C,
+1.08 V (Crossings), and prints model_sndr_stretch as missed with its figures. Every row of the specification
 is built and met, and so is the power-down stretch of 0.2 uA (0.171 uA at ff_hot). The SNDR stretch,
 which gates nothing, is missed: model_sndr_stretch (86 dB) reads 82.0 to 83.2 dB over the corners,
 against an ideal SQNR of 88.3 to 88.4 dB with the resonator, because OTA1's sampled thermal noise now
@@ -721,6 +723,7 @@ Known weaknesses that no row shows:
   of the loop bench at ss_cold while OTA1's common mode was far from vcm
   (`doc/failures/comparator-kickback-ss-cold.md`). It is not mended.
 - OTA2 still presets to vbp2 and is the last common mode to settle at ss_cold.
+- `make check` takes about 14,000 s of CPU, over the 12,000 s budget (Run time).
 - The model's comparator offset (`model/blocks.py`) is the 2.44 mV of the earlier mismatch draws, not
   the 2.93 mV worst of the draws since the power-down rails. A quantizer offset reaches the band
   through the noise transfer function, and the model was not rerun with the larger value.

@@ -329,5 +329,7 @@ signoff reports each fault only as caught, not the figure that the faulted copy 
 - The flow's timing uses one nominal RC corner; no GDS of the sequencer is streamed.
 - The stability bench found no operating point at fs, -20 C, 1.08 V, so the phase margins and OTA1's
   noise estimate are not measured at that crossing (`signoff/pending`).
+- The settling bench found no operating point at the same crossing on the final switch network, so
+  OTA1's settling is not measured there on it (`signoff/pending`).
 - OTA1's chopped noise is an estimate: its spectrum is moved by the chop square wave's harmonics in
   the model and in the row ota1_noise. No run carries the chopper's own switching noise.
