@@ -318,6 +318,11 @@ def share_of_supply(wave, name, start, stop, pick):
     return float(pick(wave[name][inside])) / (2 * midlevel(wave["p1"]))
 
 
+def trapezoid(values, times):
+    """Integral of sampled values over time by the trapezoid rule."""
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
+
+
 def energy(wave, start, stop):
     """Energy drawn from vdda between two times, by the trapezoid rule."""
     time = wave["time"]
@@ -325,7 +330,7 @@ def energy(wave, start, stop):
     if np.count_nonzero(inside) < 2:
         raise MeasureError("too few samples to integrate the supply current")
     power = wave["idda"][inside] * wave["vdda"][inside]
-    return float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(time[inside])))
+    return trapezoid(power, time[inside])
 
 
 def wake_figures(wave):
@@ -377,8 +382,7 @@ def wake_stopped_figures(wave):
         raise MeasureError("too few samples while the clocks are stopped")
     times = time[quiet]
     current = wave["idda"][quiet]
-    charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(times))
-    figures["stopped_current_ua"] = float(charge / (times[-1] - times[0])) * 1e6
+    figures["stopped_current_ua"] = trapezoid(current, times) / (times[-1] - times[0]) * 1e6
     figures["chop_both_high_ratio"] = chop_both_high_ratio(wave)
     return figures
 
