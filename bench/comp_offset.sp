@@ -70,7 +70,10 @@ foreach start 0 1
     alterparam vin=$&vin
     alterparam dstart=$&dstart
     reset
-    tran 20p 120n
+    * The step is held to 100 ps, not to the 20 ps print step. Checked once against 20 ps on the five
+    * mismatch samples at tt: the same offsets within 6 uV, in 16 s a sample against about 105 s in the
+    * last CI run.
+    tran 20p 120n 0 100p
     let decision = v(d)[length(v(d)) - 1]
     if trial eq 0
       if decision lt vhalf

@@ -1,6 +1,8 @@
 Demwake power: modulator running at +0.5 FS, average power from every bench source
 .include cells/demwake.sp
 .include bench/running.inc
+* Relaxed time-step tolerances; checked once against the default ones (README, Run time).
+.include bench/relaxed.inc
 
 vinp inp_s 0 0.75
 vinn inn_s 0 0.35

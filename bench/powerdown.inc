@@ -20,6 +20,10 @@ rinn inn_s inn 1k
 xdut vdda 0 inp inn vrefp vrefn vcm vcmi iref p1 p1d p2 p2d pd rst dout demwake
 cdout dout 0 20f
 
+* Relaxed time-step tolerances, as the wake decks have; checked once against the default ones (README,
+* Run time).
+.include bench/relaxed.inc
+
 * The operating point has pd and rst low from d_cosim, so the CMFB nodes there have no DC path and
 * it failed at tt. 1 Tohm from every node gives them one, at about 1 pA each.
 .options rshunt=1e12

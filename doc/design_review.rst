@@ -146,7 +146,10 @@ built yet, and the case stands in ``signoff/pending``.
        run (README, Run time). The swing bench stays tight, because trtol = 30 moved its sampled
        peak at ss_cold by 2.2%.
      - Now: ``.ci/run`` prints the CPU and wall time of the whole test command, and the README
-       records them.
+       records them. Within one signoff run a deck with the same text, header and netlist runs once
+       (``model/blocks.py``, shared runs): the swing bench and the agreement command share the swing
+       deck at each corner, and the model and agreement commands share the OTA characterisation. The
+       power and powerdown decks run at the relaxed tolerances, checked once against the default ones.
    * - DR13
      - medium
      - Only the switch bench had been run at the crossings that the ranges allow. The bias

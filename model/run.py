@@ -203,8 +203,9 @@ def agreement_bench():
     header = blocks.environment("SIGNOFF_HEADER")
     netlist = blocks.environment("SIGNOFF_NETLIST")
     loop, info = blocks.characterise(folder, header, netlist, blocks.corner_temperature())
-    # The swing deck at the relaxed tolerance of tools/deck.py. The figure compares the model with this
-    # very run, so a trajectory that parts from the tight run's after a flipped bit moves no comparison.
+    # The swing deck at the relaxed tolerance of tools/deck.py; within one signoff run, the swing bench's
+    # own run at this corner (blocks.shared). The figure compares the model with this very run, so a
+    # trajectory that parts from the tight run's after a flipped bit moves no comparison.
     reruns = deck.run(folder, "swing", header, netlist)
     wave = measure.read_waveforms(os.path.join(folder, "swing.txt"), measure.BENCHES["swing"][1])
     figures = agreement_figures(loop, wave, os.path.join(folder, "agreement.txt"))

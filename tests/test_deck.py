@@ -22,6 +22,12 @@ def test_tight_deck_has_no_relaxed_tolerance(tmp_path):
     assert "trtol" not in open(path).read()
 
 
+def test_first_fallback_deck_halves_chgtol(tmp_path):
+    path = deck.write_deck(str(tmp_path), "convert", "/abs/header.spice", "/abs/cells.spice", deck.HALF_CHGTOL)
+    text = open(path).read()
+    assert ".options trtol=25 chgtol=5e-14" in text and "chgtol=1e-13" not in text
+
+
 def test_fallback_deck_has_trtol_alone(tmp_path):
     path = deck.write_deck(str(tmp_path), "convert", "/abs/header.spice", "/abs/cells.spice", deck.TRTOL_ONLY)
     text = open(path).read()
@@ -51,15 +57,20 @@ def test_rerun_only_on_a_collapse(tmp_path, monkeypatch):
     message = "Timestep too small"
     collapsing = {"convert_relaxed.log"}
     assert deck.run(str(tmp_path), "convert", "/h", "/n") == 1
-    assert calls == ["convert_relaxed.log", "convert_trtol.log"]
+    assert calls == ["convert_relaxed.log", "convert_half_chgtol.log"]
 
     calls.clear()
-    collapsing = {"convert_relaxed.log", "convert_trtol.log"}
+    collapsing = {"convert_relaxed.log", "convert_half_chgtol.log"}
     assert deck.run(str(tmp_path), "convert", "/h", "/n") == 2
-    assert calls == ["convert_relaxed.log", "convert_trtol.log", "convert_tight.log"]
+    assert calls == ["convert_relaxed.log", "convert_half_chgtol.log", "convert_trtol.log"]
 
     calls.clear()
-    collapsing = {"convert_relaxed.log", "convert_trtol.log", "convert_tight.log"}
+    collapsing = {"convert_relaxed.log", "convert_half_chgtol.log", "convert_trtol.log"}
+    assert deck.run(str(tmp_path), "convert", "/h", "/n") == 3
+    assert calls == ["convert_relaxed.log", "convert_half_chgtol.log", "convert_trtol.log", "convert_tight.log"]
+
+    calls.clear()
+    collapsing = {"convert_relaxed.log", "convert_half_chgtol.log", "convert_trtol.log", "convert_tight.log"}
     with pytest.raises(deck.blocks.BlockError):
         deck.run(str(tmp_path), "convert", "/h", "/n")
 

@@ -3,11 +3,11 @@
 
 The deck runs at the tolerances of bench/relaxed.inc, trtol = 25 (ngspice's default is 7) and
 chgtol = 1e-13 (default 1e-14). Where the time step collapses ("Timestep too small") it runs again at
-trtol = 25 alone, and where that collapses too, at the defaults; the figure tolerance_reruns counts
-the reruns. chgtol is the charge below which a capacitor's truncation error is judged
-against chgtol instead of its own charge, so it relaxes the step on the clock buffers, the chop clock,
-the comparator and the switches' gates, and leaves it on the integrating capacitors, which hold
-picocoulombs.
+trtol = 25 and chgtol = 5e-14, then at trtol = 25 alone, and where that collapses too, at the
+defaults; the figure tolerance_reruns counts the reruns. chgtol is the charge below which a capacitor's
+truncation error is judged against chgtol instead of its own charge, so it relaxes the step on the
+clock buffers, the chop clock, the comparator and the switches' gates, and leaves it on the integrating
+capacitors, which hold picocoulombs.
 
 Each was checked once against the tighter run at tt:
 - trtol = 25 against 7, on convert with mismatch sample 2, before the chopper and with OTA1 extracted:
@@ -25,7 +25,11 @@ Each was checked once against the tighter run at tt:
   that such a run is made again.
 - With the power-down rails in the switch network, the convert, swing and loop decks collapsed at ff_hot
   at both relaxed settings' first step and reran at the defaults, which took 2,700 s more CPU in one CI
-  run. trtol = 25 alone is the first fallback since then, as it was checked against the defaults above.
+  run. trtol = 25 alone became the first fallback then, as it was checked against the defaults above.
+- Convert at ff_hot then still collapsed at the relaxed tolerances, at 19.231 us, in the fall of p1 where
+  the comparator decides, and ran again at trtol = 25 alone. At trtol = 25 and chgtol = 5e-14 the same deck
+  ran through in 591 s of CPU, with the same figures as the run at trtol = 25 alone (mean error 0, no
+  equation miss), so that setting now comes between the two.
 """
 import argparse
 import os
@@ -45,8 +49,9 @@ def relaxed_options():
 
 
 RELAXED = relaxed_options()
+HALF_CHGTOL = ".options trtol=25 chgtol=5e-14"
 TRTOL_ONLY = ".options trtol=25"
-SETTINGS = (("relaxed", RELAXED), ("trtol", TRTOL_ONLY), ("tight", None))
+SETTINGS = (("relaxed", RELAXED), ("half_chgtol", HALF_CHGTOL), ("trtol", TRTOL_ONLY), ("tight", None))
 COLLAPSE = "Timestep too small"
 DECKS = ("convert", "swing", "loop", "chopper")
 

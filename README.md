@@ -594,6 +594,11 @@ against the tight run:
 | the same, wake (against trtol = 7 alone) | 388 s and 242 s | the same wake figures |
 | the same, settling (against trtol = 7 alone) | | the same residuals |
 | the same, resonator, OTA1 extracted (against trtol = 7 alone) | about 150 s and 60 s of wall time, run side by side | g 4.004e-4 against 3.982e-4 |
+| the same, powerdown, with the power-down rails, ff_hot | 208 s and 136 s | 0.17086 uA against 0.17086 uA; tt 0.0070860 against 0.0070881 uA; entered from -0.5 FS 0.17092 against 0.17093 uA; chop phases' overlap 0.138 against 0.146 of the supply |
+| the same, power, tt | 272 s and 141 s | 174.98 uW against 175.15 uW (supply 166.92 against 167.06, references 8.02 against 8.06) |
+| trtol = 25 and chgtol = 5e-14 as the first fallback, convert at ff_hot, after the relaxed run collapsed at 19.231 us | 591 s | mean error 0 and no equation miss, as at trtol = 25 alone |
+| ota1_dc with its step held to 2 ns instead of its 0.2 ns print step | about 107 s (CI) and 38 s | gain 47.871, 50.364, 47.528 dB against 47.871, 50.363, 47.527 at tt, ss_cold, ff_hot; the same wake-up cycles and current |
+| comp_offset with its step held to 100 ps instead of its 20 ps print step | about 105 s (CI) and 16 s a sample | the five samples' offsets within 6 uV of the tight run's |
 
 The relaxed swing runs are the ones that the agreement command made in the tight run's CI, so they
 are the same deck at the same corner. The swing trajectories part after a decision near the
@@ -604,8 +609,14 @@ is judged against chgtol instead of its own charge, so it relaxes the step on th
 chop clock and the switches' gates and keeps it on the integrating capacitors. The chopper had raised
 the CPU of a loop run by 29 to 41% (`doc/failures/chopper-cpu-rate.md`), and chgtol took that back.
 reltol = 1e-3 was tried on the chopped circuit instead and refused, because swing's sampled OTA1 peak
-rose to 0.53 and 12 decisions broke the quantizer equation. The power and powerdown decks stay at the
-tight tolerances.
+rose to 0.53 and 12 decisions broke the quantizer equation. The power and powerdown decks run at the
+relaxed tolerances since the power-down rails, which had made them the slowest decks still at the
+default ones.
+
+Within one signoff run a deck whose text, header and netlist are the same runs once (`model/blocks.py`,
+shared runs): the swing bench and the agreement command had each run the swing deck at every corner,
+with byte-for-byte the same waveforms, and the model and agreement commands each characterised the
+OTAs. The bench that asks second waits for the first and takes its files, a collapse too.
 
 The planted circuit faults rerun short benches: the Cs2 phase slip the 40-cycle loop bench, and the
 Cf2 unit size and Cg on its own side the coefficients bench, at three corners each.

@@ -203,7 +203,8 @@ are left out of the curve and the figures in the table.
 
 ### Agreement with the transistors
 
-The agreement command runs the swing deck on transistors at the corner, replays the run's sampled
+The agreement command runs the swing deck on transistors at the corner (within one signoff run, the
+swing bench's own run at that corner, taken rather than run twice), replays the run's sampled
 input u[n], bitstream v[n] and x2[n] through the model's first integrator with the corner's fitted
 OTA1 gain, settling and g, and compares the rms of x1 sampled at the fall of p1. It fails on any cycle
 that breaks x1[n+1] = x1[n] + k1*(u - v) - g*x2[n], x2[n+1] = x2[n] + k2*x1[n] or
