@@ -1,3 +1,15 @@
+* CLOCKS
+* Stopped with p1 and p1d high, as the operating point needs, until the deck's time clocks; p1 first falls
+* 90 ns after it.
+vp1 p1_s 0 pulse({vdd} 0 {clocks+90e-9} 0.5n 0.5n 104.8125n 195.3125n)
+rp1 p1_s p1 50
+vp1d p1d_s 0 pulse({vdd} 0 {clocks+92e-9} 0.5n 0.5n 102.8125n 195.3125n)
+rp1d p1d_s p1d 50
+vp2 p2_s 0 pulse(0 {vdd} {clocks+97.66e-9} 0.5n 0.5n 89.5n 195.3125n)
+rp2 p2_s p2 50
+vp2d p2d_s 0 pulse(0 {vdd} {clocks+97.66e-9} 0.5n 0.5n 91.5n 195.3125n)
+rp2d p2d_s p2d 50
+
 * MACRO, MID-SCALE INPUT
 vinp inp_s 0 0.55
 rinp inp_s inp 1k

@@ -4,21 +4,14 @@ Demwake wake: from power-down, en, the clocks and iref start together at 1 us
 
 .include bench/supplies.inc
 
-* ENABLE, CLOCKS AND BIAS CURRENT FROM 1 US
+* ENABLE AND BIAS CURRENT FROM 1 US
 * d_cosim holds pd low for the operating point, so iref flows there too and stops 20 ns after pd has
 * risen. With iref off at the operating point the unbiased circuit did not converge at tt.
 ven en_s 0 pwl(0 0 1u 0 1.0005u {vddd})
 iiref 0 iref pwl(0 10u 20n 10u 20.5n 0 1u 0 1.0005u 10u)
-* The clocks are stopped with p1 and p1d high, as the operating point needs.
-vp1 p1_s 0 pulse({vdd} 0 1.09u 0.5n 0.5n 104.8125n 195.3125n)
-rp1 p1_s p1 50
-vp1d p1d_s 0 pulse({vdd} 0 1.092u 0.5n 0.5n 102.8125n 195.3125n)
-rp1d p1d_s p1d 50
-vp2 p2_s 0 pulse(0 {vdd} 1.09766u 0.5n 0.5n 89.5n 195.3125n)
-rp2 p2_s p2 50
-vp2d p2d_s 0 pulse(0 {vdd} 1.09766u 0.5n 0.5n 91.5n 195.3125n)
-rp2d p2d_s p2d 50
 
+* The clocks start with en (bench/wake.inc).
+.param clocks=1u
 .csparam stop=11u
 .include bench/wake.inc
 .end

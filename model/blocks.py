@@ -28,8 +28,9 @@ SCALE = 10e-6                  # V, input scale of the fit
 
 # COMPARATOR OFFSET
 # Worst sample of the comparator offset row's mismatch run (5 samples at tt, seed 1) in the clean-clone
-# CI run of 2026-12-23, schematic. The model applies it with both signs.
-COMPARATOR_OFFSET = 2.44e-3
+# CI run of 2026-12-24 with the comparator behind its power-down header, schematic; the run with the
+# step held to 100 ps gave the same. The model applies it with both signs.
+COMPARATOR_OFFSET = 2.93e-3
 
 # SETTLING
 # The settling rows hold OTA1's residual at the fall of p2 to 1e-4 of the largest DAC step at every

@@ -14,6 +14,7 @@ wake.png             the wake-up at tt: bias current, both common modes and vali
 import argparse
 import csv
 import os
+import re
 import sys
 
 import matplotlib
@@ -72,13 +73,17 @@ def model_spectrum():
 def sndr_level():
     path = os.path.join(ROOT, "doc", "sweep.csv")
     with open(path) as handle:
-        lines = [line for line in handle if not line.startswith("#")]
+        text = handle.read()
+    found = re.search(r"comparator offset ([0-9.]+) mV", text)
+    if not found:
+        raise SystemExit(f"{path}: no comparator offset in its header")
+    lines = [line for line in text.splitlines() if not line.startswith("#")]
     rows = [row for row in csv.DictReader(lines) if row["sndr_db"] and not row["note"]]
     figure, axes = plt.subplots(figsize=SIZE)
     for sign, style in (("+", "o-"), ("-", "s--")):
         level = [float(row["level_dbfs"]) for row in rows if row["offset"] == sign]
         value = [float(row["sndr_db"]) for row in rows if row["offset"] == sign]
-        axes.plot(level, value, style, markersize=3, linewidth=0.8, label=f"comparator offset {sign}2.44 mV")
+        axes.plot(level, value, style, markersize=3, linewidth=0.8, label=f"comparator offset {sign}{found.group(1)} mV")
     axes.set_xlabel("input level (dBFS)")
     axes.set_ylabel("SNDR in 20 kHz (dB)")
     axes.set_title("Model at tt, 1 kHz tone, levels inside the fitted range (doc/sweep.csv)")

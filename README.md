@@ -140,8 +140,7 @@ Power at tt is 175 uW in all, against 293 uW with the unchopped OTA1, which drew
 The comparator's offset, the input at which the decision flips, is 0 mV at every corner
 without mismatch. With mismatch at tt the five samples read -1.43, +0.14, -2.40, +0.76 and +2.93 mV
 (signs from the same run's comp_offset logs), so the row comp_offset (at most 10 mV) is met with
-2.93 mV. The model still applies 2.44 mV, the worst of the earlier draws, with both signs
-(Open items). The comparator's header and the new devices of
+2.93 mV, which the model applies with both signs. The comparator's header and the new devices of
 the switch network and bias block changed the order in which the mismatch draws fall on the devices,
 so these five samples are other draws than the earlier ones (+2.35, +1.55, -0.13, -2.44, +1.82 mV).
 
@@ -734,10 +733,11 @@ Known weaknesses that no row shows:
   of the loop bench at ss_cold while OTA1's common mode was far from vcm
   (`doc/failures/comparator-kickback-ss-cold.md`). It is not mended.
 - OTA2 still presets to vbp2 and is the last common mode to settle at ss_cold.
-- `make check` takes about 14,000 s of CPU, over the 12,000 s budget (Run time).
-- The model's comparator offset (`model/blocks.py`) is the 2.44 mV of the earlier mismatch draws, not
-  the 2.93 mV worst of the draws since the power-down rails. A quantizer offset reaches the band
-  through the noise transfer function, and the model was not rerun with the larger value.
+- The comparator's supply behind its power-down header droops at each decision: in the first 3 us of
+  the convert deck at ff_hot (schematic, runs outside CI) vddc fell from 1.324 V to 1.239 V with its
+  1 pF, and to 1.268 V with 3 pF tried in its place. The relaxed convert deck at ff_hot collapsed in
+  such a decision and ran again at the first fallback (Run time). No row shows the droop; the
+  decoupling was not enlarged.
 - pd and rst must swing to vdda. With the sequencer's supply 50 mV below vdda the power-down current
   at ff_hot rises from 0.171 to 0.232 uA (Power-down).
 - The stability bench still gives the CMFB switched capacitors their DC path from vbp, so its

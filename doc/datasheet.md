@@ -112,9 +112,9 @@ The model (`model/demwake.py`) takes, at each corner and in the same run:
 - each OTA's input noise from `.noise` (flicker and white, as a spectrum, folded at fs; OTA1's moved
   by the chop square wave's odd harmonics first), and kT/C of
   Cs1, Cs2 and the summer at the corner's temperature, injected with a fixed seed;
-- the comparator offset, 2.44 mV, the worst of the five mismatch samples of the comp_offset row in the
-  CI run of 2026-12-23, applied with both signs, the worse one counting. The run named above drew
-  other samples, whose worst is 2.93 mV; the model's constant was not moved to it;
+- the comparator offset, 2.93 mV, the worst of the five mismatch samples of the comp_offset row in the
+  CI run of 2026-12-24 with the comparator's power-down header, applied with both signs, the worse one
+  counting;
 - OTA1's settling residual, the ota1_settling limit of 1e-4 of the largest DAC step;
 - Cg's size from the same AC run and its sign from the switches on its plates.
 
