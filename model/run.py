@@ -222,12 +222,18 @@ SWEEP_LEVELS = [*range(-100, -10, 5), -12, -10, -8, -6, -5, -4, -3, -2.5, -2, -1
 LINEAR_LEVELS = (-80, -20)     # dBFS, where SNDR rises 1 dB a dB
 
 
+RUNAWAY = "the states ran away"
+NO_TONE = "no tone above the noise"
+
+
 def sweep_point(loop, level):
     """SNDR at one level, with the states' peaks; None where the loop leaves its fitted range."""
     try:
         value, result = sndr(loop, level_dbfs=level)
+    except spectrum.SpectrumError as error:   # the tone is under the noise floor: no figure, no overload
+        return None, math.nan, math.nan, f"{NO_TONE}: {error}"
     except ValueError as error:       # the gain polynomial went negative: the states ran away
-        return None, math.inf, math.inf, str(error)
+        return None, math.inf, math.inf, f"{RUNAWAY}: {error}"
     x1 = float(np.max(np.abs(result["x1"])))
     x2 = float(np.max(np.abs(result["x2"])))
     inside = x1 * loop.vref <= blocks.OTA1_SPAN and x2 * loop.vref <= blocks.OTA2_SPAN
@@ -245,7 +251,7 @@ def sweep_summary(rows):
                         for lv, value, note in rows if lv == level) for level in levels}
     valid = [level for level in levels if math.isfinite(worst[level])]
     beyond = [level for level in levels if not math.isfinite(worst[level]) and level > LINEAR_LEVELS[1]]
-    runaway = [level for level, value, _ in rows if value is None]
+    runaway = [level for level, value, note in rows if value is None and note.startswith(RUNAWAY)]
     linear = [worst[level] - level for level in valid if LINEAR_LEVELS[0] <= level <= LINEAR_LEVELS[1]]
     peak_level = max(valid, key=lambda level: worst[level])
     return {

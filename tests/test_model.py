@@ -310,7 +310,7 @@ def test_print_figures_refuses_nan(capsys):
 def test_sweep_summary_known_answer():
     rows = [(-80, 9.0, ""), (-80, 10.0, ""), (-40, 51.0, ""), (-40, 50.0, ""), (-20, 70.5, ""), (-20, 70.0, ""),
             (-3, 84.0, ""), (-3, 85.0, ""), (-1, 82.0, ""), (-1, 80.0, "states beyond the fitted range"),
-            (0, None, "runaway"), (0, None, "runaway")]
+            (0, None, run.RUNAWAY), (0, None, run.RUNAWAY), (-100, None, run.NO_TONE), (-100, 1.0, "")]
     summary = run.sweep_summary(rows)
     assert summary["dynamic_range_db"] == pytest.approx(90.0)   # worse sign less the level: 89, 90, 90
     assert summary["peak_sndr_db"] == 84.0 and summary["peak_level_dbfs"] == -3.0
@@ -326,4 +326,10 @@ def test_sweep_summary_worse_sign_in_either_order():
 def test_sweep_point_runaway_is_marked():
     loop = replace(fitted_loop(), ota1=demwake.Gain(316.0, 0.0, -1.0))
     value, x1, _, note = run.sweep_point(loop, 3.0)
-    assert value is None and not math.isfinite(x1) and note
+    assert value is None and not math.isfinite(x1) and note.startswith(run.RUNAWAY)
+
+
+def test_sweep_point_tone_under_the_noise_is_no_overload():
+    value, x1, _, note = run.sweep_point(fitted_loop(), -200.0)
+    assert value is None and math.isnan(x1) and note.startswith(run.NO_TONE)
+    assert math.isnan(run.sweep_summary([(-200, value, note), (-40, 50.0, ""), (-3, 80.0, "")])["overload_dbfs"])
