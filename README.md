@@ -210,9 +210,10 @@ run before the chopper); the chopped OTA1 gives up 0.8 to 1.9 dB of that for 118
 stretch of 86 dB is missed by 2.8 to 4.0 dB. Three sizings of OTA1 were tried against it and are
 recorded in that note; none reaches it within the power budget.
 
-`make sweep`, outside CI, gave a dynamic range of 89.5 dB and a peak SNDR of 84.7 dB at -5 dBFS, with
-x2 beyond OTA2's fitted range from -1.5 dBFS; no level up to 0 dBFS made the states run away
-(`doc/sweep.csv`, run on 2026-12-24 on the circuit of that CI run, model at tt, seed 1).
+`make sweep`, outside CI, gave a dynamic range of 89.3 dB and a peak SNDR of 84.7 dB at -3 dBFS, with
+x2 beyond OTA2's fitted range from -1.5 dBFS; no level up to 0 dBFS made the states run away, and at
+-100 dBFS the tone lies under the noise floor (`doc/sweep.csv`, run on 2026-12-24 on the circuit of
+that CI run, model at tt, seed 1, comparator offset 2.93 mV with each sign).
 
 The agreement command replays each corner's transistor run of the swing stimulus through the
 model's first integrator, with the run's own x2 for the resonator's term: the rms of the sampled x1

@@ -184,13 +184,14 @@ sequences themselves, seed 1.
 ### Level sweep
 
 `make sweep` (outside CI) runs the model at tt from -100 dBFS upwards with both signs of the
-comparator offset, seed 1 (`doc/sweep.csv`, run on 2026-12-24 on the circuit of the CI run, model).
+comparator offset (2.93 mV), seed 1 (`doc/sweep.csv`, run on 2026-12-24 on the circuit of the CI run,
+model). At -100 dBFS the tone lies under the noise floor and has no figure.
 Over the worse offset sign:
 
 | figure | value |
 |---|---|
-| dynamic range: median of SNDR minus level over -80 to -20 dBFS | 89.5 dB |
-| peak SNDR, inside the fitted range | 84.7 dB at -5 dBFS |
+| dynamic range: median of SNDR minus level over -80 to -20 dBFS | 89.3 dB |
+| peak SNDR, inside the fitted range | 84.7 dB at -3 dBFS |
 | x2 beyond OTA2's fitted range (0.6 Vref) | from -1.5 dBFS |
 | overload: the states run away | not reached up to 0 dBFS |
 
