@@ -70,8 +70,7 @@ blocks' schematics with estimated wire loads; signoff's tables call such a figur
 because not every block is drawn. Model figures come from `model/demwake.py` with its parameters
 fitted at the same corner in the same run. Unless stated otherwise each figure comes from the
 `signoff run` of both configurations that `.ci/run` made in a clean clone on 2026-12-24 (commit
-"Opening edges, the comparator clock and the chop phases from vdd and vss; vssf decoupled; trtol
-alone as the first fallback"), whose tables a run leaves in `build/signoff/demwake/spec/table.md` and
+"Level sweep rerun with the comparator offset of the current mismatch draws"), whose tables a run leaves in `build/signoff/demwake/spec/table.md` and
 `build/signoff/ota1/spec/table.md`. Both configurations ended in SIGNOFF PASS. The datasheet
 (`doc/datasheet.md`) gives the same figures with the model's parameters and noise budget.
 
@@ -86,8 +85,8 @@ alone as the first fallback"), whose tables a run leaves in `build/signoff/demwa
 | ota2_phase_margin, lower phase | 60 deg | 69.2 | 78.3 | 67.0 | transistors |
 | ota1_cm_phase_margin | 45 deg | 76.1 | 89.1 | 76.9 | transistors |
 | ota2_cm_phase_margin | 45 deg | 81.8 | 91.8 | 82.4 | transistors |
-| model_sndr: -6 dBFS, 1 kHz, worst of 3 seeds and both offset signs | 78 dB | 83.2 | 83.1 | 82.0 | model |
-| model_sndr_stretch (gates nothing) | 86 dB | 83.2 | 83.1 | 82.0 | model, missed |
+| model_sndr: -6 dBFS, 1 kHz, worst of 3 seeds and both offset signs | 78 dB | 82.6 | 83.4 | 82.4 | model |
+| model_sndr_stretch (gates nothing) | 86 dB | 82.6 | 83.4 | 82.4 | model, missed |
 | model_agreement: rms of sampled x1 | 10% | 0.12 | 0.16 | 0.0031 | model against transistors |
 | model_known_answer | 3 dB | 0.009 | | | model, ideal |
 | model_ideal_sqnr (own row): ideal OTAs, the netlist's coefficients | 86.5 dB | 88.3 | 88.4 | 88.3 | model |
@@ -114,8 +113,8 @@ alone as the first fallback"), whose tables a run leaves in `build/signoff/demwa
 | comp_decision (own row) | 2 ns | 0.96 | 1.47 | 0.75 | transistors |
 | comp_offset (own row), 5 samples at tt, worst | 10 mV | 2.93 | | | transistors |
 | chopper_residual_offset (own row), 5 samples at tt, worst | 0.5 mV | 0.43 | | | transistors |
-| chop_phases_apart, _wake (own rows): highest min(ch1, ch2) over the supply | 0.5 | 0.080, 0.096 | 0.071, 0.067 | 0.160, 0.139 | transistors |
-| chop_phases_apart_powerdown (own row) | 0.5 | 0.095 | 0.067 | 0.146 | transistors |
+| chop_phases_apart, _wake (own rows): highest min(ch1, ch2) over the supply | 0.5 | 0.080, 0.095 | 0.071, 0.066 | 0.160, 0.139 | transistors |
+| chop_phases_apart_powerdown (own row) | 0.5 | 0.096 | 0.065 | 0.138 | transistors |
 | chop_first_state, chop_alternation (own rows) | 2, 0 | 2, 0 | 2, 0 | 2, 0 | transistors |
 | convert_, swing_ and loop_equations (own rows) | 0 cycles | 0 | 0 | 0 | transistors |
 
@@ -138,7 +137,7 @@ OTA1 mean, which moves by several mV over the five samples and shows that mismat
 
 Power at tt is 175 uW in all, against 293 uW with the unchopped OTA1, which drew about 200 uA.
 The comparator's offset, the input at which the decision flips, is 0 mV at every corner
-without mismatch. With mismatch at tt the five samples read -1.43, +0.14, -2.40, +0.76 and +2.93 mV
+without mismatch. With mismatch at tt the five samples read -1.43, +0.14, -2.40, +0.75 and +2.93 mV
 (signs from the same run's comp_offset logs), so the row comp_offset (at most 10 mV) is met with
 2.93 mV, which the model applies with both signs. The comparator's header and the new devices of
 the switch network and bias block changed the order in which the mismatch draws fall on the devices,
@@ -184,17 +183,17 @@ is an estimate from `.noise` and kT/C. The figures at tt, ss_cold and ff_hot, fr
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_db, worst of 3 seeds and both offset signs | 83.24 | 83.10 | 81.98 |
-| worst of both signs, seeds 1, 2 and 3 | 83.24, 83.78, 83.56 | 83.50, 83.70, 83.10 | 81.98, 83.15, 82.54 |
+| sndr_db, worst of 3 seeds and both offset signs | 82.59 | 83.35 | 82.35 |
+| worst of both signs, seeds 1, 2 and 3 | 82.59, 84.21, 83.32 | 83.40, 84.18, 83.35 | 82.50, 83.58, 82.35 |
 | sqnr_db: ideal OTAs, no noise, no offset | 88.25 | 88.43 | 88.26 |
 | quantization in band at the input, uV | 11.0 | 10.7 | 11.0 |
-| kT/C, uV | 8.0 | 6.7 | 8.9 |
-| OTA1's noise, uV | 13.9 | 13.9 | 16.5 |
-| OTA2's noise, uV | 3.4 | 4.1 | 5.8 |
-| OTA1's settling residual, uV | 3.2 | 5.9 | 5.1 |
-| the OTAs' finite gain, uV | 0.9 | 4.3 | 7.2 |
-| comparator offset, uV | 1.0 | 6.2 | 5.5 |
-| all, from the worse sign's SNDR, uV | 18.7 | 18.7 | 21.1 |
+| kT/C, uV | 7.4 | 6.2 | 7.0 |
+| OTA1's noise, uV | 14.9 | 13.3 | 15.6 |
+| OTA2's noise, uV | 6.5 | 4.5 | 3.6 |
+| OTA1's settling residual, uV | 4.7 | 2.8 | -1.9 |
+| the OTAs' finite gain, uV | 6.7 | -3.1 | -3.5 |
+| comparator offset (2.93 mV), uV | 4.1 | 4.5 | 3.2 |
+| all, from the worse sign's SNDR, uV | 19.3 | 18.3 | 20.6 |
 | OTA1's own noise in band, unchopped and chopped, uV | 37.2, 2.8 | 34.4, 2.6 | 40.1, 3.1 |
 | OTA1's noise with the folded images, uV | 14.3 | 13.7 | 16.1 |
 | OTA1 A0 fitted, dB | 47.88 | 49.86 | 47.56 |
@@ -206,8 +205,9 @@ seeds each is known to about 1 dB. The chopper took OTA1's own in-band noise fro
 OTA1's thermal noise, which the fall of p2 samples with a noise bandwidth near 60 MHz, folds about 24
 images into the band, and these are now the largest term (`doc/failures/ota1-folded-thermal-noise.md`).
 With the unchopped 200 uA OTA1 the model read 84.0, 84.6 and 83.9 dB at the three corners (the CI
-run before the chopper); the chopped OTA1 gives up 0.8 to 1.9 dB of that for 118 uW less power. The
-stretch of 86 dB is missed by 2.8 to 4.0 dB. Three sizings of OTA1 were tried against it and are
+run before the chopper, comparator offset 2.44 mV); the chopped OTA1, with the 2.93 mV comparator
+offset of the current mismatch draws, gives up 1.2 to 1.5 dB of that for 118 uW less power. The
+stretch of 86 dB is missed by 2.6 to 3.6 dB. Three sizings of OTA1 were tried against it and are
 recorded in that note; none reaches it within the power budget.
 
 `make sweep`, outside CI, gave a dynamic range of 89.3 dB and a peak SNDR of 84.7 dB at -3 dBFS, with
@@ -217,7 +217,7 @@ that CI run, model at tt, seed 1, comparator offset 2.93 mV with each sign).
 
 The agreement command replays each corner's transistor run of the swing stimulus through the
 model's first integrator, with the run's own x2 for the resonator's term: the rms of the sampled x1
-differs by 0.15% at tt, 0.14% at ss_cold and 0.033% at ff_hot, and no counted cycle breaks the
+differs by 0.12% at tt, 0.16% at ss_cold and 0.0031% at ff_hot, and no counted cycle breaks the
 loop equations. Its known answer, with ideal OTAs, no noise and the resonator, reads the in-band
 quantization noise 11.17 uV against 11.18 uV predicted by the linearized loop, whose NTF carries the
 zeros, with the measured quantizer gain of 0.628, 0.009 dB apart. The tone's own bins are left out of
@@ -562,19 +562,25 @@ equations.
 
 ### Run time
 
-The last clean-clone CI run, on the commit after the one named above (which changed only the
-records, the pending list and the plots), took 2,265 s of wall time and 13,978 s of CPU (user plus
-system) for `make check` on 8 cores with nothing else of this project running, as `.ci/run` prints
-them: the Python tests, drawing and extracting OTA1, and the whole `signoff run` of both
-configurations with their six planted faults. That is over the budget of 12,000 s of CPU, which keeps
-a 2-core machine within 120 minutes; convert at ff_hot collapsed at the relaxed tolerances and ran again
-at trtol = 25 alone. The CI run named above took 14,597 s, with the crossing benches running
-beside it on two more processes, and the one before it 13,646 s, because the convert, swing,
-agreement and loop decks at ff_hot all collapsed at the relaxed tolerances and ran again at the
-defaults (`doc/failures/held-rails-timestep-collapse.md`). The CI run before the power-down rails took
-9,538 s. Runs of one commit have differed by up to about 10% on this machine. The power-down rails
-added the wake_restart, wake_stopped and powerdown_negative decks and the powerdown deck at tt and
-ss_cold, about 1,100 s together.
+The last clean-clone CI run, the one named above, took 1,580 s of wall time and 9,231 s of CPU (user
+plus system) for `make check` on 8 cores with nothing else of this project running, as `.ci/run`
+prints them: the Python tests, drawing and extracting OTA1, and the whole `signoff run` of both
+configurations with their six planted faults. That is within the budget of 12,000 s of CPU, which
+keeps a 2-core machine within 120 minutes. Convert at ff_hot collapsed at the relaxed tolerances in
+that run too and ran through at the first fallback, trtol = 25 with chgtol = 5e-14. Runs of one commit
+have differed by up to about 10% on this machine.
+
+The CI runs on the power-down rails before the reliefs of the table's last rows took 13,646 to
+14,597 s (13,978 s with nothing else running), against 9,538 s before the rails. The rails added the
+wake_restart, wake_stopped and powerdown_negative decks and the powerdown deck at tt and ss_cold, about
+1,100 s together; the convert deck at tt took 458 s alone against 406 s before them (over its first
+10 us, 4% more Newton iterations, each 11% dearer to load with 19 more transistors); and the relaxed decks at ff_hot collapsed and
+ran again (`doc/failures/held-rails-timestep-collapse.md`). What took it back to 9,231 s: the swing deck
+and the OTA characterisation each run once per corner for the benches that need them (below), the
+power and powerdown decks at the relaxed tolerances, ota1_dc's and comp_offset's steps held to what
+they need, and the first fallback at half chgtol, each checked in the table below; with fewer runs
+side by side each run also lost less to contention. One run before and after is too few to split the
+4,747 s among them.
 
 An earlier clean CI run, before the first reliefs below, took 13,179 s of CPU: the resonator
 bench, the model's three seeds and a tenth more time in every whole-circuit run with OTA1's CMFB
@@ -722,7 +728,7 @@ time), each for the reason given.
 `signoff/pending` lists the stability and settling benches' lost operating points at fs, -20 C,
 1.08 V (Crossings), and prints model_sndr_stretch as missed with its figures. Every row of the specification
 is built and met, and so is the power-down stretch of 0.2 uA (0.171 uA at ff_hot). The SNDR stretch,
-which gates nothing, is missed: model_sndr_stretch (86 dB) reads 82.0 to 83.2 dB over the corners,
+which gates nothing, is missed: model_sndr_stretch (86 dB) reads 82.4 to 83.4 dB over the corners,
 against an ideal SQNR of 88.3 to 88.4 dB with the resonator, because OTA1's sampled thermal noise now
 takes the place that its flicker noise held before the chopper
 (`doc/failures/ota1-folded-thermal-noise.md`, three sizings of OTA1 recorded). Only OTA1 is drawn; the

@@ -48,8 +48,8 @@ p1d p2 p2d pd rst dout; the sequencer (`rtl/demwake_seq.sv`) drives its pd and r
 ## Sources of the figures
 
 Every figure below comes from the `signoff run` of both configurations that `.ci/run` made in a
-clean clone on 2026-12-24 at commit "Opening edges, the comparator clock and the chop phases from vdd
-and vss; vssf decoupled; trtol alone as the first fallback", unless a row says otherwise. That run ended in SIGNOFF PASS for both configurations. Its
+clean clone on 2026-12-24 at commit "Level sweep rerun with the comparator offset of the current
+mismatch draws", unless a row says otherwise. That run ended in SIGNOFF PASS for both configurations. Its
 sources are:
 
 - **transistors**: the whole circuit or a block in ngspice, with OTA1's extracted netlist
@@ -93,8 +93,8 @@ planted fault `tests/faults/cg_same_side.patch` checks (runs before the chopper)
 |---|---|---|---|---|---|
 | chopper_residual_offset: OTA1's offset left in the first integrator's mean step, at its input, 5 mismatch samples, worst | 0.5 mV | 0.43 | | | transistors |
 | chop_phases_apart: highest min(ch1, ch2) over the loop run, share of the supply | 0.5 | 0.080 | 0.071 | 0.160 | transistors |
-| chop_phases_apart_wake: the same over the wake run | 0.5 | 0.096 | 0.067 | 0.139 | transistors |
-| chop_phases_apart_powerdown: the same over the power-down run | 0.5 | 0.095 | 0.067 | 0.146 | transistors |
+| chop_phases_apart_wake: the same over the wake run | 0.5 | 0.095 | 0.066 | 0.139 | transistors |
+| chop_phases_apart_powerdown: the same over the power-down run | 0.5 | 0.096 | 0.065 | 0.138 | transistors |
 | chop_first_state: chop state at the first counted decision | 2 | 2 | 2 | 2 | transistors |
 | chop_alternation: counted decisions that repeat the state before | 0 | 0 | 0 | 0 | transistors |
 
@@ -120,12 +120,12 @@ The model (`model/demwake.py`) takes, at each corner and in the same run:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| model_sndr: -6 dBFS, 1 kHz, 2^17 samples, 20 kHz, worst of seeds 1 to 3 and both offset signs | 78 dB | 83.2 dB | 83.1 dB | 82.0 dB |
+| model_sndr: -6 dBFS, 1 kHz, 2^17 samples, 20 kHz, worst of seeds 1 to 3 and both offset signs | 78 dB | 82.6 dB | 83.4 dB | 82.4 dB |
 | model_sndr_stretch | 86 dB | missed | missed | missed |
-| model_agreement: rms of sampled x1, model replaying the transistor run | 10% | 0.15% | 0.14% | 0.033% |
+| model_agreement: rms of sampled x1, model replaying the transistor run | 10% | 0.12% | 0.16% | 0.0031% |
 | model_known_answer: in-band quantization noise against the linearized prediction | 3 dB | 0.009 dB | | |
 
-The stretch of 86 dB is missed by 2.8 to 4.0 dB. The ideal loop with the resonator reads 88.3 to
+The stretch of 86 dB is missed by 2.6 to 3.6 dB. The ideal loop with the resonator reads 88.3 to
 88.4 dB, so the circuit's noise takes the rest, most of it OTA1's thermal noise sampled at the fall of
 p2 and folded into the band (README, Model).
 
@@ -161,18 +161,18 @@ quantization is the bare loop's. It is an estimate from `.noise` and kT/C. The s
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_db, worst of 3 seeds and both offset signs, dB | 83.24 | 83.10 | 81.98 |
-| worst of both signs, seeds 1, 2 and 3, dB | 83.24, 83.78, 83.56 | 83.50, 83.70, 83.10 | 81.98, 83.15, 82.54 |
-| best reading of the six, dB | 84.00 | 84.17 | 83.33 |
+| sndr_db, worst of 3 seeds and both offset signs, dB | 82.59 | 83.35 | 82.35 |
+| worst of both signs, seeds 1, 2 and 3, dB | 82.59, 84.21, 83.32 | 83.40, 84.18, 83.35 | 82.50, 83.58, 82.35 |
+| best reading of the six, dB | 84.24 | 84.30 | 83.80 |
 | sqnr_db: ideal OTAs, no noise, no offset, dB | 88.25 | 88.43 | 88.26 |
 | quantization, uV | 11.0 | 10.7 | 11.0 |
-| kT/C, uV | 8.0 | 6.7 | 8.9 |
-| OTA1's noise, uV | 13.9 | 13.9 | 16.5 |
-| OTA2's noise, uV | 3.4 | 4.1 | 5.8 |
-| OTA1's settling residual, uV | 3.2 | 5.9 | 5.1 |
-| the OTAs' finite gain, uV | 0.9 | 4.3 | 7.2 |
-| comparator offset, uV | 1.0 | 6.2 | 5.5 |
-| all, from the worse sign's SNDR, uV | 18.7 | 18.7 | 21.1 |
+| kT/C, uV | 7.4 | 6.2 | 7.0 |
+| OTA1's noise, uV | 14.9 | 13.3 | 15.6 |
+| OTA2's noise, uV | 6.5 | 4.5 | 3.6 |
+| OTA1's settling residual, uV | 4.7 | 2.8 | -1.9 |
+| the OTAs' finite gain, uV | 6.7 | -3.1 | -3.5 |
+| comparator offset (2.93 mV), uV | 4.1 | 4.5 | 3.2 |
+| all, from the worse sign's SNDR, uV | 19.3 | 18.3 | 20.6 |
 | kT/C of Cs1 alone as injected, uV | 5.81 | 5.09 | 6.69 |
 | OTA1's noise as injected, uV | 14.33 | 13.75 | 16.10 |
 
@@ -210,7 +210,7 @@ input u[n], bitstream v[n] and x2[n] through the model's first integrator with t
 OTA1 gain, settling and g, and compares the rms of x1 sampled at the fall of p1. It fails on any cycle
 that breaks x1[n+1] = x1[n] + k1*(u - v) - g*x2[n], x2[n+1] = x2[n] + k2*x1[n] or
 v[n] = sign(u + c1*x1 + c2*x2) outside the band of the loop-equation rows, so a dead second
-integrator cannot pass. The rms differs by 0.15% at tt.
+integrator cannot pass. The rms differs by 0.12% at tt.
 
 ![OTA1 sampled output, transistors and model, at tt](ota1-sampled.png)
 
