@@ -5,7 +5,7 @@ On the power-down rails the relaxed convert deck (trtol = 25, chgtol = 1e-13) at
 decides; other runs of the same deck with other options or circuit changes collapsed at other falls of
 p1 (2.63, 6.14, 10.64, 17.47 and 45.60 us). ngspice names the first unsolved node, and vrefp is the
 first node that no source fixes, so the node names no device. The run then started again at trtol = 25
-alone, which cost about 880 s on top of the 190 s lost.
+alone, about 880 s of wall time in a CI run after the 190 s lost.
 
 Found, in runs outside CI of the same deck to 20 to 22 us: the collapse at 19.231 us stayed with
 method = gear (already set for every deck), with rshunt = 1 Tohm (it moved to 17.47 us) and with
