@@ -162,9 +162,10 @@ def sampled_transfer(time, vin, vout):
 SHARED = ".shared"
 
 
-def deck_digest(deck):
-    """Digest of a deck with each .include read in, less comment lines (a netlist names its bench there)."""
-    digest = hashlib.sha256()
+def deck_digest(deck, log_name=""):
+    """Digest of a deck with each .include read in, less comment lines (a netlist names its bench there),
+    and of the log's name, which the files taken from the store keep."""
+    digest = hashlib.sha256(log_name.encode())
     folder = os.path.dirname(os.path.abspath(deck))
     with open(deck) as handle:
         for line in handle:
@@ -223,12 +224,16 @@ def shared(folder, digest, make):
 
 
 def run_ngspice(folder, deck, log_name):
-    """ngspice on a deck in folder, or the files of the same deck's run for another bench (shared())."""
+    """ngspice on a deck in folder, or the files of the same deck's run for another bench (shared());
+    returns the log."""
     spiceinit(folder)
-    return shared(folder, deck_digest(deck), lambda: run_ngspice_here(folder, deck, log_name))
+    shared(folder, deck_digest(deck, log_name), lambda: run_ngspice_here(folder, deck, log_name))
+    with open(os.path.join(folder, log_name)) as handle:
+        return handle.read()
 
 
 def run_ngspice_here(folder, deck, log_name):
+    """ngspice on a deck in folder; raises BlockError on a failure that its exit code or log shows."""
     log = os.path.join(folder, log_name)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, stdout=handle,
@@ -240,7 +245,6 @@ def run_ngspice_here(folder, deck, log_name):
     for pattern in ("Error", "error:", "Timestep too small", "simulation(s) aborted", "doAnalyses"):
         if pattern in text:
             raise BlockError(f"ngspice reported '{pattern}', see {log}")
-    return text
 
 
 def read_columns(path, names):

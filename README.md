@@ -70,8 +70,8 @@ blocks' schematics with estimated wire loads; signoff's tables call such a figur
 because not every block is drawn. Model figures come from `model/demwake.py` with its parameters
 fitted at the same corner in the same run. Unless stated otherwise each figure comes from the
 `signoff run` of both configurations that `.ci/run` made in a clean clone on 2026-12-24 (commit
-"Level sweep rerun with the comparator offset of the current mismatch draws"), whose tables a run leaves in `build/signoff/demwake/spec/table.md` and
-`build/signoff/ota1/spec/table.md`. Both configurations ended in SIGNOFF PASS. The datasheet
+"Level sweep rerun with the comparator offset of the current mismatch draws"), whose tables a run
+leaves in `build/signoff/demwake/spec/table.md` and `build/signoff/ota1/spec/table.md`. Both configurations ended in SIGNOFF PASS. The datasheet
 (`doc/datasheet.md`) gives the same figures with the model's parameters and noise budget.
 
 | row | limit | tt | ss_cold | ff_hot | source |
@@ -361,9 +361,8 @@ powerdown deck at ff_hot read 0.232 uA (`signoff sim signoff/demwake.toml powerd
 `make leakage` splits the power-down current at ff_hot by device. It runs the powerdown bench and then
 `tools/leakage.py`, which gives every transistor with a terminal on a cell's supply port a 0 V source
 of its own and runs the same transient again, averaging each source over the last microsecond as the
-bench averages idda. Before the held rails (the circuit of the commit "Relaxed tolerances in one include; one in-band noise
-helper") the 0.40 uA was
-indeed the off current of minimum-length logic that kept its supply in power-down, as the
+bench averages idda. Before the held rails (the circuit of the commit "Relaxed tolerances in one
+include; one in-band noise helper") the 0.40 uA was indeed the off current of minimum-length logic that kept its supply in power-down, as the
 architecture expected, and not the long OTA devices:
 
 | group, before | devices | nA at ff_hot | share |
@@ -493,8 +492,8 @@ passives (sf_cold_low, sf_hot_low, fs_cold_low, fs_hot_low). On 2026-12-24 the s
 wake and loop benches were run once at each of these seven on the circuit of the CI run above, each
 through `signoff sim bench/crossings.toml BENCH --corner NAME --samples 0`. The ota1_dc and stability
 benches (bias block and OTAs only) and the comparator and comparator offset benches (comparator with
-its header) were run on the commit before it, whose bias block, OTAs and comparator are the same. The powerdown bench was run at ff_passives_wcs (0.172 uA, against
-0.171 uA at ff_hot). The switch bench, whose switches did not change, was not run again.
+its header) were run on the commit before it, whose bias block, OTAs and comparator are the same. The
+powerdown bench was run at ff_passives_wcs (0.172 uA, against 0.171 uA at ff_hot). The switch bench, whose switches did not change, was not run again.
 
 | row | limit | ff_hot_low | ss_passives_bcs | ff_passives_wcs | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low |
 |---|---|---|---|---|---|---|---|---|
@@ -524,8 +523,9 @@ gmin and source stepping and then the transient operating point, as it did befor
 rails, so its phase margins and OTA1's noise estimate were not measured there. It is not mended and
 stands in `signoff/pending`. The settling bench at the same crossing lost its operating point too
 after the last change to the switch network (1 pF on vssf and the opening-edge gates back on vdd and
-vss); it read 1.9e-6 there the commit before, and it stands in `signoff/pending` unmended. With foot switches under the bias copies the same bench also lost its
-operating point at sf_cold_low, and the feet were removed (`doc/failures/bias-foot-operating-point.md`).
+vss); it read 1.9e-6 there the commit before, and it stands in `signoff/pending` unmended. With foot
+switches under the bias copies the stability bench also lost its operating point at sf_cold_low, and
+the feet were removed (`doc/failures/bias-foot-operating-point.md`).
 Every other row is met at every crossing. The case ff_hot_low stays the row
 ota1_settling_low_supply (`at = {vdd = 1.08}` at ff_hot) of `signoff/demwake.toml`.
 
@@ -574,8 +574,9 @@ The CI runs on the power-down rails before the reliefs of the table's last rows 
 14,597 s (13,978 s with nothing else running), against 9,538 s before the rails. The rails added the
 wake_restart, wake_stopped and powerdown_negative decks and the powerdown deck at tt and ss_cold, about
 1,100 s together; the convert deck at tt took 458 s alone against 406 s before them (over its first
-10 us, 4% more Newton iterations, each 11% dearer to load with 19 more transistors); and the relaxed decks at ff_hot collapsed and
-ran again (`doc/failures/held-rails-timestep-collapse.md`). What took it back to 9,231 s: the swing deck
+10 us, 4% more Newton iterations, each 11% dearer to load with 19 more transistors); and the relaxed
+decks at ff_hot collapsed and ran again (`doc/failures/held-rails-timestep-collapse.md`). What took
+it back to 9,231 s: the swing deck
 and the OTA characterisation each run once per corner for the benches that need them (below), the
 power and powerdown decks at the relaxed tolerances, ota1_dc's and comp_offset's steps held to what
 they need, and the first fallback at half chgtol, each checked in the table below; with fewer runs
@@ -743,8 +744,9 @@ Known weaknesses that no row shows:
 - The comparator's supply behind its power-down header droops at each decision: in the first 3 us of
   the convert deck at ff_hot (schematic, runs outside CI) vddc fell from 1.324 V to 1.239 V with its
   1 pF, and to 1.268 V with 3 pF tried in its place. The relaxed convert deck at ff_hot collapsed in
-  such a decision and ran again at the first fallback (Run time). No row shows the droop; the
-  decoupling was not enlarged.
+  such a decision and ran again at the first fallback
+  (`doc/failures/convert-ff-hot-decision-collapse.md`). No row shows the droop; the decoupling was
+  not enlarged.
 - pd and rst must swing to vdda. With the sequencer's supply 50 mV below vdda the power-down current
   at ff_hot rises from 0.171 to 0.232 uA (Power-down).
 - The stability bench still gives the CMFB switched capacitors their DC path from vbp, so its
@@ -764,7 +766,7 @@ so far has a note in `doc/failures/`.
 | `bench/` | plain ngspice decks, and the `.inc` fragments (supplies, running clocks, sequencer, relaxed tolerances) that several decks share |
 | `rtl/` | the sequencer and its make fragment |
 | `bench/seq/` | the sequencer's self-checking SystemVerilog bench and its reset test |
-| `model/` | the cycle model (`demwake.py`), its block simulations and fits (`blocks.py`, `gain.sp`, `noise.sp`), the FFT and SNDR code (`spectrum.py`) and the model's benches (`run.py`) |
+| `model/` | the cycle model (`demwake.py`), its block simulations and fits (`blocks.py`, `gain.sp`, `noise.sp`; `blocks.py` also runs ngspice for the model's commands and `tools/deck.py`, and shares a run between benches of one signoff run), the FFT and SNDR code (`spectrum.py`) and the model's benches (`run.py`) |
 | `flow/` | the stock OpenROAD flow's configuration for the sequencer, its constraints, and `run.py`, which runs it and times both corners |
 | `layout/` | the OTA1 layout script, its plot script, and the configuration through which `make extracted` runs Magic |
 | `tools/measure.py` | figures of the whole-circuit benches from their waveforms, tested in `tests/` |

@@ -18,4 +18,5 @@ Fix:
   closing edges use the held rails, as the switch network's comments say.
 - vssf has 1 pF of MIM to vss, as vddh has 1.9 pF.
 - `tools/deck.py` runs a collapsed deck again at trtol = 25 alone, which was checked against the
-  defaults on convert, and only then at the defaults.
+  defaults on convert, and only then at the defaults. A fallback at trtol = 25 and chgtol = 5e-14
+  later came first (`convert-ff-hot-decision-collapse.md`).
