@@ -562,13 +562,15 @@ equations.
 
 ### Run time
 
-The last clean-clone CI run, the one named above, took 1,580 s of wall time and 9,231 s of CPU (user
-plus system) for `make check` on 8 cores with nothing else of this project running, as `.ci/run`
-prints them: the Python tests, drawing and extracting OTA1, and the whole `signoff run` of both
-configurations with their six planted faults. That is within the budget of 12,000 s of CPU, which
-keeps a 2-core machine within 120 minutes. Convert at ff_hot collapsed at the relaxed tolerances in
-that run too and ran through at the first fallback, trtol = 25 with chgtol = 5e-14. Runs of one commit
-have differed by up to about 10% on this machine.
+The last clean-clone CI run, on the commit after the one named above (shared runs keep the log once;
+records), took 1,885 s of wall time and 10,727 s of CPU (user plus system) for `make check` on 8 cores
+with nothing else of this project running, as `.ci/run` prints them: the Python tests, drawing and
+extracting OTA1, and the whole `signoff run` of both configurations with their six planted faults.
+Every figure of both configurations was the same as in the run named above, which took 1,580 s and
+9,231 s. Both are within the budget of 12,000 s of CPU, which keeps a 2-core machine within 120
+minutes. Convert at ff_hot collapsed at the relaxed tolerances in both runs and ran through at the
+first fallback, trtol = 25 with chgtol = 5e-14. Runs of one circuit have differed by up to about 16%
+on this machine.
 
 The CI runs on the power-down rails before the reliefs of the table's last rows took 13,646 to
 14,597 s (13,978 s with nothing else running), against 9,538 s before the rails. The rails added the
@@ -576,12 +578,12 @@ wake_restart, wake_stopped and powerdown_negative decks and the powerdown deck a
 1,100 s together; the convert deck at tt took 458 s alone against 406 s before them (over its first
 10 us, 4% more Newton iterations, each 11% dearer to load with 19 more transistors); and the relaxed
 decks at ff_hot collapsed and ran again (`doc/failures/held-rails-timestep-collapse.md`). What took
-it back to 9,231 s: the swing deck
+it back to 9,231 and 10,727 s: the swing deck
 and the OTA characterisation each run once per corner for the benches that need them (below), the
 power and powerdown decks at the relaxed tolerances, ota1_dc's and comp_offset's steps held to what
 they need, and the first fallback at half chgtol, each checked in the table below; with fewer runs
-side by side each run also lost less to contention. One run before and after is too few to split the
-4,747 s among them.
+side by side each run also lost less to contention. Two runs after are too few to split the
+3,300 to 4,700 s among them.
 
 An earlier clean CI run, before the first reliefs below, took 13,179 s of CPU: the resonator
 bench, the model's three seeds and a tenth more time in every whole-circuit run with OTA1's CMFB
