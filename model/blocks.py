@@ -76,6 +76,9 @@ def spiceinit(folder):
         handle.write("\n".join(lines) + "\n")
 
 
+# Design sizes of the switch network for the decks that rebuild its parts, from its schematic, which LVS ties
+# to the layout once it is drawn
+SWNET = os.path.join(ROOT, "cells", "swnet.sp")
 GAIN_DECK = os.path.join(ROOT, "model", "gain.sp")
 NOISE_DECK = os.path.join(ROOT, "model", "noise.sp")
 PERIOD = 195.3125e-9
@@ -85,11 +88,14 @@ GAIN_STOP = 101 * PERIOD
 
 
 def write_deck(folder, name, title, template, header, netlist, control, extra=()):
-    body = ""
+    body = []
     if template:
         with open(template) as handle:
-            body = handle.read()
-    lines = [title, f".include {header}", f".include {netlist}", body, *extra, ".control", "set num_threads=1",
+            try:
+                body = list(netlist_reader.sized_lines(handle.read().splitlines(), SWNET))
+            except netlist_reader.NetlistError as error:
+                raise BlockError(str(error))
+    lines = [title, f".include {header}", f".include {netlist}", *body, *extra, ".control", "set num_threads=1",
              "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
     path = os.path.join(folder, name)
     with open(path, "w") as handle:

@@ -27,28 +27,28 @@ bdc1in m1in 0 v = v(vcmi) + 0.5*(v(x1ip)-v(x1in))
 ldc1in m1in w1in 1G
 bcm1i q1i 0 v = v(vbp1) + 0.5*(v(x1ip)+v(x1in)) - v(vcm)
 lcm1i q1i cmfb1i 1G
-xci1ip w1ip x1in cap_cmim w=79.4u l=79.4u
-xci1in w1in x1ip cap_cmim w=79.4u l=79.4u
-xr1ip w1ip 0 vcmi 0 sg13_lv_nmos w=2u l=0.13u
-xr1in w1in 0 vcmi 0 sg13_lv_nmos w=2u l=0.13u
-xv1ip w1ip vdd b1ip 0 sg13_lv_nmos w=13u l=0.13u
-xcs1ip b1ip a1ip cap_cmim w=35.5u l=35.5u
-xhi1ip a1ip 0 vrefp vdd sg13_lv_pmos w=13u l=0.13u
-xv1in w1in vdd b1in 0 sg13_lv_nmos w=13u l=0.13u
-xcs1in b1in a1in cap_cmim w=35.5u l=35.5u
-xlo1in a1in vdd vrefn 0 sg13_lv_nmos w=6.5u l=0.13u
-xs2ipn x1ip 0 vcm 0 sg13_lv_nmos w=5u l=0.13u
-xs2ipp x1ip vdd vcm vdd sg13_lv_pmos w=5u l=0.13u
-xs2inn x1in 0 vcm 0 sg13_lv_nmos w=5u l=0.13u
-xs2inp x1in vdd vcm vdd sg13_lv_pmos w=5u l=0.13u
-xf1ipn x1ip 0 vcm 0 sg13_lv_nmos w=8u l=0.13u
-xf1ipp x1ip vdd vcm vdd sg13_lv_pmos w=8u l=0.13u
-xf1inn x1in 0 vcm 0 sg13_lv_nmos w=8u l=0.13u
-xf1inp x1in vdd vcm vdd sg13_lv_pmos w=8u l=0.13u
-xx1ipn x1ip 0 vcm 0 sg13_lv_nmos w=4u l=0.13u
-xx1ipp x1ip vdd vcm vdd sg13_lv_pmos w=4u l=0.13u
-xx1inn x1in 0 vcm 0 sg13_lv_nmos w=4u l=0.13u
-xx1inp x1in vdd vcm vdd sg13_lv_pmos w=4u l=0.13u
+xci1ip w1ip x1in cap_cmim {{ci1}}
+xci1in w1in x1ip cap_cmim {{ci1}}
+xr1ip w1ip 0 vcmi 0 sg13_lv_nmos {{xr1vp}}
+xr1in w1in 0 vcmi 0 sg13_lv_nmos {{xr1vn}}
+xv1ip w1ip vdd b1ip 0 sg13_lv_nmos {{xs1vp}}
+xcs1ip b1ip a1ip cap_cmim {{cs1}}
+xhi1ip a1ip 0 vrefp vdd sg13_lv_pmos {{xs1hp}}
+xv1in w1in vdd b1in 0 sg13_lv_nmos {{xs1vn}}
+xcs1in b1in a1in cap_cmim {{cs1}}
+xlo1in a1in vdd vrefn 0 sg13_lv_nmos {{xs1ln}}
+xs2ipn x1ip 0 vcm 0 sg13_lv_nmos {{xs2ipn}}
+xs2ipp x1ip vdd vcm vdd sg13_lv_pmos {{xs2ipp}}
+xs2inn x1in 0 vcm 0 sg13_lv_nmos {{xs2inn}}
+xs2inp x1in vdd vcm vdd sg13_lv_pmos {{xs2inp}}
+xf1ipn x1ip 0 vcm 0 sg13_lv_nmos {{xf1ipn}}
+xf1ipp x1ip vdd vcm vdd sg13_lv_pmos {{xf1ipp}}
+xf1inn x1in 0 vcm 0 sg13_lv_nmos {{xf1inn}}
+xf1inp x1in vdd vcm vdd sg13_lv_pmos {{xf1inp}}
+xx1ipn x1ip 0 vcm 0 sg13_lv_nmos {{xr1xpn}}
+xx1ipp x1ip vdd vcm vdd sg13_lv_pmos {{xr1xpp}}
+xx1inn x1in 0 vcm 0 sg13_lv_nmos {{xr1xnn}}
+xx1inp x1in vdd vcm vdd sg13_lv_pmos {{xr1xnp}}
 cw1ip x1ip 0 50f
 cw1in x1in 0 50f
 
@@ -63,26 +63,26 @@ bdc2in m2in 0 v = v(vcmi) + 0.5*(v(x2ip)-v(x2in))
 ldc2in m2in w2in 1G
 bcm2i q2i 0 v = v(vbp2) + 0.5*(v(x2ip)+v(x2in)) - v(vcm)
 lcm2i q2i cmfb2i 1G
-xci2ip w2ip x2in cap_cmim w=18.2u l=18.2u
-xci2in w2in x2ip cap_cmim w=18.2u l=18.2u
-xr2ip w2ip 0 vcmi 0 sg13_lv_nmos w=1u l=0.13u
-xr2in w2in 0 vcmi 0 sg13_lv_nmos w=1u l=0.13u
-xv2ip w2ip vdd b2ip 0 sg13_lv_nmos w=2u l=0.13u
-xcs2ip b2ip a2ip cap_cmim w=12.85u l=12.85u
-xa2ipn a2ip vdd vcm 0 sg13_lv_nmos w=5u l=0.13u
-xa2ipp a2ip 0 vcm vdd sg13_lv_pmos w=5u l=0.13u
-xv2in w2in vdd b2in 0 sg13_lv_nmos w=2u l=0.13u
-xcs2in b2in a2in cap_cmim w=12.85u l=12.85u
-xa2inn a2in vdd vcm 0 sg13_lv_nmos w=5u l=0.13u
-xa2inp a2in 0 vcm vdd sg13_lv_pmos w=5u l=0.13u
-xf2ipn x2ip 0 vcm 0 sg13_lv_nmos w=8u l=0.13u
-xf2ipp x2ip vdd vcm vdd sg13_lv_pmos w=8u l=0.13u
-xf2inn x2in 0 vcm 0 sg13_lv_nmos w=8u l=0.13u
-xf2inp x2in vdd vcm vdd sg13_lv_pmos w=8u l=0.13u
-xx2ipn x2ip 0 vcm 0 sg13_lv_nmos w=2u l=0.13u
-xx2ipp x2ip vdd vcm vdd sg13_lv_pmos w=2u l=0.13u
-xx2inn x2in 0 vcm 0 sg13_lv_nmos w=2u l=0.13u
-xx2inp x2in vdd vcm vdd sg13_lv_pmos w=2u l=0.13u
+xci2ip w2ip x2in cap_cmim {{ci2}}
+xci2in w2in x2ip cap_cmim {{ci2}}
+xr2ip w2ip 0 vcmi 0 sg13_lv_nmos {{xr2vp}}
+xr2in w2in 0 vcmi 0 sg13_lv_nmos {{xr2vn}}
+xv2ip w2ip vdd b2ip 0 sg13_lv_nmos {{xs2vp}}
+xcs2ip b2ip a2ip cap_cmim {{cs2}}
+xa2ipn a2ip vdd vcm 0 sg13_lv_nmos {{xs2cpn}}
+xa2ipp a2ip 0 vcm vdd sg13_lv_pmos {{xs2cpp}}
+xv2in w2in vdd b2in 0 sg13_lv_nmos {{xs2vn}}
+xcs2in b2in a2in cap_cmim {{cs2}}
+xa2inn a2in vdd vcm 0 sg13_lv_nmos {{xs2cnn}}
+xa2inp a2in 0 vcm vdd sg13_lv_pmos {{xs2cnp}}
+xf2ipn x2ip 0 vcm 0 sg13_lv_nmos {{xf2ipn}}
+xf2ipp x2ip vdd vcm vdd sg13_lv_pmos {{xf2ipp}}
+xf2inn x2in 0 vcm 0 sg13_lv_nmos {{xf2inn}}
+xf2inp x2in vdd vcm vdd sg13_lv_pmos {{xf2inp}}
+xx2ipn x2ip 0 vcm 0 sg13_lv_nmos {{xr2xpn}}
+xx2ipp x2ip vdd vcm vdd sg13_lv_pmos {{xr2xpp}}
+xx2inn x2in 0 vcm 0 sg13_lv_nmos {{xr2xnn}}
+xx2inp x2in vdd vcm vdd sg13_lv_pmos {{xr2xnp}}
 cw2ip x2ip 0 50f
 cw2in x2in 0 50f
 

@@ -40,6 +40,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import blocks  # noqa: E402
 import measure  # noqa: E402
+import demwake  # noqa: E402
+import netlist as netlist_reader  # noqa: E402
+import noise  # noqa: E402
 
 
 def relaxed_options():
@@ -54,6 +57,11 @@ TRTOL_ONLY = ".options trtol=25"
 SETTINGS = (("relaxed", RELAXED), ("half_chgtol", HALF_CHGTOL), ("trtol", TRTOL_ONLY), ("tight", None))
 COLLAPSE = "Timestep too small"
 DECKS = ("convert", "swing", "loop", "chopper")
+
+# The stability bench rebuilds the integrators around each OTA with the switch network's sizes, and is an
+# AC run, so it runs once at the configuration's own tolerances.
+STABILITY_FIGURES = ("ota1_pm_deg", "ota2_pm_deg", "ota1_cm_pm_deg", "ota2_cm_pm_deg")
+ECHOED = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
 def expand(lines):
@@ -74,7 +82,10 @@ def write_deck(folder, bench, header, netlist, options):
     lines = [title, f".include {header}", f".include {netlist}"]
     if options:
         lines.append(options)
-    lines += list(expand(body))
+    try:
+        lines += list(netlist_reader.sized_lines(expand(body), blocks.SWNET))
+    except netlist_reader.NetlistError as error:
+        raise blocks.BlockError(str(error))
     path = os.path.join(folder, f"{bench}.sp")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -108,9 +119,36 @@ def run(folder, bench, header, netlist):
                 raise
 
 
+def echoed_figures(log, required):
+    """Figures that a deck's control block echoed as 'name = number', with every required name present."""
+    figures = {}
+    for line in log.splitlines():
+        found = ECHOED.match(line.strip())
+        if not found:
+            continue
+        try:
+            figures[found.group(1)] = float(found.group(2))
+        except ValueError:
+            raise measure.MeasureError(f"{found.group(1)} is not a number: {found.group(2)}")
+    missing = [name for name in required if name not in figures]
+    if missing:
+        raise measure.MeasureError(f"the log has no {', '.join(missing)}")
+    return figures
+
+
+def stability(folder, header, netlist):
+    deck = write_deck(folder, "stability", header, netlist, None)
+    log = blocks.run_ngspice(folder, deck, "stability.log")
+    results = echoed_figures(log, STABILITY_FIGURES)
+    fs = demwake.Loop().fs
+    frequency, density = blocks.read_noise(os.path.join(folder, "ota1_noise.txt"), "inoise_spectrum", fs)
+    results.update(noise.figures(frequency, density, fs))
+    return results
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog=os.path.basename(argv[0]))
-    parser.add_argument("bench", choices=DECKS)
+    parser.add_argument("bench", choices=DECKS + ("stability",))
     parser.add_argument("--cycles", type=measure.cycle_count, help="counted decisions")
     try:
         args = parser.parse_args(argv[1:])
@@ -121,6 +159,8 @@ def main(argv):
     try:
         folder = blocks.environment("SIGNOFF_DIR")
         netlist = blocks.environment("SIGNOFF_NETLIST")
+        if bench == "stability":
+            return measure.print_figures(bench, stability(folder, blocks.environment("SIGNOFF_HEADER"), netlist))
         reruns = run(folder, bench, blocks.environment("SIGNOFF_HEADER"), netlist)
         figures, names = measure.BENCHES[bench]
         wave = measure.read_waveforms(os.path.join(folder, f"{bench}.txt"), names)

@@ -154,3 +154,54 @@ def resonator_gain(netlist, capacitance=cmim_typical):
     found = resonator(netlist)
     ci1 = sum(capacitance(*size) for size in capacitor_units(netlist)["ci1"])
     return found.sign * sum(capacitance(*size) for size in found.units) / ci1
+
+
+# SIZES FOR BENCHES
+# A bench that rebuilds part of the switch network around one amplifier writes {{xname}} where a switch of
+# the network goes, and {{cs1}} (or another capacitor) on a line that stands for that capacitor. The switch
+# takes its sizes from the netlist, and the capacitor line is repeated once for each of its units, so the
+# bench loads the amplifier exactly as the netlist does.
+
+PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
+DEVICE_SIZE = re.compile(r"\b(w|l|ng)\s*=\s*([0-9.eE+-]+u?)(?=\s|$)", re.IGNORECASE)
+
+
+def switch_sizes(netlist):
+    """Each MOS device of the switch network as its size text, such as 'w=13u l=0.13u'."""
+    sizes = {}
+    for line in swnet_lines(netlist):
+        found = SWITCH.match(line)
+        if not found:
+            continue
+        fields = dict((key.lower(), value) for key, value in DEVICE_SIZE.findall(line))
+        if "w" not in fields or "l" not in fields:
+            raise NetlistError(f"{netlist}: unread device size in '{line}'")
+        sizes[found.group(1).lower()] = " ".join(f"{key}={fields[key]}" for key in ("w", "l", "ng") if key in fields)
+    return sizes
+
+
+def sized_lines(lines, netlist):
+    """Bench lines with the switch network's sizes put in for each {{placeholder}}."""
+    switches_found, units = None, None
+    for line in lines:
+        names = PLACEHOLDER.findall(line)
+        if not names:
+            yield line
+            continue
+        if units is None:
+            switches_found = switch_sizes(netlist)
+            units = capacitor_units(netlist)
+            units["cg"] = list(resonator(netlist).units)
+        if len(names) != 1:
+            raise NetlistError(f"more than one size asked for in '{line}'")
+        (name,) = names
+        name = name.lower()
+        if name in switches_found:
+            yield PLACEHOLDER.sub(switches_found[name], line)
+        elif name in units:
+            instance, rest = line.split(None, 1)
+            for index, (width, length) in enumerate(units[name]):
+                yield f"{instance}_{index} " + PLACEHOLDER.sub(f"w={width:g}u l={length:g}u", rest)
+        else:
+            raise NetlistError(f"{netlist}: no switch or capacitor '{name}' in the switch network, "
+                               f"asked for in '{line}'")

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """OTA1's input noise in the band, unchopped and as the chopper leaves it, from the stability bench's .noise.
 
 ngspice has no periodic noise analysis, so the chopped figure is an estimate: the input noise density of
@@ -13,8 +12,6 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import blocks  # noqa: E402
-import demwake  # noqa: E402
-import measure  # noqa: E402
 
 BAND = (20.0, 20e3)
 WHITE_AT = 1e6
@@ -30,18 +27,3 @@ def figures(frequency, density, fs):
         "ota1_noise_unchopped_uv": 1e6 * np.sqrt(np.trapezoid(own(band), band)),
         "ota1_white_nv": 1e9 * np.sqrt(float(own(WHITE_AT))),
     }
-
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    fs = demwake.Loop().fs
-    try:
-        frequency, density = blocks.read_noise(os.path.join(folder, "ota1_noise.txt"), "inoise_spectrum", fs)
-    except (blocks.BlockError, measure.MeasureError, OSError) as error:
-        print(f"stability: {error}", file=sys.stderr)
-        return 1
-    return measure.print_figures("stability", figures(frequency, density, fs))
-
-
-if __name__ == "__main__":
-    sys.exit(main())
