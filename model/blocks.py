@@ -1,11 +1,6 @@
 """Block simulations at one corner, and the model parameters fitted from them."""
-import fcntl
 import glob
-import hashlib
-import json
 import os
-import re
-import shutil
 import subprocess
 import sys
 from dataclasses import replace
@@ -157,89 +152,10 @@ def sampled_transfer(time, vin, vout):
     return np.interp(when, time, vin), np.interp(when, time, vout)
 
 
-# SHARED RUNS
-# Within one signoff run several benches simulate the same deck at the same corner: the swing bench and
-# the model's agreement bench both run the swing deck (their waveforms were byte for byte the same), and the
-# model and agreement benches both characterise the OTAs. Such a deck runs once; the bench that asks second
-# waits for the first and takes its files. Runs are shared only inside signoff's folder for one run (the
-# parent of the benches' folders, which signoff empties at the start of each run), and only between decks
-# whose text, with each included file read in, is the same.
-
-SHARED = ".shared"
-
-
-def deck_digest(deck, log_name=""):
-    """Digest of a deck with each .include read in, less comment lines (a netlist names its bench there),
-    and of the log's name, which the files taken from the store keep."""
-    digest = hashlib.sha256(log_name.encode())
-    folder = os.path.dirname(os.path.abspath(deck))
-    with open(deck) as handle:
-        for line in handle:
-            found = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-            path = os.path.join(folder, found.group(1)) if found else None
-            if path and os.path.isfile(path):
-                with open(path) as included:
-                    digest.update("".join(text for text in included if not text.startswith("*")).encode())
-            elif not line.startswith("*"):
-                digest.update(line.encode())
-    return digest.hexdigest()
-
-
-def files_of(folder):
-    return {name: (entry.stat().st_mtime_ns, entry.stat().st_size)
-            for name, entry in ((entry.name, entry) for entry in os.scandir(folder)) if entry.is_file()}
-
-
-def shared(folder, digest, make):
-    """make() in folder, or the files that the same make() wrote for another bench of this signoff run.
-
-    Whichever bench comes first runs make() under a lock and keeps the files that it wrote and its outcome,
-    a failure too; the other waits for the lock, copies the files into its own folder and gets the same
-    outcome. Outside a signoff run (no SIGNOFF_DIR, or another folder) make() simply runs.
-    """
-    if os.path.abspath(os.environ.get("SIGNOFF_DIR", "")) != os.path.abspath(folder):
-        return make()
-    store = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(folder))), SHARED, digest[:20])
-    os.makedirs(store, exist_ok=True)
-    with open(os.path.join(store, "lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        record = os.path.join(store, "outcome.json")
-        if os.path.isfile(record):
-            with open(record) as handle:
-                outcome = json.load(handle)
-            for name in outcome["files"]:
-                shutil.copy2(os.path.join(store, name), os.path.join(folder, name))
-            print(f"taken from the same run of another bench: {', '.join(outcome['files'])}", file=sys.stderr)
-            if outcome["error"] is not None:
-                raise BlockError(outcome["error"])
-            return outcome["result"]
-        before = files_of(folder)
-        error, result = None, None
-        try:
-            result = make()
-        except BlockError as failure:
-            error = str(failure)
-        written = sorted(name for name, stamp in files_of(folder).items() if before.get(name) != stamp)
-        for name in written:
-            shutil.copy2(os.path.join(folder, name), os.path.join(store, name))
-        with open(record, "w") as handle:
-            json.dump({"files": written, "error": error, "result": result}, handle)
-        if error is not None:
-            raise BlockError(error)
-        return result
-
-
 def run_ngspice(folder, deck, log_name):
-    """ngspice on a deck in folder, or the files of the same deck's run for another bench (shared());
-    returns the log."""
+    """ngspice on a deck in folder; returns the log, and raises BlockError on a failure that its exit code
+    or log shows."""
     spiceinit(folder)
-    shared(folder, deck_digest(deck, log_name), lambda: run_ngspice_here(folder, deck, log_name))
-    with open(os.path.join(folder, log_name)) as handle:
-        return handle.read()
-
-
-def run_ngspice_here(folder, deck, log_name):
-    """ngspice on a deck in folder; raises BlockError on a failure that its exit code or log shows."""
     log = os.path.join(folder, log_name)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, stdout=handle,
@@ -251,6 +167,7 @@ def run_ngspice_here(folder, deck, log_name):
     for pattern in ("Error", "error:", "Timestep too small", "simulation(s) aborted", "doAnalyses"):
         if pattern in text:
             raise BlockError(f"ngspice reported '{pattern}', see {log}")
+    return text
 
 
 def read_columns(path, names):
@@ -385,12 +302,8 @@ def coefficient_loop(caps, sign):
                    cf0=caps["cf0"], cf1=caps["cf1"], cf2=caps["cf2"], cg=caps["cg"], cg_sign=sign)
 
 
-def characterise(folder, header, netlist, temperature):
-    """Model loop at the corner of header and netlist, with a dictionary of what was fitted."""
-    caps, sign = capacitances(folder, header, netlist)
-    deck = write_deck(folder, "noise.sp", "Demwake model: integrating-phase noise of both OTAs",
-                      NOISE_DECK, header, netlist, noise_control())
-    run_ngspice(folder, deck, "noise.log")
+def fit_gains(folder, header, netlist):
+    """Each OTA's fitted gain at the corner, with a dictionary of the fits."""
     deck = write_deck(folder, "gain.sp", "Demwake model: OTA1 and OTA2 transfer with the CMFB clocked",
                       GAIN_DECK, header, netlist, gain_control())
     run_ngspice(folder, deck, "gain.log")
@@ -409,6 +322,16 @@ def characterise(folder, header, netlist, temperature):
         info[f"{ota}_offset_uv"] = 1e6 * fit["offset_v"]
         info[f"{ota}_fit_error_uv"] = 1e6 * fit["fit_rms_error_v"]
         info[f"{ota}_fit_points"] = float(fit["points"])
+    return gains, info
+
+
+def characterise(folder, header, netlist, temperature):
+    """Model loop at the corner of header and netlist, with a dictionary of what was fitted."""
+    caps, sign = capacitances(folder, header, netlist)
+    deck = write_deck(folder, "noise.sp", "Demwake model: integrating-phase noise of both OTAs",
+                      NOISE_DECK, header, netlist, noise_control())
+    run_ngspice(folder, deck, "noise.log")
+    gains, info = fit_gains(folder, header, netlist)
 
     fs = demwake.Loop().fs
     psd = {}

@@ -5,6 +5,7 @@ import math
 import os
 import subprocess
 import sys
+from dataclasses import replace
 
 import numpy as np
 
@@ -30,8 +31,8 @@ class RunError(Exception):
     pass
 
 
-def print_figures(figures):
-    if measure.print_figures("model", figures):
+def print_figures(figures, bench="model"):
+    if measure.print_figures(bench, figures):
         raise RunError("a figure is not finite")
 
 
@@ -198,21 +199,34 @@ def agreement_figures(loop, wave, record=None):
     return figures
 
 
-def agreement_bench():
+def replay_loop(folder, header, netlist):
+    """The model's loop for a replay: the switch network's capacitors and the OTA gains fitted at the corner."""
+    caps, sign = blocks.capacitances(folder, header, netlist)
+    gains, info = blocks.fit_gains(folder, header, netlist)
+    loop = replace(blocks.coefficient_loop(caps, sign), ota1=gains["ota1"], ota2=gains["ota2"],
+                   settling=blocks.SETTLING)
+    return loop, info
+
+
+def swing_bench():
+    """The -3 dBFS tone on transistors: OTA1's swing, the loop equations, and the model replaying the run."""
     folder = blocks.environment("SIGNOFF_DIR")
     header = blocks.environment("SIGNOFF_HEADER")
     netlist = blocks.environment("SIGNOFF_NETLIST")
-    loop, info = blocks.characterise(folder, header, netlist, blocks.corner_temperature())
-    # The swing deck at the relaxed tolerance of tools/deck.py; within one signoff run, the swing bench's
-    # own run at this corner (blocks.shared). The figure compares the model with this very run, so a
-    # trajectory that parts from the tight run's after a flipped bit moves no comparison.
     reruns = deck.run(folder, "swing", header, netlist)
-    wave = measure.read_waveforms(os.path.join(folder, "swing.txt"), measure.BENCHES["swing"][1])
-    figures = agreement_figures(loop, wave, os.path.join(folder, "agreement.txt"))
+    figures_of, names = measure.BENCHES["swing"]
+    wave = measure.read_waveforms(os.path.join(folder, "swing.txt"), names)
+    figures = figures_of(wave, measure.resonator_gain(netlist))
+
+    # The replay compares the model with this very run, so a trajectory that parts from a tighter run's
+    # after a flipped decision moves no comparison.
+    loop, info = replay_loop(folder, header, netlist)
+    replayed = agreement_figures(loop, wave, os.path.join(folder, "agreement.txt"))
+    figures.update({name: value for name, value in replayed.items() if name not in figures})
     figures["ota1_a0_db"] = info["ota1_a0_db"]
-    figures["k1"] = info["k1"]
+    figures["k1"] = loop.k1
     figures["tolerance_reruns"] = float(reruns)
-    print_figures(figures)
+    print_figures(figures, "swing")
     refuse_misses(figures)
 
 
@@ -295,7 +309,7 @@ def sweep(output):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="model/run.py")
-    parser.add_argument("bench", choices=("model", "model_ideal", "coefficients", "agreement", "sweep"))
+    parser.add_argument("bench", choices=("model", "model_ideal", "coefficients", "swing", "sweep"))
     parser.add_argument("--output", default=os.path.join(ROOT, "doc", "sweep.csv"))
     args = parser.parse_args(argv[1:])
     try:
@@ -305,8 +319,8 @@ def main(argv):
             ideal_bench()
         elif args.bench == "coefficients":
             coefficients_bench()
-        elif args.bench == "agreement":
-            agreement_bench()
+        elif args.bench == "swing":
+            swing_bench()
         else:
             sweep(args.output)
     except (RunError, blocks.BlockError, measure.MeasureError, spectrum.SpectrumError, ValueError) as error:

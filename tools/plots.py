@@ -7,7 +7,7 @@ whole signoff run.
 model-spectrum.png   the model's bitstream at tt (make model)
 model-sndr-level.png the model's SNDR against input level at tt (make sweep, doc/sweep.csv)
 ota1-sampled.png     OTA1's output sampled at the fall of p1 in the swing run at tt, transistors and the
-                     model's replay (signoff sim signoff/demwake.toml agreement --corner tt)
+                     model's replay (signoff sim signoff/demwake.toml swing --corner tt)
 wake.png             the wake-up at tt: bias current, both common modes and valid
                      (signoff sim signoff/demwake.toml wake --corner tt)
 """
@@ -93,7 +93,7 @@ def sndr_level():
 
 
 def ota1_sampled():
-    data = np.loadtxt(run_file("agreement", "agreement.txt"))
+    data = np.loadtxt(run_file("swing", "agreement.txt"))
     n, x1, model = data[:, 0], data[:, 3], data[:, 4]
     error = spectrum.abs_error_pct(np.sqrt(np.mean(model ** 2)), np.sqrt(np.mean(x1 ** 2)))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True,
