@@ -71,10 +71,10 @@ xrbnp bn p2b cmref vdd sg13_lv_pmos w=1u l=0.13u
 * HOLDING LOAD
 * A differential capacitor joins the outputs in p1 only, which brings the holding phase's crossover down to
 * the integrating phase's. It floats in p2 and keeps its charge, so it draws none in the steady state.
-xhpn outp p1 hp vss sg13_lv_nmos w=20u l=0.13u                            ; wide, since it passes 0.55 V at ss_cold
-xhpp outp p1b hp vdd sg13_lv_pmos w=20u l=0.13u
-xhnn outn p1 hn vss sg13_lv_nmos w=20u l=0.13u
-xhnp outn p1b hn vdd sg13_lv_pmos w=20u l=0.13u
+xhpn outp p1 hp vss sg13_lv_nmos w=20u l=0.13u ng=10                      ; wide, since it passes 0.55 V at ss_cold
+xhpp outp p1b hp vdd sg13_lv_pmos w=20u l=0.13u ng=10
+xhnn outn p1 hn vss sg13_lv_nmos w=20u l=0.13u ng=10
+xhnp outn p1b hn vdd sg13_lv_pmos w=20u l=0.13u ng=10
 xch hp hn cap_cmim w=14u l=14u                                            ; 0.29 pF
 
 * CMFB REFERENCE

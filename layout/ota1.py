@@ -7,78 +7,28 @@ KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
 import sg13g2_pycell_lib  # noqa: E402,F401
 
+sys.path.append(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+import netlist  # noqa: E402
+
 OUT = "build/layout/ota1.gds"
 
 # SIZES
-# Sizes and nets as in the schematic. A unit is one PCell of the given number of fingers, and every device of
-# a matched group is built from equal units.
-#          type    drain  gate   source  w (um) l (um) fingers  fingers a unit
-DEVICES = {
-    "xtail": ("pmos", "tail", "vbp", "vdd", 40, 0.5, 10, 5),
-    "xinp": ("pmos", "dp", "gp", "tail", 48, 0.5, 8, 2),
-    "xinn": ("pmos", "dn", "gn", "tail", 48, 0.5, 8, 2),
-    "xdp": ("nmos", "dp", "dp", "vss", 4, 0.5, 4, 1),
-    "xdn": ("nmos", "dn", "dn", "vss", 4, 0.5, 4, 1),
-    "xmp": ("nmos", "mp", "dp", "vss", 12, 0.5, 12, 1),
-    "xmn": ("nmos", "mn", "dn", "vss", 12, 0.5, 12, 1),
-    "xcasnp": ("nmos", "outp", "vbnc", "sp", 40, 0.5, 8, 2),
-    "xcasnn": ("nmos", "outn", "vbnc", "sn", 40, 0.5, 8, 2),
-    "xsrcp": ("pmos", "tsp", "cmctl", "vdd", 48, 0.5, 12, 2),
-    "xsrcn": ("pmos", "tsn", "cmctl", "vdd", 48, 0.5, 12, 2),
-    "xcaspp": ("pmos", "outp", "vbpc", "tp", 32, 0.5, 8, 2),
-    "xcaspn": ("pmos", "outn", "vbpc", "tn", 32, 0.5, 8, 2),
-    "xchip": ("nmos", "gp", "ch1", "inp", 2, 0.13, 1, 1),
-    "xchin": ("nmos", "gn", "ch1", "inn", 2, 0.13, 1, 1),
-    "xchxp": ("nmos", "gn", "ch2", "inp", 2, 0.13, 1, 1),
-    "xchxn": ("nmos", "gp", "ch2", "inn", 2, 0.13, 1, 1),
-    "xchmp": ("nmos", "sp", "ch1", "mp", 6, 0.13, 2, 2),
-    "xchmn": ("nmos", "sn", "ch1", "mn", 6, 0.13, 2, 2),
-    "xchmxp": ("nmos", "sn", "ch2", "mp", 6, 0.13, 2, 2),
-    "xchmxn": ("nmos", "sp", "ch2", "mn", 6, 0.13, 2, 2),
-    "xchsp": ("pmos", "tp", "ch1b", "tsp", 12, 0.13, 3, 3),
-    "xchsn": ("pmos", "tn", "ch1b", "tsn", 12, 0.13, 3, 3),
-    "xchsxp": ("pmos", "tn", "ch2b", "tsp", 12, 0.13, 3, 3),
-    "xchsxn": ("pmos", "tp", "ch2b", "tsn", 12, 0.13, 3, 3),
-    "xrefmp": ("nmos", "refsink", "dp", "vss", 1, 0.5, 1, 1),
-    "xrefmn": ("nmos", "refsink", "dn", "vss", 1, 0.5, 1, 1),
-    "xrefsw": ("nmos", "refcas", "pdb", "refsink", 2, 0.13, 1, 1),
-    "xrefnc": ("nmos", "cmref", "vbnc", "refcas", 8, 0.5, 2, 1),
-    "xrefpc": ("pmos", "cmref", "vbpc", "reftop", 6, 0.5, 2, 1),
-    "xrefsrc": ("pmos", "reftop", "cmref", "vdd", 8, 0.5, 2, 1),
-    "xsapn": ("nmos", "ap", "p1", "outp", 1, 0.13, 1, 1),
-    "xsapp": ("pmos", "ap", "p1b", "outp", 1, 0.13, 1, 1),
-    "xsbpn": ("nmos", "bp", "p1", "cmfb", 1, 0.13, 1, 1),
-    "xsbpp": ("pmos", "bp", "p1b", "cmfb", 1, 0.13, 1, 1),
-    "xrapn": ("nmos", "ap", "p2", "vcm", 1, 0.13, 1, 1),
-    "xrapp": ("pmos", "ap", "p2b", "vcm", 1, 0.13, 1, 1),
-    "xrbpn": ("nmos", "bp", "p2", "cmref", 1, 0.13, 1, 1),
-    "xrbpp": ("pmos", "bp", "p2b", "cmref", 1, 0.13, 1, 1),
-    "xsann": ("nmos", "an", "p1", "outn", 1, 0.13, 1, 1),
-    "xsanp": ("pmos", "an", "p1b", "outn", 1, 0.13, 1, 1),
-    "xsbnn": ("nmos", "bn", "p1", "cmfb", 1, 0.13, 1, 1),
-    "xsbnp": ("pmos", "bn", "p1b", "cmfb", 1, 0.13, 1, 1),
-    "xrann": ("nmos", "an", "p2", "vcm", 1, 0.13, 1, 1),
-    "xranp": ("pmos", "an", "p2b", "vcm", 1, 0.13, 1, 1),
-    "xrbnn": ("nmos", "bn", "p2", "cmref", 1, 0.13, 1, 1),
-    "xrbnp": ("pmos", "bn", "p2b", "cmref", 1, 0.13, 1, 1),
-    "xhpn": ("nmos", "outp", "p1", "hp", 20, 0.13, 10, 10),
-    "xhpp": ("pmos", "outp", "p1b", "hp", 20, 0.13, 10, 10),
-    "xhnn": ("nmos", "outn", "p1", "hn", 20, 0.13, 10, 10),
-    "xhnp": ("pmos", "outn", "p1b", "hn", 20, 0.13, 10, 10),
-    "xprn": ("nmos", "cmfb", "rst", "cmref", 2, 0.13, 1, 1),
-    "xprp": ("pmos", "cmfb", "rstb", "cmref", 2, 0.13, 1, 1),
-    "xpdp": ("pmos", "pdb", "pd", "vdd", 1, 0.13, 1, 1),
-    "xpdn": ("nmos", "pdb", "pd", "vss", 0.5, 0.13, 1, 1),
-    "xoff": ("pmos", "cmctl", "pdb", "vdd", 2, 0.13, 1, 1),
-}
+# Each device's model, nets and size are read from the schematic. A unit is one PCell with the fingers given
+# here, and every device of a matched group is built from equal units.
+SCHEMATIC = "cells/ota1.sp"
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}     # kit PCell of each model
 
-#         top   bottom  w (um) l (um)
-CAPS = {
-    "xccp": ("outp", "cmfb", 16, 16),
-    "xccn": ("outn", "cmfb", 16, 16),
-    "xcsp": ("ap", "bp", 16, 16),
-    "xcsn": ("an", "bn", 16, 16),
-    "xch": ("hp", "hn", 14, 14),
+FINGERS_PER_UNIT = {
+    "xtail": 5, "xinp": 2, "xinn": 2,
+    "xdp": 1, "xdn": 1, "xmp": 1, "xmn": 1, "xcasnp": 2, "xcasnn": 2,
+    "xsrcp": 2, "xsrcn": 2, "xcaspp": 2, "xcaspn": 2,
+    "xchip": 1, "xchin": 1, "xchxp": 1, "xchxn": 1, "xchmp": 2, "xchmn": 2, "xchmxp": 2, "xchmxn": 2,
+    "xchsp": 3, "xchsn": 3, "xchsxp": 3, "xchsxn": 3,
+    "xrefmp": 1, "xrefmn": 1, "xrefsw": 1, "xrefnc": 1, "xrefpc": 1, "xrefsrc": 1,
+    "xsapn": 1, "xsapp": 1, "xsbpn": 1, "xsbpp": 1, "xrapn": 1, "xrapp": 1, "xrbpn": 1, "xrbpp": 1,
+    "xsann": 1, "xsanp": 1, "xsbnn": 1, "xsbnp": 1, "xrann": 1, "xranp": 1, "xrbnn": 1, "xrbnp": 1,
+    "xhpn": 10, "xhpp": 10, "xhnn": 10, "xhnp": 10,
+    "xprn": 1, "xprp": 1, "xpdp": 1, "xpdn": 1, "xoff": 1,
 }
 
 # PLACEMENT
@@ -108,6 +58,10 @@ GROUPS = [
           "xrbnp", "xsbnp", "xranp", "xsanp", "xhnp"), 1, None),
     ]),
 ]
+RING_MODELS = {"ntap": "sg13_lv_pmos", "ptap": "sg13_lv_nmos"}     # devices inside each kind of ring
+
+# Side of each capacitor's top and bottom plate exits, -1 for the left and 1 for the right
+CAP_SIDES = {"xccp": (-1, -1), "xcsp": (-1, -1), "xccn": (1, 1), "xcsn": (1, 1), "xch": (-1, 1)}
 
 # Vertical Metal3 spines, x in um from the axis. Each joins every track of its net that it spans.
 SPINES = {
@@ -141,6 +95,32 @@ LAYERS = {
     "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
     "m3text": (30, 25), "m3pin": (30, 2),
 }
+
+# SCHEMATIC CHECK
+try:
+    DEVICES, CAPS = netlist.cell_devices(SCHEMATIC, "ota1")
+except netlist.NetlistError as error:
+    raise SystemExit(f"layout/ota1.py: {error}")
+
+problems = []
+try:
+    UNITS = netlist.unit_counts(DEVICES, FINGERS_PER_UNIT, "FINGERS_PER_UNIT")
+except netlist.NetlistError as error:
+    problems.append(str(error))
+
+placed = {}
+for ring, _, group_rows in GROUPS:
+    for devices, _, _ in group_rows:
+        for device in devices:
+            placed.setdefault(device, []).append(ring)
+problems += netlist.unmatched(DEVICES, placed, "GROUPS") + netlist.unmatched(CAPS, CAP_SIDES, "CAP_SIDES")
+for device, rings in placed.items():
+    if len(rings) > 1:
+        problems.append(f"{device} is placed {len(rings)} times in GROUPS")
+    elif device in DEVICES and DEVICES[device].model != RING_MODELS[rings[0]]:
+        problems.append(f"{device} is an {DEVICES[device].model} in a {rings[0]} ring")
+if problems:
+    raise SystemExit(f"layout/ota1.py does not match {SCHEMATIC}:\n" + "\n".join(problems))
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -192,9 +172,9 @@ def pcell(kind, finger, length, fingers):
 
 class Unit:
     def __init__(self, device, dummy=None, mirrored=False):
-        kind, drain, gate, source, width, length, fingers, per_unit = DEVICES[device]
-        self.kind, self.finger = kind, width / fingers
-        self.cell, self.poly, self.strips = pcell(kind, self.finger, length, per_unit)
+        found, per_unit = DEVICES[device], FINGERS_PER_UNIT[device]
+        self.kind, self.finger = MODELS[found.model], found.width / found.fingers
+        self.cell, self.poly, self.strips = pcell(self.kind, self.finger, found.length, per_unit)
         self.width = self.strips[-1][1] + 0.07
         self.centres = [(left + right) / 2 for left, right in self.strips]
         first, last = self.poly[0], self.poly[-1]
@@ -207,8 +187,8 @@ class Unit:
         if dummy:
             self.gate, self.nets = None, [dummy] * (per_unit + 1)
         else:
-            self.gate = gate
-            self.nets = [source if i % 2 == 0 else drain for i in range(per_unit + 1)]
+            self.gate = found.gate
+            self.nets = [found.source if i % 2 == 0 else found.drain for i in range(per_unit + 1)]
             if mirrored and per_unit % 2:
                 self.nets.reverse()          # source and drain mirrored about the axis
         self.tie = dummy
@@ -225,7 +205,7 @@ def centroid(devices, rows):
     for its partner of the other side, which keeps the pair mirror-symmetric and interdigitated. A device
     alone in its rows keeps its odd unit in the middle.
     """
-    counts = {name: DEVICES[name][6] // DEVICES[name][7] for name in devices}
+    counts = {name: UNITS[name] for name in devices}
     swap = any(count % 2 for count in counts.values())
     half_counts, spare = {}, 0
     for name, count in counts.items():
@@ -408,8 +388,9 @@ landings = []        # (net, x, y) on Metal4
 cap_top = y - 1.0
 
 
-def draw_cap(name, x0, y0, top_side, bottom_side):
-    top_net, bottom_net, w, l = CAPS[name]
+def draw_cap(name, x0, y0):
+    found, (top_side, bottom_side) = CAPS[name], CAP_SIDES[name]
+    top_net, bottom_net, w, l = found.top, found.bottom, found.width, found.length
     cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u"})
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, y0)))
 
@@ -432,14 +413,15 @@ def draw_cap(name, x0, y0, top_side, bottom_side):
     landings.append((bottom_net, landing, yb))
 
 
-sense, switched, holding = CAPS["xccp"], CAPS["xcsp"], CAPS["xch"]
-outer = 1.5 + max(sense[2], switched[2])
-lower = cap_top - sense[3] - 3 - switched[3]
-draw_cap("xccp", -outer, cap_top - sense[3], -1, -1)
-draw_cap("xcsp", -outer, lower, -1, -1)
-draw_cap("xccn", outer - sense[2], cap_top - sense[3], 1, 1)
-draw_cap("xcsn", outer - switched[2], lower, 1, 1)
-draw_cap("xch", -holding[2] / 2, lower - 3 - holding[3], -1, 1)
+sense = [CAPS["xccp"], CAPS["xccn"]]
+switched = [CAPS["xcsp"], CAPS["xcsn"]]
+outer = 1.5 + max(cap.width for cap in sense + switched)
+lower = cap_top - max(cap.length for cap in sense) - 3 - max(cap.length for cap in switched)
+draw_cap("xccp", -outer, cap_top - CAPS["xccp"].length)
+draw_cap("xcsp", -outer, lower)
+draw_cap("xccn", outer - CAPS["xccn"].width, cap_top - CAPS["xccn"].length)
+draw_cap("xcsn", outer - CAPS["xcsn"].width, lower)
+draw_cap("xch", -CAPS["xch"].width / 2, lower - 3 - CAPS["xch"].length)
 
 # SPINES
 columns = []

@@ -1,4 +1,4 @@
-"""The switch network's capacitors and the resonator's wiring, read from a SPICE netlist."""
+"""Devices and wiring of the cells, read from their SPICE netlists."""
 import re
 from dataclasses import dataclass
 
@@ -30,13 +30,14 @@ class Resonator:
     sign: int        # +1 when x2p is dumped into OTA1's n side (x1 falls with x2), -1 when on the same side
 
 
-def swnet_lines(netlist):
-    """Lines of the swnet subcircuit, continuations joined and comments dropped."""
+def subckt_lines(netlist, cell):
+    """Lines of one subcircuit, continuations joined and comments dropped."""
     with open(netlist) as handle:
         text = handle.read()
-    match = re.search(r"^\.subckt\s+swnet\b.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    pattern = rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends"
+    match = re.search(pattern, text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not match:
-        raise NetlistError(f"{netlist}: no swnet subcircuit")
+        raise NetlistError(f"{netlist}: no {cell} subcircuit")
     lines = []
     for raw in match.group(0).splitlines():
         line = raw.split(";", 1)[0].strip()
@@ -47,6 +48,10 @@ def swnet_lines(netlist):
         else:
             lines.append(line)
     return lines
+
+
+def swnet_lines(netlist):
+    return subckt_lines(netlist, "swnet")
 
 
 def unit_size(netlist, line, text):
@@ -154,3 +159,109 @@ def resonator_gain(netlist, capacitance=cmim_typical):
     found = resonator(netlist)
     ci1 = sum(capacitance(*size) for size in capacitor_units(netlist)["ci1"])
     return found.sign * sum(capacitance(*size) for size in found.units) / ci1
+
+
+# CELL DEVICES
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SCALE = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3, "k": 1e9, "meg": 1e12, "g": 1e15, "": 1e6}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg]?)")
+
+
+@dataclass(frozen=True)
+class Transistor:
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    width: float     # um, all fingers
+    length: float    # um
+    fingers: int
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    top: str
+    bottom: str
+    width: float     # um
+    length: float    # um
+
+
+def microns(netlist, line, text):
+    match = NUMBER.fullmatch(text.lower())
+    if not match:
+        raise NetlistError(f"{netlist}: unread size {text!r} in '{line}'")
+    size = round(float(match.group(1)) * SCALE[match.group(2)], 6)
+    if size <= 0:
+        raise NetlistError(f"{netlist}: size {text!r} is not positive in '{line}'")
+    return size
+
+
+def parameters(netlist, line, fields, required, optional=()):
+    found = {}
+    for field in fields:
+        key, _, text = field.partition("=")
+        key = key.lower()
+        if key not in required + optional or key in found or not text:
+            raise NetlistError(f"{netlist}: unread parameter {field!r} in '{line}'")
+        found[key] = text
+    missing = [key for key in required if key not in found]
+    if missing:
+        raise NetlistError(f"{netlist}: no {', '.join(missing)} in '{line}'")
+    return found
+
+
+def cell_devices(netlist, cell):
+    """The cell's sg13_lv MOS and cap_cmim instances by name, each as a Transistor or Capacitor.
+
+    Any other line inside the subcircuit raises, so that nothing of the cell goes unread.
+    """
+    transistors, capacitors = {}, {}
+    for line in subckt_lines(netlist, cell)[1:-1]:
+        fields = re.sub(r"\s*=\s*", "=", line).split()
+        start = next((i for i, field in enumerate(fields) if "=" in field), len(fields))
+        if not fields[0].lower().startswith("x") or start < 2:
+            raise NetlistError(f"{netlist}: unread line '{line}'")
+        name, model = fields[0].lower(), fields[start - 1].lower()
+        nodes = [node.lower() for node in fields[1:start - 1]]
+        if name in transistors or name in capacitors:
+            raise NetlistError(f"{netlist}: {name} appears twice in {cell}")
+        if model in MOS_MODELS and len(nodes) == 4:
+            sizes = parameters(netlist, line, fields[start:], ("w", "l"), ("ng",))
+            fingers = sizes.get("ng", "1")
+            if not fingers.isdigit() or int(fingers) < 1:
+                raise NetlistError(f"{netlist}: ng={fingers} is not a finger count in '{line}'")
+            width, length = (microns(netlist, line, sizes[key]) for key in ("w", "l"))
+            transistors[name] = Transistor(model, *nodes, width, length, int(fingers))
+        elif model == "cap_cmim" and len(nodes) == 2:
+            sizes = parameters(netlist, line, fields[start:], ("w", "l"))
+            width, length = (microns(netlist, line, sizes[key]) for key in ("w", "l"))
+            capacitors[name] = Capacitor(*nodes, width, length)
+        else:
+            raise NetlistError(f"{netlist}: unread line '{line}', not an sg13_lv MOS with four nodes "
+                               "or a cap_cmim with two")
+    if not transistors and not capacitors:
+        raise NetlistError(f"{netlist}: no devices in {cell}")
+    return transistors, capacitors
+
+
+# LAYOUT UNITS
+
+def unmatched(found, entries, table):
+    """Messages for instances missing from a layout's table and for entries that name no instance."""
+    problems = [f"{name} has no entry in {table}" for name in sorted(set(found) - set(entries))]
+    problems += [f"{name} in {table} is not in the netlist" for name in sorted(set(entries) - set(found))]
+    return problems
+
+
+def unit_counts(transistors, fingers_per_unit, table):
+    """Units of each transistor in a layout that builds it from PCells of equal finger count."""
+    problems = unmatched(transistors, fingers_per_unit, table)
+    for name in sorted(transistors.keys() & fingers_per_unit.keys()):
+        fingers, per_unit = transistors[name].fingers, fingers_per_unit[name]
+        if per_unit < 1 or fingers % per_unit:
+            problems.append(f"{name} has {fingers} fingers, not a whole number of {per_unit}-finger units")
+    if problems:
+        raise NetlistError("\n".join(problems))
+    return {name: device.fingers // fingers_per_unit[name] for name, device in transistors.items()}

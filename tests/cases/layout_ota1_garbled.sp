@@ -1,0 +1,5 @@
+* Test case for tools/netlist.py: ota1 with a garbled width
+.subckt ota1 vdd vss inp inn outp outn
+xinp dp inp tail tail sg13_lv_pmos w=4o8u l=0.5u ng=8
+xinn dn inn tail tail sg13_lv_pmos w=48u l=0.5u ng=8
+.ends ota1

@@ -311,6 +311,12 @@ The CMFB sense and switched capacitors stand in two columns below the devices wi
 capacitor under them. Each group has its guard ring, with tap lines between rows for the latch-up
 rule.
 
+The script reads every device's model, nets and size from `cells/ota1.sp` (through `tools/netlist.py`)
+and keeps only what is the layout's own: the fingers of each PCell unit, the placement groups, the
+plate exits of the capacitors, the spines and the ports. It stops with a message, and draws nothing,
+when a device of the schematic has no place in these tables, when a table names a device that the
+schematic lacks, or when a device's finger count is not a whole number of its units.
+
 `signoff/ota1.toml` judges the drawn cell alone: zero DRC errors in the kit's KLayout deck, an LVS
 match in Magic and netgen, and the row ota1_dc_gain_extracted at every corner. signoff reports an
 area of 9,480 um2 (50.2 x 188.9 um), against 27,879 um2 for the unchopped OTA1.
