@@ -3,7 +3,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/demwake.toml
 
-.PHONY: all test signoff check convert switches crossings layout extracted model seq flow sweep leakage plots clean
+.PHONY: all test signoff check convert switches crossings layout extracted model seq flow sweep leakage bench-cpu plots clean
 
 all: rtl
 
@@ -69,6 +69,13 @@ sweep: rtl extracted
 leakage: rtl extracted
 	signoff sim $(CONFIG) powerdown --corner ff_hot --samples 0 --out build/leakage/run
 	$(PYTHON) tools/leakage.py build/leakage/run/spec/powerdown/ff_hot build/leakage/split | tee build/leakage/table.md
+
+# CPU of one run of each bench at each corner, each bench alone, outside CI
+BENCH_JOBS ?= 4
+
+bench-cpu: rtl extracted
+	$(PYTHON) tools/bench_cpu.py $(CONFIG) --jobs $(BENCH_JOBS) --out build/bench-cpu/demwake
+	$(PYTHON) tools/bench_cpu.py signoff/ota1.toml --jobs $(BENCH_JOBS) --out build/bench-cpu/ota1
 
 # the datasheet's plots, outside CI, from the signoff sim runs that tools/plots.py names or, with
 # PLOT_RUN=build/signoff/demwake, from a whole signoff run

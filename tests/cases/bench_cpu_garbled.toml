@@ -1,0 +1,3 @@
+include = "x"
+[[bench]
+name = 
