@@ -28,41 +28,6 @@ order, and the signal transfer function stays one. OTA1 is chopped: a divide-by-
 network swaps its inputs and its outputs together every cycle, in the gap between the fall of p2 and
 the rise of p1, so that its offset and flicker noise move to fs/2.
 
-## Sign-off
-
-The project needs `signoff`, the sign-off command installed on the build machine. It runs every bench
-of `signoff/demwake.toml` at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch runs
-of the convert, chopper and comparator offset benches, and holds each figure to the specification's locked
-limits: the whole circuit on transistors, the model fitted at each corner, the sequencer's RTL bench
-and reset test in Icarus, and the sequencer through the kit's stock OpenROAD flow. It also applies
-each planted fault to a copy and requires the row it names to fail. `signoff/ota1.toml` judges the
-drawn OTA1 alone: DRC, LVS and its extracted DC gain. Only a last line of SIGNOFF PASS is signed off.
-A failing row listed in `signoff/pending` turns the verdict to SIGNOFF OPEN; rows under the
-project's own keys there (review findings that wait for a later part) are printed by `.ci/run`.
-
-The Python packages are NumPy, SciPy and pytest (and Matplotlib for `make plots`); Yosys, OpenROAD
-with OpenSTA and the flow scripts in `$FLOW_HOME` come with the machine.
-
-On a fresh machine:
-
-```
-make convert     # the main job at tt: bitstream mean against the +0.5 FS input, with its 5 mismatch samples
-make model       # the model at tt, fitted from that corner's block simulations
-make seq         # the sequencer's self-checking bench and reset test in Icarus
-make flow        # the sequencer through the stock OpenROAD flow, slack at its slow and fast corners
-make check       # the Python tests, then signoff run on both configurations
-make crossings   # outside CI: each block's shortest bench at the corners of bench/crossings.toml
-make sweep       # outside CI: the model's SNDR against input level at tt, into doc/sweep.csv
-make leakage     # outside CI: each device's share of the power-down current at ff_hot
-make plots       # outside CI: the datasheet's plots from the runs that the comments in tools/plots.py name
-```
-
-The datasheet is `doc/datasheet.md`.
-
-`bash .ci/run` installs what it needs, builds the sequencer from source, runs `make check` (which
-draws and extracts OTA1 first), prints its wall and CPU time, and prints
-`signoff/pending`.
-
 ## Results
 
 Every bench simulates OTA1's extracted netlist (capacitance only, fingers merged) and the other
@@ -87,7 +52,7 @@ leaves in `build/signoff/demwake/spec/table.md` and `build/signoff/ota1/spec/tab
 | ota2_cm_phase_margin | 45 deg | 81.8 | 91.8 | 82.4 | transistors |
 | model_sndr: -6 dBFS, 1 kHz, worst of 3 seeds and both offset signs | 78 dB | 82.6 | 83.4 | 82.4 | model |
 | model_sndr_stretch (gates nothing) | 86 dB | 82.6 | 83.4 | 82.4 | model, missed |
-| model_agreement: rms of sampled x1 | 10% | 0.12 | 0.16 | 0.0031 | model against transistors |
+| model_agreement: rms of sampled x1, that run's agreement bench (now the swing bench) | 10% | 0.12 | 0.16 | 0.0031 | model against transistors |
 | model_known_answer | 3 dB | 0.009 | | | model, ideal |
 | model_ideal_sqnr (own row): ideal OTAs, the netlist's coefficients | 86.5 dB | 88.3 | 88.4 | 88.3 | model |
 | resonator_gain (own row): g on transistors | 3e-4 to 5e-4 | 4.00e-4 | 4.02e-4 | 4.00e-4 | transistors |
@@ -139,9 +104,48 @@ Power at tt is 175 uW in all, against 293 uW with the unchopped OTA1, which drew
 The comparator's offset, the input at which the decision flips, is 0 mV at every corner
 without mismatch. With mismatch at tt the five samples read -1.43, +0.14, -2.40, +0.75 and +2.93 mV
 (signs from the same run's comp_offset logs), so the row comp_offset (at most 10 mV) is met with
-2.93 mV, which the model applies with both signs. The comparator's header and the new devices of
-the switch network and bias block changed the order in which the mismatch draws fall on the devices,
-so these five samples are other draws than the earlier ones (+2.35, +1.55, -0.13, -2.44, +1.82 mV).
+2.93 mV, which the model applies with both signs. These five samples are other draws than the
+earlier ones (design notes, Results).
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the build machine. It runs every bench
+of `signoff/demwake.toml` at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch runs
+of the convert, chopper and comparator offset benches, and holds each figure to the specification's locked
+limits: the whole circuit on transistors, the model fitted at each corner, the sequencer's RTL bench
+and reset test in Icarus, and the sequencer through the kit's stock OpenROAD flow. It also applies
+each planted fault to a copy and requires the row it names to fail. `signoff/ota1.toml` judges the
+drawn OTA1 alone: DRC, LVS and its extracted DC gain. Only a last line of SIGNOFF PASS is signed off.
+A failing row listed in `signoff/pending` turns the verdict to SIGNOFF OPEN. Rows under the project's
+own keys there (review findings that wait for a later part) are printed by `.ci/run`.
+
+The Python packages are NumPy, SciPy and pytest (and Matplotlib for `make plots`). Yosys, OpenROAD
+with OpenSTA and the flow scripts in `$FLOW_HOME` come with the machine.
+
+`bash .ci/run` is the CI job. It installs what it needs, builds the sequencer from source, runs
+`make check` (which draws and extracts OTA1 first), prints its wall and CPU time, and prints
+`signoff/pending`. On a fresh machine the parts can also be run one at a time:
+
+```
+make check       # the Python tests, then signoff run on both configurations
+make test        # the Python tests alone
+make layout      # OTA1 drawn from the kit's PCells
+make extracted   # OTA1 extracted by Magic, its parallel fingers merged
+make convert     # the main job at tt: bitstream mean against the +0.5 FS input, with its 5 mismatch samples
+make model       # the model at tt, fitted from that corner's block simulations
+make seq         # the sequencer's self-checking bench and reset test in Icarus
+make flow        # the sequencer through the stock OpenROAD flow, slack at its slow and fast corners
+make switches    # outside CI: switch resistance times capacitance at ss_cold and ff, 85 C, 1.08 V
+make crossings   # outside CI: each block's shortest bench at the corners of bench/crossings.toml
+make sweep       # outside CI: the model's SNDR against input level at tt, into doc/sweep.csv
+make leakage     # outside CI: each device's share of the power-down current at ff_hot
+make plots       # outside CI: the datasheet's plots from the runs that the comments in tools/plots.py name
+```
+
+A single bench runs through `signoff sim`, for example
+`signoff sim signoff/demwake.toml swing --corner tt`. The datasheet is `doc/datasheet.md`.
+
+## Design
 
 ### Resonator
 
@@ -154,22 +158,10 @@ and 80.7 dB with Cg on the same side (model, the `coefficients` bench, the last 
 chopper).
 
 g*x2 is at most about 2e-4 Vref a cycle, far below the band of the loop equations, so two rows of the
-project's own hold the resonator:
-
-- model_ideal_sqnr runs the model's loop with ideal OTAs, no noise and no offset, with the capacitors
-  that an AC run of each unit reads at the corner and with Cg's sign from its wiring.
-  `tools/netlist.py` finds Cg's plates by the switches on them and fails on any wiring but x2 in p1
-  and vcm in p2 on one plate, vcmi in p1 and one OTA1 input in p2 on the other, with equal sides. The
-  model and the loop equations of `tools/measure.py` take g from the same reading.
-- resonator_gain holds g on transistors (`bench/resonator.sp`): OTA1, the switch network, the bias
-  block and the comparator as the summer's load, with x2 held by the bench through 1 kohm at +0.5 and
-  at -0.5 Vref and u equal to v, so that only Cg moves x1. Half the difference of x1's drifts over 20
-  cycles leaves out OTA1's offset and the switches' charge injection. The comparator's clock is held
-  high, because clocked it decides by x2's sign and its kickback read as 30% of g at ff_hot
-  (`doc/failures/resonator-comparator-kickback.md`).
-
-With `tests/faults/cg_same_side.patch` applied by hand, the resonator bench read g = -3.97e-4 and
-the ideal loop 80.7 dB at tt (40-cycle bench, scratch runs).
+project's own hold the resonator. model_ideal_sqnr runs the model's loop with ideal OTAs, with the
+capacitors that an AC run of each unit reads and with Cg's sign from its wiring, and resonator_gain
+measures g on transistors from x1's drift with x2 held (`bench/resonator.sp`). How each row reads
+its figure is in the design notes ([Design notes](doc/design-notes.md), Resonator).
 
 ### Model
 
@@ -200,29 +192,34 @@ is an estimate from `.noise` and kT/C. The figures at tt, ss_cold and ff_hot, fr
 | OTA2 A0 fitted, dB | 42.79 | 43.92 | 42.75 |
 
 A negative share means that removing the source raised the noise. The shares do not add up in
-quadrature to the whole, because the sources move the loop's quantization pattern as well; with three
-seeds each is known to about 1 dB. The chopper took OTA1's own in-band noise from 37 to 3 uV, but
-OTA1's thermal noise, which the fall of p2 samples with a noise bandwidth near 60 MHz, folds about 24
-images into the band, and these are now the largest term (`doc/failures/ota1-folded-thermal-noise.md`).
-With the unchopped 200 uA OTA1 the model read 84.0, 84.6 and 83.9 dB at the three corners (the CI
-run before the chopper, comparator offset 2.44 mV); the chopped OTA1, with the 2.93 mV comparator
-offset of the current mismatch draws, gives up 1.2 to 1.5 dB of that for 118 uW less power. The
-stretch of 86 dB is missed by 2.6 to 3.6 dB. Three sizings of OTA1 were tried against it and are
-recorded in that note; none reaches it within the power budget.
+quadrature to the whole, because the sources move the loop's quantization pattern as well, and with
+three seeds each is known to about 1 dB. The chopper took OTA1's own in-band noise from 37 to 3 uV,
+but OTA1's thermal noise, which the fall of p2 samples with a noise bandwidth near 60 MHz, folds about
+24 images into the band, and these are now the largest term
+(`doc/failures/ota1-folded-thermal-noise.md`). The stretch of 86 dB is missed by 2.6 to 3.6 dB. Three
+sizings of OTA1 were tried against it and are recorded in that note, and none reaches it within the
+power budget. The comparison with the unchopped OTA1 is in the design notes (Model).
 
 `make sweep`, outside CI, gave a dynamic range of 89.3 dB and a peak SNDR of 84.7 dB at -3 dBFS, with
 x2 beyond OTA2's fitted range from -1.5 dBFS; no level up to 0 dBFS made the states run away, and at
 -100 dBFS the tone lies under the noise floor (`doc/sweep.csv`, run on 2026-12-24 on the circuit of
 that CI run, model at tt, seed 1, comparator offset 2.93 mV with each sign).
 
-The agreement command replays each corner's transistor run of the swing stimulus through the
-model's first integrator, with the run's own x2 for the resonator's term: the rms of the sampled x1
-differs by 0.12% at tt, 0.16% at ss_cold and 0.0031% at ff_hot, and no counted cycle breaks the
-loop equations. Its known answer, with ideal OTAs, no noise and the resonator, reads the in-band
-quantization noise 11.17 uV against 11.18 uV predicted by the linearized loop, whose NTF carries the
-zeros, with the measured quantizer gain of 0.628, 0.009 dB apart. The tone's own bins are left out of
-that noise, because with the zeros the loop's gain at DC is finite and a residue of the tone, about
-1e-4 of it, stays in v - u.
+The swing bench (`python3 model/run.py swing`) runs the swing deck on transistors and prints the swing
+rows. It then fits the corner's OTA gains itself from the gain deck and replays its own run through the
+model's first integrator, with the run's own x2 for the resonator's term. The rms of the sampled x1
+against the model's is the row model_agreement (figure swing.ota1_rms_error_pct). The bench writes the
+replay to agreement.txt, from which `tools/plots.py` draws `doc/ota1-sampled.png`. In the CI run named
+above the replay was still made by a separate agreement bench, which took the swing bench's run of the
+deck from a store of shared runs, since removed (run-time history, Shared runs). That run's agreement
+bench read 0.12% at tt, 0.16% at ss_cold and 0.0031% at ff_hot, and no counted cycle broke the loop
+equations.
+
+The known answer (row model_known_answer, model_ideal bench), with ideal OTAs, no noise and the
+resonator, reads the in-band quantization noise 11.17 uV against 11.18 uV predicted by the linearized
+loop, whose NTF carries the zeros, with the measured quantizer gain of 0.628, 0.009 dB apart. The
+tone's own bins are left out of that noise, because with the zeros the loop's gain at DC is finite and
+a residue of the tone, about 1e-4 of it, stays in v - u.
 
 ### Sequencer and flow
 
@@ -258,10 +255,8 @@ Rows of the project's own check the chopper on transistors:
 - chopper_residual_offset. `bench/chopper.sp` runs the whole circuit for 41 decisions at tt over the
   convert bench's five mismatch samples, and `tools/measure.py` fits each first-integrator step error
   to OTA1's offset with the chop sign, x1 and u - v. What stays in the mean step, referred to OTA1's
-  input, must be at most 0.5 mV. The CI run read 0.22 to 0.43 mV over the samples, whose fitted
-  OTA1 offsets were 0.83 to 7.4 mV. Before the power-down rails the five samples, other draws, read
-  0.14 to 0.31 mV; without mismatch the residual at tt read 0.25 mV on the circuit with the rails and
-  0.29 mV on the one before (`signoff sim ... chopper --corner tt --samples 0`).
+  input, must be at most 0.5 mV. The CI run read 0.22 to 0.43 mV over the samples, whose fitted OTA1
+  offsets were 0.83 to 7.4 mV. Earlier readings are in the design notes (OTA1, chopped).
 - chop_phases_apart (loop bench), chop_phases_apart_wake and chop_phases_apart_powerdown:
   the highest value of min(ch1, ch2) over the run, from its operating point, as a share of the supply,
   at most 0.5.
@@ -274,12 +269,19 @@ divider's clocks, and chopper_residual_offset must fail with it.
 
 ### OTA1 noise and settling
 
+The stability bench (`python3 tools/deck.py stability`) rebuilds each integrator around its OTA in
+both clock phases. It and the model's noise deck (`model/noise.sp`) take Cs1, Ci1, Cs2, Ci2, the
+summer's capacitors and the switch sizes from `cells/swnet.sp` through `{{name}}` placeholders, which
+`sized_lines` in `tools/netlist.py` fills. `tests/test_netlist.py` checks that both decks equal the
+netlist and follow a resized one.
+
 The input-referred noise, 20 Hz to 20 kHz, is an estimate from `.noise` in the stability bench, since
 ngspice has no periodic noise analysis. The row ota1_noise is the chopped estimate: OTA1's spectrum
 moved by the chop square wave's odd harmonics, with weights (2/(pi*k))^2 at k*fs/2, and folded once
-at fs (`tools/noise.py`). The unchopped figure is printed beside it. The settling bench drives the
-largest DAC step, k1*(u - v) with |u - v| = 2, in both directions, and compares x1 at the fall of p2
-with the value that the same cycle settles to when p2 is held for 1.5 us.
+at fs (`tools/noise.py`, which `tools/deck.py` calls after the stability deck). The unchopped figure
+is printed beside it. The settling bench drives the largest DAC step, k1*(u - v) with |u - v| = 2, in
+both directions, and compares x1 at the fall of p2 with the value that the same cycle settles to when
+p2 is held for 1.5 us.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -291,9 +293,10 @@ with the value that the same cycle settles to when p2 is held for 1.5 us.
 | OTA1 crossover in p1 and p2, MHz | | 48.2, 39.6 | 70.3, 38.9 | 44.9, 40.0 |
 | OTA1 common-mode crossover in p2, MHz | | 24.7 | 24.4 | 25.0 |
 
-The noise and crossover figures come from the stability bench's logs of the same CI run. ss_cold is
-the slowest case for settling, because the largest DAC step slews OTA1 for much of p2: 1e-4 of the
-step is reached about 82 ns after the rise of p2 there (`doc/failures/ota1-slew-tail.md`).
+The noise and crossover figures come from the stability bench's logs of the same CI run, in which the
+stability deck still carried the switch network's sizes written out. ss_cold is the slowest case for
+settling, because the largest DAC step slews OTA1 for much of p2: 1e-4 of the step is reached about
+82 ns after the rise of p2 there (`doc/failures/ota1-slew-tail.md`).
 
 The chopped estimate leaves out the thermal noise of the integrating phase that the fall of p2
 samples. The model takes it as the images of the closed loop's output noise folded into the band,
@@ -303,13 +306,8 @@ and there it is now OTA1's largest share (Model, above, and `doc/failures/ota1-f
 
 `layout/ota1.py` draws OTA1 with its chopper and CMFB from the kit's PCells (`make layout`), and
 `layout/plot.py` made `doc/ota1-layout.png` from the GDS. Every matched group is spread
-point-symmetrically over its rows with a dummy at each end of a row: the input pair in one row in its
-own n-well, the mirrors over two rows with 1 um fingers. Each chopper's four switches fill a row,
-mirrored about the cell's axis: the gate chopper just below the pair, the NMOS chopper between the
-NMOS cascodes and the mirrors, the PMOS chopper between the output sources and the PMOS cascodes.
-The CMFB sense and switched capacitors stand in two columns below the devices with the holding
-capacitor under them. Each group has its guard ring, with tap lines between rows for the latch-up
-rule.
+point-symmetrically over its rows with a dummy at each end of a row, and each group has its guard
+ring. The placement of each group is described in the design notes (OTA1 layout).
 
 The script reads every device's model, nets and size from `cells/ota1.sp` (through `tools/netlist.py`)
 and keeps only what is the layout's own: the fingers of each PCell unit, the placement groups, the
@@ -323,14 +321,10 @@ area of 9,480 um2 (50.2 x 188.9 um), against 27,879 um2 for the unchopped OTA1.
 
 Magic extracts OTA1 finger by finger, 237 devices against the schematic's 56. `make extracted`
 merges the parallel fingers of Magic's netlist into multi-finger devices with
-`tools/merge_fingers.py`, keeping every extracted capacitor, and both configurations simulate the
-merged netlist. With the earlier OTA1 a whole-circuit run on the finger-by-finger netlist took three
-times as long. The merge leaves out Magic's `pre_layout=0`, which the kit's MOS wrappers never read: with it
-kept the stability bench's operating point failed at ss_cold, and the wake bench starts its
-transient operating point with a 10 ns step (`doc/failures/extracted-operating-point.md`).
-
-`signoff/demwake.toml` gives OTA1 its layout, so every bench there simulates the extracted OTA1. The
-wires between OTA1 and the switch network are not drawn and carry no load.
+`tools/merge_fingers.py`, keeping every extracted capacitor. `signoff/demwake.toml` gives OTA1 its
+layout, so every bench there simulates the merged extracted OTA1. The wires between OTA1 and the
+switch network are not drawn and carry no load. Why the fingers are merged, and the model parameter
+that the merge leaves out, are in the design notes (OTA1 layout).
 
 ### Power-down
 
@@ -346,10 +340,8 @@ vddc behind a 48/0.5 um header with 1 pF of MIM. dout is buffered from NAND(d, p
 power-down whatever d was left at. The power-down inverters of the bias block and OTA2 have 0.5 um
 PMOS. OTA1, which is drawn, did not change.
 
-Two facts of the kit set these choices. At ff, 85 C and 1.32 V, with Vgs = 0, a 1 um sg13_lv_pmos
-leaks 4.3, 1.3, 0.65 and 0.33 nA at 0.13, 0.18, 0.26 and 0.5 um, while an sg13_lv_nmos leaks 1.9, 4.3,
-8.4 and 13.1 nA, more as it gets longer. Two 1 um minimum-length devices off in series leak 0.40 nA
-(NMOS) and 1.2 nA (PMOS). So the headers are long PMOS and the footer a short NMOS.
+The headers are long PMOS and the footer a short NMOS, because in this kit a longer sg13_lv_pmos leaks
+less and a longer sg13_lv_nmos leaks more (device figures in the design notes, Power-down).
 
 | power-down current, vdda | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -367,30 +359,9 @@ powerdown deck at ff_hot read 0.232 uA (`signoff sim signoff/demwake.toml powerd
 `make leakage` splits the power-down current at ff_hot by device. It runs the powerdown bench and then
 `tools/leakage.py`, which gives every transistor with a terminal on a cell's supply port a 0 V source
 of its own and runs the same transient again, averaging each source over the last microsecond as the
-bench averages idda. Before the held rails (the circuit of the commit "Relaxed tolerances in one
-include; one in-band noise helper") the 0.40 uA was indeed the off current of minimum-length logic that kept its supply in power-down, as the
-architecture expected, and not the long OTA devices:
-
-| group, before | devices | nA at ff_hot | share |
-|---|---:|---:|---:|
-| clock buffers | 12 | 172.1 | 43% |
-| DAC gating | 6 | 35.0 | 9% |
-| bias | 6 | 33.0 | 8% |
-| chop clock and phases | 12 | 28.9 | 7% |
-| OTA1 (extracted) | 24 | 27.8 | 7% |
-| comparator core | 5 | 22.5 | 6% |
-| comparator SR latch | 4 | 19.9 | 5% |
-| OTA2 | 16 | 14.7 | 4% |
-| comparator clock buffer | 2 | 13.8 | 3% |
-| comparator output buffers | 4 | 10.4 | 3% |
-| output buffer | 2 | 9.0 | 2% |
-| reset buffer | 2 | 6.9 | 2% |
-| bias power-down inverter | 1 | 4.3 | 1% |
-| switches (PMOS wells) | 28 | 1.9 | 0% |
-| sum of the devices, and the bench's idda | 124 | 400.2 | 100% |
-
-With the held rails (`make leakage` on the circuit of this section, 2026-12-24) the bias block's
-copies and the OTAs lead:
+bench averages idda. With the held rails (`make leakage` on the circuit of this section, 2026-12-24)
+the bias block's copies and the OTAs lead. The split before the held rails, 0.40 uA in all, is in the
+design notes (Power-down).
 
 | group, now | devices | nA at ff_hot | share |
 |---|---:|---:|---:|
@@ -411,29 +382,27 @@ copies and the OTAs lead:
 | sum of the devices, and the bench's idda | 134 | 171.1 | 100% |
 
 The bias block's 33 nA flows through its pull-ups into the NMOS copies, two long devices off in
-series, 12.6 nA a copy. A minimum-length foot switch under each copy took about 30 nA off but cost the
-stability bench its operating point at sf_cold_low, so it is not in the circuit
-(`doc/failures/bias-foot-operating-point.md`). Of OTA1's 30 nA, 10 nA is its tail. The chop phases,
-the comparator's clock and rsta stay on vdd and vss, because their edges open switches or start a
-decision, and they hold 23 nA of the rest; with them on the held rails the total was 0.148 uA, but the
-relaxed whole-circuit runs collapsed at ff_hot (`doc/failures/held-rails-timestep-collapse.md`).
+series, 12.6 nA a copy. Of OTA1's 30 nA, 10 nA is its tail. The chop phases, the comparator's clock
+and rsta stay on vdd and vss, because their edges open switches or start a decision, and they hold
+23 nA of the rest. The trials that would have taken these currents off are in the design notes
+(Power-down).
 
 ### Wake-up
 
-The wake bench starts the macro and its sequencer from power-down with en just after a rise of p1,
-the slowest phase for the synchroniser. pd falls at the second rise of p1 after en, rst
-RESET_CYCLES = 12 cycles later and valid VALID_CYCLES = 10 cycles after that, at the 24th rise: 4.69
-us after en at every corner, and about 4.49 us when en comes just before a rise. The counts were 16
-and 16 (valid at 6.64 us). The row wake_valid_5us holds valid within 5 us at every corner, and
-wake_valid_after_settling holds it after the last of the bias and both common modes has settled.
+The wake bench starts the macro and its sequencer from power-down with en just after a rise of p1, the
+slowest phase for the synchroniser. pd falls at the second rise of p1 after en, rst RESET_CYCLES = 12
+cycles later and valid VALID_CYCLES = 10 cycles after that, at the 24th rise: 4.69 us after en at every
+corner, and about 4.49 us when en comes just before a rise. The row wake_valid_5us holds valid within 5
+us at every corner, and wake_valid_after_settling holds it after the last of the bias and both common
+modes has settled.
 
-The bias current settles within 1% 0.87 us after en at every corner, about 0.48 us after pd falls,
-so the synchroniser's two edges set most of it. It took 3.6 us while OTA1's CMFB preset still
-charged from vbp1; OTA1 now has its own reference, cmref, from a sixth-size copy of its output branch,
-which is both the preset and the switched capacitors' reference and lies within a millivolt of the
-settled gate (`doc/failures/cmfb-preset-reference.md`). The last to settle is OTA2's common mode at
-ss_cold: OTA2 still presets to vbp2, so its common mode sits 13 mV above its final value while the
-reset holds the integrators and settles within half a microsecond of the release of rst.
+The bias current settles within 1% 0.87 us after en at every corner, about 0.48 us after pd falls, so
+the synchroniser's two edges set most of it. OTA1's CMFB preset is its own reference, cmref, from a
+sixth-size copy of its output branch, which is both the preset and the switched capacitors' reference
+and lies within a millivolt of the settled gate (`doc/failures/cmfb-preset-reference.md`). The last to
+settle is OTA2's common mode at ss_cold: OTA2 still presets to vbp2, so its common mode sits 13 mV
+above its final value while the reset holds the integrators and settles within half a microsecond of
+the release of rst.
 
 | figure, us after en | tt | ss_cold | ff_hot | ff_hot_low | ss_passives_bcs | ff_passives_wcs | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -469,37 +438,32 @@ valid rose 6.69 us after en.
 
 ### Operating points
 
-At fs, -20 C and 1.08 V the whole-circuit decks found no operating point, and at other corners they
-converged only through ngspice's transient fallback. While p1 is high the summer nodes sp and sn reach
-only the summer's capacitors, the comparator's gates and an open reset switch, so in the simulator
-leakage of well under ngspice's 1 pA current tolerance set their voltage
-(`doc/failures/summer-operating-point.md`). The decks now start them at vcmi, where each p2 leaves them,
-with `.ic` in `bench/running.inc`; the powerdown deck, whose sequencer holds rst low at the operating
+While p1 is high the summer nodes sp and sn reach only the summer's capacitors, the comparator's gates
+and an open reset switch. Leakage well under ngspice's 1 pA current tolerance then set their voltage,
+and at fs, -20 C, 1.08 V the whole-circuit decks found no operating point
+(`doc/failures/summer-operating-point.md`). The decks start them at vcmi, where each p2 leaves them,
+with `.ic` in `bench/running.inc`. The powerdown deck, whose sequencer holds rst low at the operating
 point, also starts the integrators' plates at vcmi and vcm. An `.ic` holds a node only while the
-operating point is found. The convert, swing, loop, power and powerdown decks then converged by Newton
-after gmin stepping at every corner of `bench/crossings.toml`, in short runs of each deck's operating
-point. The wake deck is unchanged and still converges everywhere, through the transient fallback at tt,
-ss_cold, ss_passives_bcs, sf_cold_low, fs_cold_low and fs_hot_low; the settling deck through the
-fallback at tt, ss_cold and fs_cold_low. signoff's CI run noted the fallback for the wake and settling benches only.
+operating point is found.
 
-The new operating point moved the loop bench's trajectory at ss_cold onto a decision that the
-comparator's kickback flipped: with OTA1's common mode still far above vcm after the reset, the
-StrongARM's input pair kicked the floating summer by about -30 mV against a +21 mV input
-(`doc/failures/comparator-kickback-ss-cold.md`). With OTA1's new CMFB reference the loop bench reads
-0 misses there again, but the kickback itself is not mended.
+In short runs of each deck's operating point, the convert, swing, loop, power and powerdown decks
+converged by Newton after gmin stepping at every corner of `bench/crossings.toml`. The wake and
+settling decks converge through ngspice's transient fallback at some corners. The corners, and the
+comparator kickback that the new operating point showed, are in the design notes (Operating points).
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench once at the corners of `bench/crossings.toml`,
-with the extracted OTA1 as in `signoff/demwake.toml`. Besides the three sign-off corners these are ff,
+`make crossings` runs each block's shortest bench once at the corners of `bench/crossings.toml`, with
+the extracted OTA1 as in `signoff/demwake.toml`. Besides the three sign-off corners these are ff,
 85 C at 1.08 V (ff_hot_low), ss, -20 C, 1.08 V with res and cap bcs (ss_passives_bcs), ff, 85 C, 1.32 V
 with res and cap wcs (ff_passives_wcs), and sf and fs at 1.08 V at -20 C and 85 C with typical
-passives (sf_cold_low, sf_hot_low, fs_cold_low, fs_hot_low). On 2026-12-24 the settling, resonator,
-wake and loop benches were run once at each of these seven on the circuit of the CI run above, each
-through `signoff sim bench/crossings.toml BENCH --corner NAME --samples 0`. The ota1_dc and stability
-benches (bias block and OTAs only) and the comparator and comparator offset benches (comparator with
-its header) were run on the commit before it, whose bias block, OTAs and comparator are the same. The
-powerdown bench was run at ff_passives_wcs (0.172 uA, against 0.171 uA at ff_hot). The switch bench, whose switches did not change, was not run again.
+passives (sf_cold_low, sf_hot_low, fs_cold_low, fs_hot_low).
+
+On 2026-12-24 the settling, resonator, wake and loop benches were run once at each of these seven on
+the circuit of the CI run above. The ota1_dc, stability, comparator and comparator offset benches
+were run on the commit before it, whose bias block, OTAs and comparator are the same. The powerdown
+bench was run at ff_passives_wcs only, and the switch bench was not run again. The commands and the
+reasons are in the design notes (Crossings).
 
 | row | limit | ff_hot_low | ss_passives_bcs | ff_passives_wcs | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low |
 |---|---|---|---|---|---|---|---|---|
@@ -524,16 +488,11 @@ powerdown bench was run at ff_passives_wcs (0.172 uA, against 0.171 uA at ff_hot
 | wake_valid_after_settling, us | 0 or more | 3.82 | 1.47 | 3.82 | 3.62 | 3.62 | 3.62 | 3.62 |
 | chop_phases_apart_wake, share of the supply | 0.5 | 0.121 | 0.064 | 0.144 | 0.107 | 0.130 | 0.066 | 0.081 |
 
-"no op" marks a run that found no operating point: the stability bench at fs, -20 C, 1.08 V failed
-gmin and source stepping and then the transient operating point, as it did before the power-down
-rails, so its phase margins and OTA1's noise estimate were not measured there. It is not mended and
-stands in `signoff/pending`. The settling bench at the same crossing lost its operating point too
-after the last change to the switch network (1 pF on vssf and the opening-edge gates back on vdd and
-vss); it read 1.9e-6 there the commit before, and it stands in `signoff/pending` unmended. With foot
-switches under the bias copies the stability bench also lost its operating point at sf_cold_low, and
-the feet were removed (`doc/failures/bias-foot-operating-point.md`).
-Every other row is met at every crossing. The case ff_hot_low stays the row
-ota1_settling_low_supply (`at = {vdd = 1.08}` at ff_hot) of `signoff/demwake.toml`.
+"no op" marks a run that found no operating point. The stability and settling benches lost theirs at
+fs, -20 C, 1.08 V, so the phase margins, OTA1's noise estimate and its settling were not measured
+there. Both stand unmended in `signoff/pending` (design notes, Crossings). Every other row is met at
+every crossing. The case ff_hot_low stays the row ota1_settling_low_supply (`at = {vdd = 1.08}` at
+ff_hot) of `signoff/demwake.toml`.
 
 ### Switches
 
@@ -566,101 +525,52 @@ the virtual grounds then see at most 0.12 V of forward bias for a few nanosecond
 and x1 sampled at the fall of p1 peaks at 0.28 to 0.30 Vref, with no counted cycle breaking the loop
 equations.
 
-### Run time
+## Run time
 
-The last clean-clone CI run, on the commit after the one named above (shared runs keep the log once;
-records), took 1,885 s of wall time and 10,727 s of CPU (user plus system) for `make check` on 8 cores
-with nothing else of this project running, as `.ci/run` prints them: the Python tests, drawing and
-extracting OTA1, and the whole `signoff run` of both configurations with their six planted faults.
-Every figure of both configurations was the same as in the run named above, which took 1,580 s and
-9,231 s. Both are within the budget of 12,000 s of CPU, which keeps a 2-core machine within 120
-minutes. Convert at ff_hot collapsed at the relaxed tolerances in both runs and ran through at the
-first fallback, trtol = 25 with chgtol = 5e-14. Runs of one circuit have differed by up to about 16%
-on this machine.
+Benches share no results. Each bench makes every simulation that its figures need in its own run, so
+the swing bench and the model bench each fit the OTA gains at the corner, and no bench reads the files
+of another.
 
-The CI runs on the power-down rails before the reliefs of the table's last rows took 13,646 to
-14,597 s (13,978 s with nothing else running), against 9,538 s before the rails. The rails added the
-wake_restart, wake_stopped and powerdown_negative decks and the powerdown deck at tt and ss_cold, about
-1,100 s together; the convert deck at tt took 458 s alone against 406 s before them (over its first
-10 us, 4% more Newton iterations, each 11% dearer to load with 19 more transistors); and the relaxed
-decks at ff_hot collapsed and ran again (`doc/failures/held-rails-timestep-collapse.md`). What took
-it back to 9,231 and 10,727 s: the swing deck
-and the OTA characterisation each run once per corner for the benches that need them (below), the
-power and powerdown decks at the relaxed tolerances, ota1_dc's and comp_offset's steps held to what
-they need, and the first fallback at half chgtol, each checked in the table below; with fewer runs
-side by side each run also lost less to contention. Two runs after are too few to split the
-3,300 to 4,700 s among them.
+The budget is 12,000 s of CPU (user plus system) for the whole `signoff run` of both configurations,
+including the planted faults. `.ci/run` prints the wall and CPU time of `make check`, which holds that
+run. The whole-circuit decks run at relaxed time-step tolerances, each checked once against a tight
+run (run-time history, Relaxed tolerances).
 
-An earlier clean CI run, before the first reliefs below, took 13,179 s of CPU: the resonator
-bench, the model's three seeds and a tenth more time in every whole-circuit run with OTA1's CMFB
-reference copy had added about 3,200 s to the 9,965 s of the run before. Each relief was checked once
-against the tight run:
+The CPU of each bench has not been measured since benches stopped sharing results, so the table
+below is still to be filled in. For the convert, chopper and comp_offset benches a run is one
+mismatch sample. model_ideal, seq, seq_reset and flow run once without a corner, and their figure will
+stand under tt.
 
-| relief | CPU of one run, tight and relaxed | check against the tight run |
-|---|---|---|
-| swing through `tools/deck.py` at trtol = 25 | 722 s and about 530 s | sampled OTA1 peak 0.281, 0.292, 0.303 against 0.256, 0.290, 0.294 at tt, ss_cold, ff_hot; no equation miss in either |
-| loop deck at trtol = 25 | 115 s and 90 s at ss_cold | x2_step_mean 0.052927 against 0.052929 at ss_cold, 0.050053 against 0.050057 at tt; no miss |
-| resonator over 20 cycles instead of 40 | 174 s and 101 s at ff_hot | g 4.001e-4 against 3.984e-4 |
-| settling step held 6 cycles after the reset instead of 16 | 139 s and 67 s | residuals within 5% (OTA1 noise and settling, above) |
-| Cf2 unit-size fault held by model_ideal_sqnr instead of model_sndr | 122 s and 2 s a corner | 73.6 dB against the 86.5 dB limit (model, typical capacitors) |
-| chgtol = 1e-13 beside trtol = 25, loop deck, chopped, OTA1's schematic, tt | 114 s and 65 s | x2_step_mean 0.052341 against 0.052357; no miss |
-| the same, convert | 666 s and 337 s | mean error 0 in both; no equation miss |
-| the same, swing | 668 s and 344 s | sampled OTA1 peak 0.2848 against 0.2844, OTA2 peak 0.255 against 0.260; no equation miss |
-| the same, wake (against trtol = 7 alone) | 388 s and 242 s | the same wake figures |
-| the same, settling (against trtol = 7 alone) | | the same residuals |
-| the same, resonator, OTA1 extracted (against trtol = 7 alone) | about 150 s and 60 s of wall time, run side by side | g 4.004e-4 against 3.982e-4 |
-| the same, powerdown, with the power-down rails, ff_hot | 208 s and 136 s | 0.17086 uA against 0.17086 uA; tt 0.0070860 against 0.0070881 uA; entered from -0.5 FS 0.17092 against 0.17093 uA; chop phases' overlap 0.138 against 0.146 of the supply |
-| the same, power, tt | 272 s and 141 s | 174.98 uW against 175.15 uW (supply 166.92 against 167.06, references 8.02 against 8.06) |
-| trtol = 25 and chgtol = 5e-14 as the first fallback, convert at ff_hot, after the relaxed run collapsed at 19.231 us | 591 s | mean error 0 and no equation miss, as at trtol = 25 alone |
-| ota1_dc with its step held to 2 ns instead of its 0.2 ns print step | about 107 s (CI) and 38 s | gain 47.871, 50.364, 47.528 dB against 47.871, 50.363, 47.527 at tt, ss_cold, ff_hot; the same wake-up cycles and current |
-| comp_offset with its step held to 100 ps instead of its 20 ps print step | about 105 s (CI) and 16 s a sample | the five samples' offsets within 6 uV of the tight run's |
+CPU of one run of each bench, by corner:
 
-The relaxed swing runs are the ones that the agreement command made in the tight run's CI, so they
-are the same deck at the same corner. The swing trajectories part after a decision near the
-threshold flips, as convert's did; the tight run's own peak at tt had moved from 0.288 to 0.256 when
-the summer's operating point changed. The wake deck at trtol = 25 alone gave the same figures at
-ss_cold and took 297 s against 289 s. chgtol is the charge below which a capacitor's truncation error
-is judged against chgtol instead of its own charge, so it relaxes the step on the clock buffers, the
-chop clock and the switches' gates and keeps it on the integrating capacitors. The chopper had raised
-the CPU of a loop run by 29 to 41% (`doc/failures/chopper-cpu-rate.md`), and chgtol took that back.
-reltol = 1e-3 was tried on the chopped circuit instead and refused, because swing's sampled OTA1 peak
-rose to 0.53 and 12 decisions broke the quantizer equation. The power and powerdown decks run at the
-relaxed tolerances since the power-down rails, which had made them the slowest decks still at the
-default ones.
+| bench | tt | ss_cold | ff_hot | how measured |
+|---|---|---|---|---|
+| `convert` | to be measured | to be measured | to be measured | to be measured |
+| `swing` | to be measured | to be measured | to be measured | to be measured |
+| `wake` | to be measured | to be measured | to be measured | to be measured |
+| `wake_restart` | to be measured | to be measured | to be measured | to be measured |
+| `wake_stopped` | to be measured | to be measured | to be measured | to be measured |
+| `powerdown` | to be measured | to be measured | to be measured | to be measured |
+| `powerdown_negative` | to be measured | to be measured | to be measured | to be measured |
+| `power` | to be measured | to be measured | to be measured | to be measured |
+| `ota1_dc` | to be measured | to be measured | to be measured | to be measured |
+| `stability` | to be measured | to be measured | to be measured | to be measured |
+| `comp` | to be measured | to be measured | to be measured | to be measured |
+| `switches` | to be measured | to be measured | to be measured | to be measured |
+| `loop` | to be measured | to be measured | to be measured | to be measured |
+| `chopper` | to be measured | to be measured | to be measured | to be measured |
+| `resonator` | to be measured | to be measured | to be measured | to be measured |
+| `coefficients` | to be measured | to be measured | to be measured | to be measured |
+| `settling` | to be measured | to be measured | to be measured | to be measured |
+| `comp_offset` | to be measured | to be measured | to be measured | to be measured |
+| `model` | to be measured | to be measured | to be measured | to be measured |
+| `model_ideal` | to be measured | to be measured | to be measured | to be measured |
+| `seq` | to be measured | to be measured | to be measured | to be measured |
+| `seq_reset` | to be measured | to be measured | to be measured | to be measured |
+| `flow` | to be measured | to be measured | to be measured | to be measured |
 
-Within one signoff run a deck whose text, header and netlist are the same runs once (`model/blocks.py`,
-shared runs): the swing bench and the agreement command had each run the swing deck at every corner,
-with byte-for-byte the same waveforms, and the model and agreement commands each characterised the
-OTAs. The bench that asks second waits for the first and takes its files, a collapse too.
-
-The planted circuit faults rerun short benches: the Cs2 phase slip the 40-cycle loop bench, and the
-Cf2 unit size and Cg on its own side the coefficients bench, at three corners each.
-
-A whole-circuit run spends about 480 time points a clock cycle, about 75% of them at the clock
-edges, so the 2 ns step limit does not set its cost. Relaxed tolerances were tried on convert and
-swing before (scratch runs outside the tree, each ngspice run on one thread, so its wall time and CPU
-nearly agree; the reltol rows on the schematic before OTA1 was drawn, the trtol rows with OTA1
-extracted):
-
-| setting | run | time of one run | largest change against the tight run |
-|---|---|---|---|
-| reltol = 1e-4, trtol = 7 (the default) | | 545 to 550 s, 663 s with OTA1 extracted | |
-| reltol = 3e-4 | convert, swing | 445 to 450 s | swing ota2_peak_ratio +8.1%, comp both_high_max_v -25% |
-| reltol = 1e-3 | convert, swing | 260 to 290 s | swing ota1_peak_ratio +6.3%, waveform extremes up to 8% |
-| trtol = 30 | swing, ss_cold | 471 s against 698 s | ota1_peak_ratio 0.3427 against 0.3502 (-2.2%) |
-| trtol = 30 | convert, tt, mismatch sample 2 | | the time step collapsed at 45.4 us |
-| trtol = 25 (kept for convert and swing) | convert, tt, mismatch sample 2 | 496 s against 663 s | same mean error and equation checks; x2 within 9.6 mV until a bit flipped at cycle 117 |
-
-Mean errors and loop-equation misses moved under none of these settings. The reltol settings were
-not adopted because they moved the swing and comparator figures. `tools/deck.py` runs the convert,
-swing, loop and chopper decks, and runs a deck again at the defaults where the relaxed step collapses
-and prints tolerance_reruns. The loop deck at trtol = 25 and chgtol = 1e-13 collapsed at 7.1 us at
-ss_cold, where trtol = 25 alone ran through with no miss (x2_step_mean 0.047931), which is why it
-moved there (`doc/failures/loop-chgtol-collapse.md`). In the CI run the loop deck at ss_cold ran again
-at the defaults (tolerance_reruns = 1), and no other run of the four decks did. The wake, settling
-and resonator decks include the same options from `bench/relaxed.inc`, whose line `tools/deck.py`
-also reads, with no rerun at the defaults; they ran through at all ten corners of
-`bench/crossings.toml`.
+The earlier CI run times, the reliefs and their checks, the tolerance trials and the shared runs that
+were removed are in the run-time history ([Demwake run time](doc/run-time.md)).
 
 ## Blocks
 
@@ -691,46 +601,11 @@ outputs drive the analog top level's pins of the same names, and must swing to v
 
 ## Departures from the architecture
 
-These differ from the Demwake architecture document (sections Blocks, Sleep and wake, Benches and CPU
-time), each for the reason given.
-
-- The chop clock's divider is clocked by the fall of p2, not by the rise of p1, so the chopper
-  toggles in the gap before p1. Toggled together with the p1 edges of OTA1's CMFB, its holding load
-  and the summer, its residue followed x2 and read as a negative g in the resonator bench
-  (`doc/failures/chop-toggle-resonator.md`).
-- OTA1's tail is 25 uA instead of about 20 uA, with a 48/0.5 um pair, because at 20 uA slewing left
-  the largest DAC step short of settling (`doc/failures/ota1-slew-tail.md`). With its CMFB reference
-  copy OTA1 draws 92 to 113 uA instead of the planned 80 uA.
-- OTA1 has a 0.29 pF capacitor joined across its outputs in p1 only. It brings the holding phase's
-  crossover down towards that of the integrating phase. It floats in p2 and keeps its charge.
-- Each OTA's CMFB node (cmfb) and its output sources' gate (cmctl) are separate pins, joined in the
-  top level, so that the stability bench can open the common-mode loop at the pins.
-- The OTAs take rst and rstb. While rst is high a switch holds the CMFB node at a preset, because the
-  reset holds the outputs at vcm and hides the common-mode error from the CMFB. OTA1's preset and its
-  switched capacitors' reference are cmref, from a sixth-size copy of its output branch, so that
-  its common mode does not step when rst falls; OTA2's are still vbp2.
-- The bias block's iref pin is also the NMOS cascode bias. A 27 kohm rppd resistor sets it I*R above
-  the mirror gate, which holds the mirror devices' drain voltage near 0.25 V at every corner.
-- vbp1, vbp2, vbpc and the cascode bias have MIM decoupling (1 pF and 0.5 pF). Without it each DAC
-  step kicked vbp1 by 0.2 V through OTA1's tail.
-- The benches start p1 and p1d high, because the operating point fails at ss_cold with every CMFB
-  switch open. The wake and powerdown benches stop the clocks with p1 high for the same reason.
-- The wake and powerdown benches add 1 Tohm from every node to ground (`rshunt`), and the wake bench
-  lets iref flow at the operating point, because d_cosim holds pd and rst low there and leaves the
-  CMFB nodes with no DC path (`doc/failures/sequencer-bench-operating-point.md`).
-- The bias current in the wake bench is the current of OTA1's bias diode, sampled at the falls of p1
-  like the common modes, because the DAC steps disturb it within each cycle.
-- The sequencer's Verilog time precision is 1 ns, so that ngspice's small steps back in time are not
-  reported as errors by the Icarus bridge.
-- The whole-circuit decks start the summer nodes at vcmi with `.ic`, and the powerdown deck the
-  integrators' plates too, because in p1 those nodes reach only capacitors and open switches.
-- The resonator bench holds the comparator's clock high, so that its kickback, which follows its
-  decision, does not read as g.
-- The sequencer releases rst 12 cycles after pd and raises valid 10 cycles later, not 16 and 16, so
-  that valid rises within 5 us of en. The common modes still settle first at every corner and crossing.
-- In power-down the switch network holds a fixed state with its gates' off devices on cut rails, and
-  the comparator runs behind its own header. The architecture named longer channels and stacked off
-  devices; a longer sg13_lv_nmos leaks more, so the NMOS side is stacked on a short footer.
+The design departs in fifteen places from the Demwake architecture document (sections Blocks, Sleep
+and wake, Benches and CPU time). Among them are the chop clock on the fall of p2, OTA1's 25 uA tail,
+the separate cmfb and cmctl pins, the CMFB presets, the 1 Tohm shunts of the wake and powerdown
+benches, and the sequencer's counts of 12 and 10 cycles. Each is listed with its reason in the design
+notes ([Design notes](doc/design-notes.md), Departures from the architecture).
 
 ## Open items
 
@@ -771,19 +646,19 @@ so far has a note in `doc/failures/`.
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
-| `bench/` | plain ngspice decks, and the `.inc` fragments (supplies, running clocks, sequencer, relaxed tolerances) that several decks share |
+| `bench/` | plain ngspice decks, some with `{{name}}` sizes that `tools/netlist.py` fills from `cells/swnet.sp`, and the `.inc` fragments (supplies, running clocks, sequencer, relaxed tolerances) that several decks share |
 | `rtl/` | the sequencer and its make fragment |
 | `bench/seq/` | the sequencer's self-checking SystemVerilog bench and its reset test |
-| `model/` | the cycle model (`demwake.py`), its block simulations and fits (`blocks.py`, `gain.sp`, `noise.sp`; `blocks.py` also runs ngspice for the model's commands and `tools/deck.py`, and shares a run between benches of one signoff run), the FFT and SNDR code (`spectrum.py`) and the model's benches (`run.py`) |
+| `model/` | the cycle model (`demwake.py`), its block simulations and fits (`blocks.py`, `gain.sp`, `noise.sp`), the FFT and SNDR code (`spectrum.py`) and the model's benches (`run.py`), among them the swing bench. `blocks.py` also runs ngspice for the model's benches and `tools/deck.py` |
 | `flow/` | the stock OpenROAD flow's configuration for the sequencer, its constraints, and `run.py`, which runs it and times both corners |
 | `layout/` | the OTA1 layout script, its plot script, and the configuration through which `make extracted` runs Magic |
 | `tools/measure.py` | figures of the whole-circuit benches from their waveforms, tested in `tests/` |
-| `tools/netlist.py` | the switch network's capacitor units and the resonator's wiring and sign, read from a netlist, tested in `tests/` |
+| `tools/netlist.py` | the switch network's capacitor units, switch sizes and resonator wiring and sign, and OTA1's devices for its layout, read from a netlist, tested in `tests/` |
 | `tools/merge_fingers.py` | merges the parallel fingers of an extracted netlist, tested in `tests/` |
 | `tools/leakage.py` | splits the power-down current by device from a transient of the powerdown bench (`make leakage`), tested in `tests/` |
-| `tools/deck.py` | runs a whole-circuit deck as a command bench at the relaxed time-step tolerance |
+| `tools/deck.py` | runs a whole-circuit deck as a command bench at the relaxed time-step tolerance, and the stability bench with its noise post (`tools/noise.py`) |
 | `tools/seq_bench.py`, `tools/seq_reset.py` | run the sequencer's bench and reset test in Icarus and print their figures |
 | `tools/plots.py` | the datasheet's plots, drawn from the runs' files (outside CI) |
 | `signoff/` | the two configurations, the locked limits' copies, and the pending list |
-| `doc/` | the datasheet and its plots, the level sweep, the review table and the failure notes |
+| `doc/` | the datasheet and its plots, the level sweep, the design notes, the run-time history, the review table and the failure notes |
 | `tests/` | unit tests of the Python code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

@@ -64,8 +64,9 @@ In-band noise figures are estimates from `.noise` and kT/C, since ngspice has no
 analysis and its devices are silent in transient.
 
 The spectrum, the sampled OTA1 output and the wake-up plots were drawn by `tools/plots.py` from the
-files of that run (`make plots PLOT_RUN=build/signoff/demwake`); the level curve from
-`doc/sweep.csv`; the OTA1 layout by `layout/plot.py` from the drawn GDS.
+files of that run (`make plots PLOT_RUN=build/signoff/demwake`). The sampled OTA1 output came from
+that run's agreement bench, and `tools/plots.py` now reads it from the swing bench's run. The level
+curve was drawn from `doc/sweep.csv`, and the OTA1 layout by `layout/plot.py` from the drawn GDS.
 
 ## Conversion on transistors
 
@@ -77,7 +78,8 @@ files of that run (`make plots PLOT_RUN=build/signoff/demwake`); the level curve
 | convert_, swing_ and loop_equations: counted cycles that break the loop equations | 0 | 0 | 0 | 0 | transistors |
 
 The convert, swing, loop and chopper benches run at relaxed time-step tolerances (trtol = 25,
-chgtol = 1e-13) and again at ngspice's defaults where the step collapses (README, Run time).
+chgtol = 1e-13) and again at ngspice's defaults where the step collapses (Demwake run time, Relaxed
+tolerances).
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -122,7 +124,7 @@ The model (`model/demwake.py`) takes, at each corner and in the same run:
 |---|---|---|---|---|
 | model_sndr: -6 dBFS, 1 kHz, 2^17 samples, 20 kHz, worst of seeds 1 to 3 and both offset signs | 78 dB | 82.6 dB | 83.4 dB | 82.4 dB |
 | model_sndr_stretch | 86 dB | missed | missed | missed |
-| model_agreement: rms of sampled x1, model replaying the transistor run | 10% | 0.12% | 0.16% | 0.0031% |
+| model_agreement: rms of sampled x1, model replaying the transistor run, that run's agreement bench | 10% | 0.12% | 0.16% | 0.0031% |
 | model_known_answer: in-band quantization noise against the linearized prediction | 3 dB | 0.009 dB | | |
 
 The stretch of 86 dB is missed by 2.6 to 3.6 dB. The ideal loop with the resonator reads 88.3 to
@@ -204,13 +206,18 @@ are left out of the curve and the figures in the table.
 
 ### Agreement with the transistors
 
-The agreement command runs the swing deck on transistors at the corner (within one signoff run, the
-swing bench's own run at that corner, taken rather than run twice), replays the run's sampled
-input u[n], bitstream v[n] and x2[n] through the model's first integrator with the corner's fitted
-OTA1 gain, settling and g, and compares the rms of x1 sampled at the fall of p1. It fails on any cycle
-that breaks x1[n+1] = x1[n] + k1*(u - v) - g*x2[n], x2[n+1] = x2[n] + k2*x1[n] or
-v[n] = sign(u + c1*x1 + c2*x2) outside the band of the loop-equation rows, so a dead second
-integrator cannot pass. The rms differs by 0.12% at tt.
+The swing bench (`python3 model/run.py swing`) runs the swing deck on transistors at the corner and
+fits the corner's OTA gains itself from the gain deck. It then replays its own run's sampled input
+u[n], bitstream v[n] and x2[n] through the model's first integrator with the fitted OTA1 gain,
+settling and g, and compares the rms of x1 sampled at the fall of p1 (row model_agreement, figure
+swing.ota1_rms_error_pct). It fails on any cycle that breaks x1[n+1] = x1[n] + k1*(u - v) - g*x2[n],
+x2[n+1] = x2[n] + k2*x1[n] or v[n] = sign(u + c1*x1 + c2*x2) outside the band of the loop-equation
+rows, so a dead second integrator cannot pass.
+
+In the CI run of 2026-12-24 this replay was made by a separate agreement bench, which took the swing
+bench's run at each corner from a store of shared runs. The store and that bench have since been
+removed, so that no bench reads another bench's results. The rms differed by 0.12% at tt in that
+run's agreement bench.
 
 ![OTA1 sampled output, transistors and model, at tt](ota1-sampled.png)
 
