@@ -60,7 +60,8 @@ built yet, and the case stands in ``signoff/pending``.
      - Two closed loops with different noise diverge within a few cycles, so a closed-loop rms
        comparison differs by about 3% between equal loops and would fail the 10% row now and then.
      - The model replays the transistor run's u[n] and v[n] through its integrator equations.
-     - Now: ``model/run.py agreement``, the row ``model_agreement`` at every corner. Tests in
+     - Now: the swing bench (``model/run.py swing``) replays its own run, the row ``model_agreement``
+       at every corner. Tests in
        ``tests/test_model.py`` replay a copy of the model whose sampled x1 is offset by 1e-4 Vref, and
        a copy whose comparator is offset by 1e-4 V and so makes its own bitstream: both read under 1%.
    * - DR6
@@ -112,8 +113,8 @@ built yet, and the case stands in ``signoff/pending``.
      - Now: ``convert.equation_misses`` and ``swing.equation_misses`` are rows of the project's own
        configuration. Unit tests show that a dead second integrator and a doubled k1 are caught,
        and the planted fault ``tests/faults/cs2_phase_slip.patch``, which clocks Cs2's switch to
-       OTA2 on the wrong phase, must fail ``convert_loop_equations``. The agreement command holds
-       every counted cycle of its swing run to the same three equations and fails on any miss.
+       OTA2 on the wrong phase, must fail ``convert_loop_equations``. The swing bench prints no
+       agreement figure for a run with any miss.
    * - S2
      - high
      - A signed error with only an upper limit passes any large negative error, such as a latch
@@ -140,16 +141,14 @@ built yet, and the case stands in ``signoff/pending``.
        12,000 s that a 2-core machine allows.
      - The planted circuit faults rerun the 40-cycle loop bench and the model instead of the
        260-cycle convert bench. Relaxed reltol was tried on convert and swing at tt and ss_cold and
-       not adopted, since it moved the sampled peaks by up to 8%. The convert bench and the agreement
-       command's run of the swing deck use trtol = 25 through ``tools/deck.py``, which runs a deck
+       not adopted, since it moved the sampled peaks by up to 8%. The convert and swing benches use trtol = 25 through ``tools/deck.py``, which runs a deck
        again at the default where the relaxed step collapses; it was checked once against the tight
-       run (README, Run time). The swing bench stays tight, because trtol = 30 moved its sampled
-       peak at ss_cold by 2.2%.
+       run (Demwake run time). trtol = 30 was refused, because it moved the swing bench's sampled peak
+       at ss_cold by 2.2%.
      - Now: ``.ci/run`` prints the CPU and wall time of the whole test command, and the README
-       records them. Within one signoff run a deck with the same text, header and netlist runs once
-       (``model/blocks.py``, shared runs): the swing bench and the agreement command share the swing
-       deck at each corner, and the model and agreement commands share the OTA characterisation. The
-       power and powerdown decks run at the relaxed tolerances, checked once against the default ones.
+       records them, and the README a table of each bench's CPU at each corner. Benches share no
+       results (DR27). The power and powerdown decks run at the relaxed tolerances, checked once
+       against the default ones.
    * - DR13
      - medium
      - Only the switch bench had been run at the crossings that the ranges allow. The bias
