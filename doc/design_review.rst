@@ -113,8 +113,8 @@ built yet, and the case stands in ``signoff/pending``.
      - Now: ``convert.equation_misses`` and ``swing.equation_misses`` are rows of the project's own
        configuration. Unit tests show that a dead second integrator and a doubled k1 are caught,
        and the planted fault ``tests/faults/cs2_phase_slip.patch``, which clocks Cs2's switch to
-       OTA2 on the wrong phase, must fail ``convert_loop_equations``. The swing bench prints no
-       agreement figure for a run with any miss.
+       OTA2 on the wrong phase, must fail ``convert_loop_equations``. The swing bench fails on a run
+       with any miss, so none of its rows reads a figure from it.
    * - S2
      - high
      - A signed error with only an upper limit passes any large negative error, such as a latch
