@@ -3,7 +3,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/demwake.toml
 
-.PHONY: all test signoff check convert switches crossings layout extracted model seq flow sweep leakage plots clean
+.PHONY: all test signoff check convert switches crossings layout extracted model seq flow sweep leakage noise-split plots clean
 
 all: rtl
 
@@ -69,6 +69,21 @@ sweep: rtl extracted
 leakage: rtl extracted
 	signoff sim $(CONFIG) powerdown --corner ff_hot --samples 0 --out build/leakage/run
 	$(PYTHON) tools/leakage.py build/leakage/run/spec/powerdown/ff_hot build/leakage/split | tee build/leakage/table.md
+
+# OTA1's in-band sampled noise by device group at tt and ff_hot, from the model bench's .noise on OTA1's
+# schematic, with the extracted OTA1's total beside it, outside CI
+NOISE_SPLIT_CORNERS := tt ff_hot
+
+noise-split: extracted
+	@mkdir -p build/noise-split
+	set -o pipefail; for corner in $(NOISE_SPLIT_CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$corner --samples 0 --schematic --out build/noise-split/$$corner || exit 1; \
+		$(PYTHON) tools/noise_split.py build/noise-split/$$corner/spec/model/$$corner build/noise-split/split/$$corner \
+			| tee build/noise-split/$$corner.md || exit 1; \
+		signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/noise-split/$$corner-extracted || exit 1; \
+		$(PYTHON) tools/noise_split.py build/noise-split/$$corner-extracted/spec/model/$$corner \
+			build/noise-split/split/$$corner-extracted | tee build/noise-split/$$corner-extracted.md || exit 1; \
+	done
 
 # the datasheet's plots, outside CI, from the signoff sim runs that tools/plots.py names or, with
 # PLOT_RUN=build/signoff/demwake, from a whole signoff run
