@@ -3,7 +3,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/demwake.toml
 
-.PHONY: all test signoff check convert switches crossings layout extracted model seq flow sweep leakage bench-cpu plots clean
+.PHONY: all test signoff check convert switches crossings layout extracted model seq flow sweep leakage noise-split bench-cpu plots clean
 
 all: rtl
 
@@ -76,6 +76,21 @@ BENCH_JOBS ?= 4
 bench-cpu: rtl extracted
 	$(PYTHON) tools/bench_cpu.py $(CONFIG) --jobs $(BENCH_JOBS) --out build/bench-cpu/demwake
 	$(PYTHON) tools/bench_cpu.py signoff/ota1.toml --jobs $(BENCH_JOBS) --out build/bench-cpu/ota1
+
+# OTA1's in-band sampled noise by device group at tt and ff_hot, from the model bench's .noise on OTA1's
+# schematic, with the extracted OTA1's total beside it, outside CI
+NOISE_SPLIT_CORNERS := tt ff_hot
+
+noise-split: extracted
+	@mkdir -p build/noise-split
+	set -o pipefail; for corner in $(NOISE_SPLIT_CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$corner --samples 0 --schematic --out build/noise-split/$$corner || exit 1; \
+		$(PYTHON) tools/noise_split.py build/noise-split/$$corner/spec/model/$$corner build/noise-split/split/$$corner \
+			| tee build/noise-split/$$corner.md || exit 1; \
+		signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/noise-split/$$corner-extracted || exit 1; \
+		$(PYTHON) tools/noise_split.py build/noise-split/$$corner-extracted/spec/model/$$corner \
+			build/noise-split/split/$$corner-extracted | tee build/noise-split/$$corner-extracted.md || exit 1; \
+	done
 
 # the datasheet's plots, outside CI, from the signoff sim runs that tools/plots.py names or, with
 # PLOT_RUN=build/signoff/demwake, from a whole signoff run
