@@ -200,6 +200,56 @@ but OTA1's thermal noise, which the fall of p2 samples with a noise bandwidth ne
 sizings of OTA1 were tried against it and are recorded in that note, and none reaches it within the
 power budget. The comparison with the unchopped OTA1 is in the design notes (Model).
 
+#### OTA1's noise by device
+
+`make noise-split` (outside CI) reruns the model bench's noise deck with ngspice's per-device summary
+and folds each device's share of the integrating phase's output noise exactly as the model folds the
+total (`tools/noise_split.py`). The table is from OTA1's schematic at the integrating phase's operating
+point, run on 2026-12-25 on the circuit of this section; the lines add up to the model's
+ota1_inband_uv within 0.02%, and the extracted OTA1's total reads 14.29 and 16.05 uV. It is an estimate
+from `.noise`.
+
+| group | tt, uV | share of power, tt | ff_hot, uV | share of power, ff_hot |
+|---|---:|---:|---:|---:|
+| input pair | 8.87 | 37.9% | 10.24 | 40.3% |
+| NMOS mirrors, diodes and outputs | 7.09 | 24.2% | 8.08 | 25.1% |
+| PMOS output sources | 5.24 | 13.3% | 6.12 | 14.4% |
+| NMOS and PMOS cascodes, tail | 1.78 | 1.5% | 1.88 | 1.4% |
+| chopper switches at the pair's gates | 3.52 | 6.0% | 3.23 | 4.0% |
+| chopper switches at the cascodes' sources | 0.26 | 0.0% | 0.26 | 0.0% |
+| CMFB, holding load, power-down devices | 0.06 | 0.0% | 0.07 | 0.0% |
+| Cs1's switches in p2 (reference and virtual-ground switches) | 5.26 | 13.3% | 5.35 | 11.0% |
+| OTA2's switches, the summer, the bias block, the rest | 0.11 | 0.0% | 0.10 | 0.0% |
+| OTA1's own input noise, chopped | 2.75 | 3.7% | 3.07 | 3.6% |
+| OTA1 in band, all | 14.39 | 100% | 16.12 | 100% |
+
+The mirrors, sources and cascodes add about as much noise power as the pair, so the excess factor F
+over the pair is near 2. Cs1's switches in p2 are the share of kT/C that the fall of p2 samples (the
+model's kT/C term holds the p1 share), and the PMOS switch to vrefp carries two thirds of it
+(7.9% of the whole at tt) because it is the weakest of them.
+
+#### Noise budget for 86 dB
+
+86 dB at -6 dBFS allows 14.2 uV in band. The loop's quantization takes 11.0 uV of it, so everything
+that the circuit adds must stay within 9.0 uV, against 15.9 uV now at tt (the whole 19.3 uV less the
+quantization): its noise power must fall by 3.1 times. Redone from the table at tt:
+
+| source | now, uV | what scales it | needed for 86 dB, uV |
+|---|---:|---|---:|
+| OTA1's transistors (pair, mirrors, sources, cascodes) | 12.6 | 1/gm1 at a fixed settling bandwidth, and F | 5.0 |
+| Cs1's kT/C in p1 and its switches in p2 | 7.8 | 1/Cs1 | 5.5 |
+| chopper gate switches and OTA1's own chopped noise | 4.5 | their resistance against the chopper's residual offset | 3.0 |
+| OTA2, finite gain, comparator offset, settling (the rest of the 15.9 uV) | 3.5 | OTA2's gain and noise | 3.5 |
+| all that the circuit adds | 15.9 | | 8.7 |
+
+Halving the kT/C terms takes Cs1 and Ci1 to twice their size, 3.8 and 19 pF, and twice the slew
+current. Taking OTA1's transistor noise from 12.6 to 5.0 uV is 6.3 times less noise power. Twice the
+capacitance at the same settling bandwidth doubles B*gm1 and so halves it, and the rest needs gm1 up
+by 3.2 times more at B near 1. With the pair in weak inversion that is a tail of about 160 uA at
+B = 1, with 160 uA of slew current for twice the charge, so OTA1 alone draws about 330 uA, about
+400 uW, and the macro about 450 uW, over the 350 uW limit. Static bias cannot carry 86 dB within the
+power, and the tries of the failure note (`doc/failures/ota1-folded-thermal-noise.md`) bear it out.
+
 `make sweep`, outside CI, gave a dynamic range of 89.3 dB and a peak SNDR of 84.7 dB at -3 dBFS, with
 x2 beyond OTA2's fitted range from -1.5 dBFS; no level up to 0 dBFS made the states run away, and at
 -100 dBFS the tone lies under the noise floor (`doc/sweep.csv`, run on 2026-12-24 on the circuit of
