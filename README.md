@@ -139,6 +139,8 @@ make switches    # outside CI: switch resistance times capacitance at ss_cold an
 make crossings   # outside CI: each block's shortest bench at the corners of bench/crossings.toml
 make sweep       # outside CI: the model's SNDR against input level at tt, into doc/sweep.csv
 make leakage     # outside CI: each device's share of the power-down current at ff_hot
+make noise-split # outside CI: each device's share of OTA1's in-band sampled noise at tt and ff_hot
+make bench-cpu   # outside CI: CPU of one run of each bench at each corner, each bench alone
 make plots       # outside CI: the datasheet's plots from the runs that the comments in tools/plots.py name
 ```
 
@@ -251,7 +253,8 @@ B = 1, with 160 uA of slew current for twice the charge, so OTA1 alone draws abo
 power. An adaptive bias (Degrauwe, Rijmenants, Vittoz and De Man, "Adaptive biasing CMOS amplifiers")
 adds tail current only while a large step slews, but the fall of p2 samples the noise after the boost has
 ended, so it does not lower the pair current that gm1 needs then, and here that current, not the slew
-current, sets the power. We did not build it. The tries of the failure note (`doc/failures/ota1-folded-thermal-noise.md`) bear it out.
+current, sets the power. We did not build it. The tries of the failure note
+(`doc/failures/ota1-folded-thermal-noise.md`) bear it out.
 
 `make sweep`, outside CI, gave a dynamic range of 89.3 dB and a peak SNDR of 84.7 dB at -3 dBFS, with
 x2 beyond OTA2's fitted range from -1.5 dBFS; no level up to 0 dBFS made the states run away, and at
