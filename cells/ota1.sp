@@ -1,17 +1,17 @@
 .subckt ota1 vdd vss inp inn outp outn vcm vbp vbpc vbnc p1 p1b p2 p2b pd cmfb cmctl rst rstb ch1 ch1b ch2 ch2b
 
 * TAIL
-xtail tail vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10                    ; 10 bias units, 25 uA, since 20 uA slewed too slowly
+xtail tail vbp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=30                   ; 30 bias units, 75 uA, the slew current of B = 3 at 25 uA
 
 * INPUT PAIR
 * The pair has a well of its own, tied to the tail, so that body effect doesn't eat the tail's headroom at ss_cold.
-xinp dp gp tail tail sg13_lv_pmos w=48u l=0.5u ng=8                       ; short, so its gates load the virtual ground little
-xinn dn gn tail tail sg13_lv_pmos w=48u l=0.5u ng=8
+xinp dp gp tail tail sg13_lv_pmos w=144u l=0.5u ng=18                     ; three times the width at B = 3, to stay near weak inversion
+xinn dn gn tail tail sg13_lv_pmos w=144u l=0.5u ng=18                     ; 8 um fingers, since with 6 um the settling bench lost its operating point at ss_cold
 
 * NMOS MIRRORS
-xdp dp dp vss vss sg13_lv_nmos w=4u l=0.5u ng=4                           ; 1 um fingers, as in the reference copy
-xdn dn dn vss vss sg13_lv_nmos w=4u l=0.5u ng=4
-xmp mp dp vss vss sg13_lv_nmos w=12u l=0.5u ng=12                         ; B = 3
+xdp dp dp vss vss sg13_lv_nmos w=12u l=0.5u ng=12                         ; 1 um fingers, as in the reference copy
+xdn dn dn vss vss sg13_lv_nmos w=12u l=0.5u ng=12
+xmp mp dp vss vss sg13_lv_nmos w=12u l=0.5u ng=12                         ; B = 1, so the pair's gm sets the bandwidth
 xmn mn dn vss vss sg13_lv_nmos w=12u l=0.5u ng=12
 xcasnp outp vbnc sp vss sg13_lv_nmos w=40u l=0.5u ng=8                    ; wide, to keep sp high at ff_hot
 xcasnn outn vbnc sn vss sg13_lv_nmos w=40u l=0.5u ng=8
