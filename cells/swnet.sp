@@ -129,18 +129,18 @@ xdac_lnp lo_n hi_pb vddh vdd sg13_lv_pmos w=4u l=0.13u
 
 * INPUT SAMPLING, P SIDE
 * Cs1 samples on its OTA plate first (ck1 falls before ck1d), so the charge it keeps doesn't depend on u.
-xs1ipn inp ck1d a1p vss sg13_lv_nmos w=40u l=0.13u ng=5
-xs1ipp inp ck1db a1p vdd sg13_lv_pmos w=40u l=0.13u ng=5
-xs1gp b1p ck1 vcmi vss sg13_lv_nmos w=13u l=0.13u
-xs1vp b1p ck2 v1p vss sg13_lv_nmos w=13u l=0.13u
-xs1hp a1p hi_pb vrefp vdd sg13_lv_pmos w=13u l=0.13u
-xs1lp a1p lo_p vrefn vss sg13_lv_nmos w=6.5u l=0.13u
-xcs1p b1p a1p cap_cmim w=35.5u l=35.5u                   ; Cs1 1.9 pF, for kT/C
-xci1p0 v1p x1p cap_cmim w=35.5u l=35.5u                 ; Ci1 five Cs1 units, k1 = 0.2
-xci1p1 v1p x1p cap_cmim w=35.5u l=35.5u
-xci1p2 v1p x1p cap_cmim w=35.5u l=35.5u
-xci1p3 v1p x1p cap_cmim w=35.5u l=35.5u
-xci1p4 v1p x1p cap_cmim w=35.5u l=35.5u
+xs1ipn inp ck1d a1p vss sg13_lv_nmos w=60u l=0.13u ng=6
+xs1ipp inp ck1db a1p vdd sg13_lv_pmos w=60u l=0.13u ng=6
+xs1gp b1p ck1 vcmi vss sg13_lv_nmos w=19.5u l=0.13u ng=3
+xs1vp b1p ck2 v1p vss sg13_lv_nmos w=19.5u l=0.13u ng=3
+xs1hp a1p hi_pb vrefp vdd sg13_lv_pmos w=19.5u l=0.13u ng=3
+xs1lp a1p lo_p vrefn vss sg13_lv_nmos w=9.75u l=0.13u
+xcs1p b1p a1p cap_cmim w=43.5u l=43.5u                   ; Cs1 2.85 pF, for kT/C
+xci1p0 v1p x1p cap_cmim w=43.5u l=43.5u                 ; Ci1 five Cs1 units, k1 = 0.2
+xci1p1 v1p x1p cap_cmim w=43.5u l=43.5u
+xci1p2 v1p x1p cap_cmim w=43.5u l=43.5u
+xci1p3 v1p x1p cap_cmim w=43.5u l=43.5u
+xci1p4 v1p x1p cap_cmim w=43.5u l=43.5u
 
 * SECOND INTEGRATOR INPUT, P SIDE
 xs2ipn x1p ck1d a2p vss sg13_lv_nmos w=5u l=0.13u
@@ -162,7 +162,7 @@ xsggp bgp ck1 vcmi vss sg13_lv_nmos w=0.5u l=0.13u
 xsgvp bgp ck2 v1n vss sg13_lv_nmos w=0.5u l=0.13u
 xsgcpn agp ck2d vcm vss sg13_lv_nmos w=0.5u l=0.13u
 xsgcpp agp ck2db vcm vdd sg13_lv_pmos w=0.5u l=0.13u
-xcgp bgp agp cap_cmim w=1.54u l=1.54u                     ; Cg 3.8 fF
+xcgp bgp agp cap_cmim w=1.9u l=1.9u                       ; Cg 5.7 fF
 
 * SUMMER, P SIDE
 xf0ipn inp ck1d f0p vss sg13_lv_nmos w=2u l=0.13u
@@ -211,18 +211,18 @@ xr2xpp x2p rstb vcm vdd sg13_lv_pmos w=2u l=0.13u
 
 * INPUT SAMPLING, N SIDE
 * Cs1 samples on its OTA plate first (ck1 falls before ck1d), so the charge it keeps doesn't depend on u.
-xs1inn inn ck1d a1n vss sg13_lv_nmos w=40u l=0.13u ng=5
-xs1inp inn ck1db a1n vdd sg13_lv_pmos w=40u l=0.13u ng=5
-xs1gn b1n ck1 vcmi vss sg13_lv_nmos w=13u l=0.13u
-xs1vn b1n ck2 v1n vss sg13_lv_nmos w=13u l=0.13u
-xs1hn a1n hi_nb vrefp vdd sg13_lv_pmos w=13u l=0.13u
-xs1ln a1n lo_n vrefn vss sg13_lv_nmos w=6.5u l=0.13u
-xcs1n b1n a1n cap_cmim w=35.5u l=35.5u                   ; Cs1 1.9 pF, for kT/C
-xci1n0 v1n x1n cap_cmim w=35.5u l=35.5u                 ; Ci1 five Cs1 units, k1 = 0.2
-xci1n1 v1n x1n cap_cmim w=35.5u l=35.5u
-xci1n2 v1n x1n cap_cmim w=35.5u l=35.5u
-xci1n3 v1n x1n cap_cmim w=35.5u l=35.5u
-xci1n4 v1n x1n cap_cmim w=35.5u l=35.5u
+xs1inn inn ck1d a1n vss sg13_lv_nmos w=60u l=0.13u ng=6
+xs1inp inn ck1db a1n vdd sg13_lv_pmos w=60u l=0.13u ng=6
+xs1gn b1n ck1 vcmi vss sg13_lv_nmos w=19.5u l=0.13u ng=3
+xs1vn b1n ck2 v1n vss sg13_lv_nmos w=19.5u l=0.13u ng=3
+xs1hn a1n hi_nb vrefp vdd sg13_lv_pmos w=19.5u l=0.13u ng=3
+xs1ln a1n lo_n vrefn vss sg13_lv_nmos w=9.75u l=0.13u
+xcs1n b1n a1n cap_cmim w=43.5u l=43.5u                   ; Cs1 2.85 pF, for kT/C
+xci1n0 v1n x1n cap_cmim w=43.5u l=43.5u                 ; Ci1 five Cs1 units, k1 = 0.2
+xci1n1 v1n x1n cap_cmim w=43.5u l=43.5u
+xci1n2 v1n x1n cap_cmim w=43.5u l=43.5u
+xci1n3 v1n x1n cap_cmim w=43.5u l=43.5u
+xci1n4 v1n x1n cap_cmim w=43.5u l=43.5u
 
 * SECOND INTEGRATOR INPUT, N SIDE
 xs2inn x1n ck1d a2n vss sg13_lv_nmos w=5u l=0.13u
@@ -242,7 +242,7 @@ xsggn bgn ck1 vcmi vss sg13_lv_nmos w=0.5u l=0.13u
 xsgvn bgn ck2 v1p vss sg13_lv_nmos w=0.5u l=0.13u
 xsgcnn agn ck2d vcm vss sg13_lv_nmos w=0.5u l=0.13u
 xsgcnp agn ck2db vcm vdd sg13_lv_pmos w=0.5u l=0.13u
-xcgn bgn agn cap_cmim w=1.54u l=1.54u                     ; Cg 3.8 fF
+xcgn bgn agn cap_cmim w=1.9u l=1.9u                       ; Cg 5.7 fF
 
 * SUMMER, N SIDE
 xf0inn inn ck1d f0n vss sg13_lv_nmos w=2u l=0.13u
