@@ -1,7 +1,11 @@
 .subckt ota1 vdd vss inp inn outp outn vcm vbp vbpc vbnc p1 p1b p2 p2b pd cmfb cmctl rst rstb ch1 ch1b ch2 ch2b
 
 * TAIL
-xtail tail vbp vdd vdd sg13_lv_pmos w=180u l=0.5u ng=45                   ; 45 bias units, 112.5 uA, for the slew of 2.85 pF Cs1
+* The tail feeds the pair through a switch that opens in power-down, because the wide tail alone leaked
+* 46 nA there at ff_hot, and 14 nA behind this switch. The switch sits at the tail's drain, where its drop
+* of about 19 mV at ss_cold costs only headroom. It is long, because a short switch leaks as much as the tail.
+xtail feed vbp vdd vdd sg13_lv_pmos w=180u l=0.5u ng=45                   ; 45 bias units, 112.5 uA, for the slew of 2.85 pF Cs1
+xtailsw tail pd feed vdd sg13_lv_pmos w=80u l=0.5u ng=10                  ; 8 um fingers, since with 10 um the settling bench lost its operating point at ss_cold
 
 * INPUT PAIR
 * The pair has a well of its own, tied to the tail, so that body effect doesn't eat the tail's headroom at ss_cold.

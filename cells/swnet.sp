@@ -129,12 +129,14 @@ xdac_lnp lo_n hi_pb vddh vdd sg13_lv_pmos w=4u l=0.13u
 
 * INPUT SAMPLING, P SIDE
 * Cs1 samples on its OTA plate first (ck1 falls before ck1d), so the charge it keeps doesn't depend on u.
+* The switches that hold Cs1 in p2 are twice as wide as its R*C asks, because the fall of p2 samples their
+* thermal noise with OTA1's.
 xs1ipn inp ck1d a1p vss sg13_lv_nmos w=60u l=0.13u ng=6
 xs1ipp inp ck1db a1p vdd sg13_lv_pmos w=60u l=0.13u ng=6
 xs1gp b1p ck1 vcmi vss sg13_lv_nmos w=19.5u l=0.13u ng=3
-xs1vp b1p ck2 v1p vss sg13_lv_nmos w=19.5u l=0.13u ng=3
-xs1hp a1p hi_pb vrefp vdd sg13_lv_pmos w=19.5u l=0.13u ng=3
-xs1lp a1p lo_p vrefn vss sg13_lv_nmos w=9.75u l=0.13u
+xs1vp b1p ck2 v1p vss sg13_lv_nmos w=39u l=0.13u ng=6
+xs1hp a1p hi_pb vrefp vdd sg13_lv_pmos w=39u l=0.13u ng=6
+xs1lp a1p lo_p vrefn vss sg13_lv_nmos w=19.5u l=0.13u ng=3
 xcs1p b1p a1p cap_cmim w=43.5u l=43.5u                   ; Cs1 2.85 pF, for kT/C
 xci1p0 v1p x1p cap_cmim w=43.5u l=43.5u                 ; Ci1 five Cs1 units, k1 = 0.2
 xci1p1 v1p x1p cap_cmim w=43.5u l=43.5u
@@ -211,12 +213,14 @@ xr2xpp x2p rstb vcm vdd sg13_lv_pmos w=2u l=0.13u
 
 * INPUT SAMPLING, N SIDE
 * Cs1 samples on its OTA plate first (ck1 falls before ck1d), so the charge it keeps doesn't depend on u.
+* The switches that hold Cs1 in p2 are twice as wide as its R*C asks, because the fall of p2 samples their
+* thermal noise with OTA1's.
 xs1inn inn ck1d a1n vss sg13_lv_nmos w=60u l=0.13u ng=6
 xs1inp inn ck1db a1n vdd sg13_lv_pmos w=60u l=0.13u ng=6
 xs1gn b1n ck1 vcmi vss sg13_lv_nmos w=19.5u l=0.13u ng=3
-xs1vn b1n ck2 v1n vss sg13_lv_nmos w=19.5u l=0.13u ng=3
-xs1hn a1n hi_nb vrefp vdd sg13_lv_pmos w=19.5u l=0.13u ng=3
-xs1ln a1n lo_n vrefn vss sg13_lv_nmos w=9.75u l=0.13u
+xs1vn b1n ck2 v1n vss sg13_lv_nmos w=39u l=0.13u ng=6
+xs1hn a1n hi_nb vrefp vdd sg13_lv_pmos w=39u l=0.13u ng=6
+xs1ln a1n lo_n vrefn vss sg13_lv_nmos w=19.5u l=0.13u ng=3
 xcs1n b1n a1n cap_cmim w=43.5u l=43.5u                   ; Cs1 2.85 pF, for kT/C
 xci1n0 v1n x1n cap_cmim w=43.5u l=43.5u                 ; Ci1 five Cs1 units, k1 = 0.2
 xci1n1 v1n x1n cap_cmim w=43.5u l=43.5u
