@@ -251,10 +251,12 @@ by 3.2 times more at B near 1. With the pair in weak inversion that is a tail of
 B = 1, with 160 uA of slew current for twice the charge, so OTA1 alone draws about 330 uA, about
 400 uW, and the macro about 450 uW, over the 350 uW limit. Static bias cannot carry 86 dB within the
 power. An adaptive bias (Degrauwe, Rijmenants, Vittoz and De Man, "Adaptive biasing CMOS amplifiers")
-adds tail current only while a large step slews, but the fall of p2 samples the noise after the boost has
-ended, so it does not lower the pair current that gm1 needs then, and here that current, not the slew
-current, sets the power. We did not build it. The tries of the failure note
-(`doc/failures/ota1-folded-thermal-noise.md`) bear it out.
+adds tail current only while a large step slews, which would let B fall below 1 with the boost carrying
+the slewing. The fall of p2 samples the noise after the boost has ended, though, so the pair current
+that gm1 needs then stays static: at B = 0.5 OTA1 would still draw about 160 uA in its tail and 80 uA in
+its outputs, and the macro about 350 uW before the boost's own average current. We did not build it.
+The three tries of the failure note (`doc/failures/ota1-folded-thermal-noise.md`) bear the estimate
+out: 1.5 times Cs1 and 2.2 times OTA1's current gave 85.0 dB at tt for 326 uW.
 
 `make sweep`, outside CI, gave a dynamic range of 89.3 dB and a peak SNDR of 84.7 dB at -3 dBFS, with
 x2 beyond OTA2's fitted range from -1.5 dBFS; no level up to 0 dBFS made the states run away, and at
