@@ -594,38 +594,56 @@ including the planted faults. `.ci/run` prints the wall and CPU time of `make ch
 run. The whole-circuit decks run at relaxed time-step tolerances, each checked once against a tight
 run (run-time history, Relaxed tolerances).
 
-The CPU of each bench has not been measured since benches stopped sharing results, so the table
-below is still to be filled in. For the convert, chopper and comp_offset benches a run is one
-mismatch sample. model_ideal, seq, seq_reset and flow run once without a corner, and their figure will
-stand under tt.
+`make bench-cpu` runs each bench of `signoff/demwake.toml` alone through `signoff sim` at each corner
+without mismatch samples, and takes the user and system time of that command and of every simulation
+under it (`tools/bench_cpu.py`). The table is from its run of 2026-12-25 on the circuit of the Results
+table, four benches at a time beside other simulations on the 8-core machine, so each figure may read
+some percent above a quiet run. convert at ff_hot includes its rerun at the first fallback tolerance.
+model_ideal, seq, seq_reset and flow run once without a corner. The powerdown runs at ss_cold were
+judged as failed by `signoff sim` in that run, because their 1.3 nA read as a figure without its
+unit prefix; the benches now say that idda_ua is printed in uA, and their CPU is unaffected.
 
 CPU of one run of each bench, by corner:
 
-| bench | tt | ss_cold | ff_hot | how measured |
-|---|---|---|---|---|
-| `convert` | to be measured | to be measured | to be measured | to be measured |
-| `swing` | to be measured | to be measured | to be measured | to be measured |
-| `wake` | to be measured | to be measured | to be measured | to be measured |
-| `wake_restart` | to be measured | to be measured | to be measured | to be measured |
-| `wake_stopped` | to be measured | to be measured | to be measured | to be measured |
-| `powerdown` | to be measured | to be measured | to be measured | to be measured |
-| `powerdown_negative` | to be measured | to be measured | to be measured | to be measured |
-| `power` | to be measured | to be measured | to be measured | to be measured |
-| `ota1_dc` | to be measured | to be measured | to be measured | to be measured |
-| `stability` | to be measured | to be measured | to be measured | to be measured |
-| `comp` | to be measured | to be measured | to be measured | to be measured |
-| `switches` | to be measured | to be measured | to be measured | to be measured |
-| `loop` | to be measured | to be measured | to be measured | to be measured |
-| `chopper` | to be measured | to be measured | to be measured | to be measured |
-| `resonator` | to be measured | to be measured | to be measured | to be measured |
-| `coefficients` | to be measured | to be measured | to be measured | to be measured |
-| `settling` | to be measured | to be measured | to be measured | to be measured |
-| `comp_offset` | to be measured | to be measured | to be measured | to be measured |
-| `model` | to be measured | to be measured | to be measured | to be measured |
-| `model_ideal` | to be measured | to be measured | to be measured | to be measured |
-| `seq` | to be measured | to be measured | to be measured | to be measured |
-| `seq_reset` | to be measured | to be measured | to be measured | to be measured |
-| `flow` | to be measured | to be measured | to be measured | to be measured |
+| bench | tt, s | ss_cold, s | ff_hot, s |
+|---|---:|---:|---:|
+| `convert` | 474 | 491 | 793 |
+| `swing` | 551 | 520 | 604 |
+| `wake` | 247 | 254 | 229 |
+| `wake_restart` | 270 | 296 | 283 |
+| `wake_stopped` | 284 | 258 | 220 |
+| `powerdown` | 123 | 114 | 112 |
+| `powerdown_negative` | 117 | 117 | 111 |
+| `power` | 111 | 112 | 126 |
+| `ota1_dc` | 35 | 33 | 40 |
+| `stability` | 10 | 11 | 11 |
+| `comp` | 14 | 13 | 16 |
+| `switches` (outside CI) | 1 | 2 | 2 |
+| `loop` | 79 | 84 | 93 |
+| `chopper` | 75 | 77 | 88 |
+| `resonator` | 66 | 59 | 79 |
+| `coefficients` | 3 | 3 | 3 |
+| `settling` | 139 | 128 | 130 |
+| `comp_offset` | 18 | 18 | 18 |
+| `model` | 121 | 124 | 127 |
+| `model_ideal` | 2 |  |  |
+| `seq` | 3 |  |  |
+| `seq_reset` | 1 |  |  |
+| `flow` | 55 |  |  |
+| sum | 2798 | 2713 | 3086 |
+
+A whole `signoff run` adds to this sum the mismatch samples (five runs each of convert and chopper at
+tt and of comp_offset), the planted faults (the loop bench at three corners, the coefficients bench,
+the sequencer bench, the chopper's five samples, OTA1's layout and LVS) and `signoff/ota1.toml`.
+
+What the shared runs saved, from single runs at tt beside other simulations (2026-12-25): the swing
+bench before the change took 418 s and the agreement bench alone 528 s (its own characterisation and
+swing run); the merged swing bench takes 473 s, its swing run plus the capacitor and gain decks, and
+the model bench 138 s (121 s in the table above). Within a signoff run the store had let the agreement
+bench take both the swing run and the OTA characterisation from the others, so the swing, agreement and
+model benches then cost about 560 s a corner, and now about 610 s: benches that share no results cost
+about 50 s a corner, 150 s a run, the gain deck that the swing bench now runs for itself. The
+agreement row read 0.1157% at tt in both ways.
 
 The earlier CI run times, the reliefs and their checks, the tolerance trials and the shared runs that
 were removed are in the run-time history ([Demwake run time](doc/run-time.md)).
