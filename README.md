@@ -523,13 +523,18 @@ were run on the commit before it, whose bias block, OTAs and comparator are the 
 bench was run at ff_passives_wcs only, and the switch bench was not run again. The commands and the
 reasons are in the design notes (Crossings).
 
+The stability rows below are from its rerun on 2026-12-25 (`signoff sim bench/crossings.toml stability
+--corner NAME --samples 0` at each of the seven), after the bench began to take the switch network's
+capacitors as their units and their switches from `cells/swnet.sp`. They moved by at most 0.2 deg and
+0.1 uV from the run before, and fs_cold_low still has no operating point.
+
 | row | limit | ff_hot_low | ss_passives_bcs | ff_passives_wcs | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low |
 |---|---|---|---|---|---|---|---|---|
 | ota1_dc_gain, dB | 40 | 46.9 | 50.5 | 47.1 | 48.7 | 46.1 | 48.7 | 46.4 |
-| ota1_phase_margin, deg | 60 | 73.7 | 76.2 | 75.9 | 74.4 | 75.1 | no op | 74.2 |
+| ota1_phase_margin, deg | 60 | 73.6 | 76.2 | 75.9 | 74.3 | 75.0 | no op | 74.1 |
 | ota2_phase_margin, deg | 60 | 67.7 | 75.1 | 68.9 | 71.8 | 70.2 | no op | 69.5 |
-| ota1_cm_phase_margin, deg | 45 | 76.0 | 87.7 | 77.8 | 83.1 | 78.0 | no op | 77.2 |
-| ota2_cm_phase_margin, deg | 45 | 82.1 | 88.8 | 82.8 | 81.6 | 82.2 | no op | 81.4 |
+| ota1_cm_phase_margin, deg | 45 | 75.9 | 87.7 | 77.7 | 83.0 | 77.9 | no op | 77.1 |
+| ota2_cm_phase_margin, deg | 45 | 82.0 | 88.6 | 82.8 | 81.4 | 82.0 | no op | 81.3 |
 | ota1_noise, chopped, uV | 10 | 4.4 | 3.7 | 4.3 | 3.6 | 4.6 | no op | 4.5 |
 | ota1_settling | 1e-4 | 3.8e-06 | 1.7e-05 | 3.2e-06 | 9.9e-07 | 3.5e-06 | no op | 4.0e-06 |
 | resonator_gain | 3e-4 to 5e-4 | 4.02e-04 | 4.06e-04 | 3.98e-04 | 4.01e-04 | 3.99e-04 | 4.00e-04 | 4.00e-04 |
