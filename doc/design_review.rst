@@ -5,9 +5,9 @@ The architecture was reviewed before any circuit work by reviewers who had only 
 and the architecture. They worked failing cases through it by hand and with short runs of the ideal
 loop. A second reading of the architecture added S1 and S2, a review of the first whole circuit
 added DR11 to DR14, a review of the second plan (NTF zero, chopped OTA1, sleep and wake) added
-DR15 to DR21, and a review of the power-down rails and the shorter wake-up added DR22 to DR24. Each
-finding below was fixed in the
-architecture or in the circuit, and each names the test or run that covers it. "Now" means that the
+DR15 to DR21, a review of the power-down rails and the shorter wake-up added DR22 to DR24, and a
+review of the plan for 86 dB and for drawing every block added DR25 to DR29. Each finding below was
+fixed in the architecture or in the circuit, and each names the test or run that covers it. "Now" means that the
 test exists and runs in CI or was run by hand as stated. "Waits" means that the part it needs is not
 built yet, and the case stands in ``signoff/pending``.
 
@@ -281,3 +281,64 @@ built yet, and the case stands in ``signoff/pending``.
        footer with ng=4, as they are to be drawn.
      - Now: ``make leakage`` splits the power-down current by device from a transient of the
        powerdown bench at ff_hot (README, Power-down).
+   * - DR25
+     - high
+     - Once the switch network is drawn, its extraction names the devices in Magic's way and adds
+       dummy capacitors, so anything that finds a capacitor or a switch by its schematic instance name
+       in the simulated netlist fails, and a planted fault that patches ``cells/swnet.sp`` no longer
+       reaches the simulation.
+     - Design values come from the blocks' schematics in ``cells/``, which LVS ties to the layout, and
+       each layout script takes its devices' sizes from its block's netlist, so that one patch reaches
+       both.
+     - Now, as far as OTA1 and the decks that rebuild the switch network: ``layout/ota1.py`` reads
+       every device's model, nets and size from ``cells/ota1.sp`` and stops on any device that it
+       cannot place (``tests/test_layout_netlist.py``); the model's noise deck and the stability bench
+       take their sizes from ``cells/swnet.sp`` (DR29). Waits: the switch network's layout and the
+       capacitance reading of the model and ``tools/netlist.py``, which still take the netlist under
+       test, and the faults' layout builds, come with the drawn switch network.
+   * - DR26
+     - high
+     - Cs1 at 3.7 pF moves about 3 pC a side on the worst DAC step, 79 ns of slewing at 37.5 uA a side
+       against a p2 of 89.5 ns; static slew current for it takes the macro to about 345 uW, and a
+       wider OTA1 would leak past the 0.2 uA stretch asleep.
+     - No phase split. OTA1 was resized three times within the 350 uW limit, each try held to settling
+       at ss_cold and at ff, 85 C, 1.08 V, both phase margins, its gain, the power and the power-down
+       current. None reached 86 dB (best 85.0 dB at tt and 326 uW, with Cs1 2.85 pF, B = 1 and a tail
+       switch that opens in power-down to hold 0.180 uA), so the circuit keeps its sizes and its
+       margins at 175 uW. The adaptive bias was not built, because the noise at the fall of p2 needs
+       static pair current that the boost does not give (README, Noise budget for 86 dB).
+     - Now: ``doc/failures/ota1-folded-thermal-noise.md`` records each try's settling, stability,
+       gain, power, power-down and model figures, and its cells are kept in the history.
+       ``stretch_model_sndr`` stands in ``signoff/pending`` with its best figure.
+   * - DR27
+     - high
+     - The shared-run store let one bench's figure come from another bench's run, and its saving was
+       never measured alone; with it removed and more blocks drawn, CI could pass 12,000 s of CPU.
+     - The store is removed. The swing bench prints the swing rows and the agreement row from its own
+       run and fits its own OTA gains. Each bench's CPU is measured alone at each corner.
+     - Now: ``make bench-cpu`` (``tools/bench_cpu.py``) and its table in the README (Run time), the
+       single runs that priced the store at about 50 s a corner, and the CPU that ``.ci/run`` prints.
+       Waits: a timed whole-circuit run with each newly drawn block before its layout key goes in.
+   * - DR28
+     - medium
+     - The 86 dB budget started from a white floor read at 1 MHz, where unchopped flicker noise
+       still weighs, and guessed the excess of OTA1's other devices over its pair; finite gain was
+       left out of it.
+     - OTA1's in-band sampled noise is split by device from ``.noise`` at the integrating phase's
+       operating point, and the budget is redone from it.
+     - Now: ``make noise-split`` (``tools/noise_split.py``) at tt and ff_hot, whose groups add up to
+       the model's figure within 0.02%; the table and the budget redone from it are in the README
+       (Model). The mirrors and sources add about as much as the pair (F near 2), and Cs1's switches
+       in p2 13%. OTA2's gain raised from 42.8 to 49 dB moved the model's figure by 0.1 dB in one
+       scratch run (failure note), so it was not raised.
+   * - DR29
+     - medium
+     - The model's noise deck and the stability bench wrote Ci1, Cs1 and their switches as fixed
+       sizes, so after a resize they would test OTA1 on its old load.
+     - Both decks write ``{{cs1}}`` or ``{{xs1vp}}`` where a capacitor or switch of the switch network
+       goes, and ``tools/netlist.py`` fills in the sizes from ``cells/swnet.sp``, repeating a
+       capacitor's line once for each of its units. The stability bench runs through
+       ``tools/deck.py`` for it.
+     - Now: tests in ``tests/test_netlist.py`` that every capacitor of both decks comes from the
+       netlist, that the first integrator equals the netlist's, and that both decks follow a resized
+       network; the resize tries ran both decks at their new sizes.
