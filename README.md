@@ -695,9 +695,11 @@ notes ([Design notes](doc/design-notes.md), Departures from the architecture).
 is built and met, and so is the power-down stretch of 0.2 uA (0.171 uA at ff_hot). The SNDR stretch,
 which gates nothing, is missed: model_sndr_stretch (86 dB) reads 82.4 to 83.4 dB over the corners,
 against an ideal SQNR of 88.3 to 88.4 dB with the resonator, because OTA1's sampled thermal noise now
-takes the place that its flicker noise held before the chopper
-(`doc/failures/ota1-folded-thermal-noise.md`, three sizings of OTA1 recorded). Only OTA1 is drawn; the
-other blocks are simulated from their schematics.
+takes the place that its flicker noise held before the chopper. Three sizings within 200 uW and three
+more within the 350 uW limit are recorded in `doc/failures/ota1-folded-thermal-noise.md`. The best,
+85.0 dB at tt for 326 uW, missed the stretch too, so the circuit keeps its 175 uW sizes, and the noise
+budget (Model) puts 86 dB near 450 uW with static bias. Only OTA1 is drawn; the other blocks are
+simulated from their schematics.
 
 Known weaknesses that no row shows:
 
