@@ -34,9 +34,14 @@ Every bench simulates OTA1's extracted netlist (capacitance only, fingers merged
 blocks' schematics with estimated wire loads; signoff's tables call such a figure "on the schematic",
 because not every block is drawn. Model figures come from `model/demwake.py` with its parameters
 fitted at the same corner in the same run. Unless stated otherwise each figure comes from the
-`signoff run` of both configurations that `.ci/run` made in a clean clone on 2026-12-24 (commit
-"Level sweep rerun with the comparator offset of the current mismatch draws"), whose tables a run
-leaves in `build/signoff/demwake/spec/table.md` and `build/signoff/ota1/spec/table.md`. Both configurations ended in SIGNOFF PASS. The datasheet
+`signoff run` of both configurations that `.ci/run` made in a clean clone on 2026-12-25 (commit
+"Crossings: the stability bench rerun at the seven crossings with its sizes from the netlist"), whose
+tables a run leaves in `build/signoff/demwake/spec/table.md` and `build/signoff/ota1/spec/table.md`.
+Both configurations ended in SIGNOFF PASS, with 55 of 55 items of the specification met, 5 of 5
+planted faults caught in `signoff/demwake.toml` and 1 of 1 in `signoff/ota1.toml`. Every figure of
+that run equals the one before it (2026-12-24, with the shared runs) within its last printed digit,
+except those of the stability and model benches, whose decks now take the switch network's capacitors
+as their units. The datasheet
 (`doc/datasheet.md`) gives the same figures with the model's parameters and noise budget.
 
 | row | limit | tt | ss_cold | ff_hot | source |
@@ -48,11 +53,11 @@ leaves in `build/signoff/demwake/spec/table.md` and `build/signoff/ota1/spec/tab
 | ota1_dc_gain_extracted (`signoff/ota1.toml`) | 40 dB | 47.9 | 50.4 | 47.5 | extracted |
 | ota1_phase_margin, lower phase | 60 deg | 75.4 | 79.8 | 73.3 | transistors |
 | ota2_phase_margin, lower phase | 60 deg | 69.2 | 78.3 | 67.0 | transistors |
-| ota1_cm_phase_margin | 45 deg | 76.1 | 89.1 | 76.9 | transistors |
-| ota2_cm_phase_margin | 45 deg | 81.8 | 91.8 | 82.4 | transistors |
-| model_sndr: -6 dBFS, 1 kHz, worst of 3 seeds and both offset signs | 78 dB | 82.6 | 83.4 | 82.4 | model |
-| model_sndr_stretch (gates nothing) | 86 dB | 82.6 | 83.4 | 82.4 | model, missed |
-| model_agreement: rms of sampled x1, that run's agreement bench (now the swing bench) | 10% | 0.12 | 0.16 | 0.0031 | model against transistors |
+| ota1_cm_phase_margin | 45 deg | 76.1 | 89.1 | 76.8 | transistors |
+| ota2_cm_phase_margin | 45 deg | 81.6 | 91.6 | 82.4 | transistors |
+| model_sndr: -6 dBFS, 1 kHz, worst of 3 seeds and both offset signs | 78 dB | 82.6 | 83.4 | 82.3 | model |
+| model_sndr_stretch (gates nothing) | 86 dB | 82.6 | 83.4 | 82.3 | model, missed |
+| model_agreement: rms of sampled x1, the swing bench's replay of its own run | 10% | 0.12 | 0.16 | 0.0031 | model against transistors |
 | model_known_answer | 3 dB | 0.009 | | | model, ideal |
 | model_ideal_sqnr (own row): ideal OTAs, the netlist's coefficients | 86.5 dB | 88.3 | 88.4 | 88.3 | model |
 | resonator_gain (own row): g on transistors | 3e-4 to 5e-4 | 4.00e-4 | 4.02e-4 | 4.00e-4 | transistors |
@@ -177,30 +182,30 @@ is an estimate from `.noise` and kT/C. The figures at tt, ss_cold and ff_hot, fr
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_db, worst of 3 seeds and both offset signs | 82.59 | 83.35 | 82.35 |
-| worst of both signs, seeds 1, 2 and 3 | 82.59, 84.21, 83.32 | 83.40, 84.18, 83.35 | 82.50, 83.58, 82.35 |
+| sndr_db, worst of 3 seeds and both offset signs | 82.59 | 83.35 | 82.33 |
+| worst of both signs, seeds 1, 2 and 3 | 82.59, 84.21, 83.32 | 83.40, 83.79, 83.35 | 82.50, 83.41, 82.33 |
 | sqnr_db: ideal OTAs, no noise, no offset | 88.25 | 88.43 | 88.26 |
 | quantization in band at the input, uV | 11.0 | 10.7 | 11.0 |
-| kT/C, uV | 7.4 | 6.2 | 7.0 |
-| OTA1's noise, uV | 14.9 | 13.3 | 15.6 |
-| OTA2's noise, uV | 6.5 | 4.5 | 3.6 |
-| OTA1's settling residual, uV | 4.7 | 2.8 | -1.9 |
-| the OTAs' finite gain, uV | 6.7 | -3.1 | -3.5 |
-| comparator offset (2.93 mV), uV | 4.1 | 4.5 | 3.2 |
-| all, from the worse sign's SNDR, uV | 19.3 | 18.3 | 20.6 |
+| kT/C, uV | 7.4 | 6.2 | 7.7 |
+| OTA1's noise, uV | 14.9 | 13.3 | 15.8 |
+| OTA2's noise, uV | 7.0 | 2.2 | 4.2 |
+| OTA1's settling residual, uV | 1.2 | 1.3 | 1.5 |
+| the OTAs' finite gain, uV | 6.1 | 2.5 | 3.7 |
+| comparator offset (2.93 mV), uV | 4.7 | 4.6 | 3.4 |
+| all, from the worse sign's SNDR, uV | 19.3 | 18.3 | 20.7 |
 | OTA1's own noise in band, unchopped and chopped, uV | 37.2, 2.8 | 34.4, 2.6 | 40.1, 3.1 |
 | OTA1's noise with the folded images, uV | 14.3 | 13.7 | 16.1 |
 | OTA1 A0 fitted, dB | 47.88 | 49.86 | 47.56 |
 | OTA2 A0 fitted, dB | 42.79 | 43.92 | 42.75 |
 
-A negative share means that removing the source raised the noise. The shares do not add up in
+The shares do not add up in
 quadrature to the whole, because the sources move the loop's quantization pattern as well, and with
 three seeds each is known to about 1 dB. The chopper took OTA1's own in-band noise from 37 to 3 uV,
 but OTA1's thermal noise, which the fall of p2 samples with a noise bandwidth near 60 MHz, folds about
 24 images into the band, and these are now the largest term
-(`doc/failures/ota1-folded-thermal-noise.md`). The stretch of 86 dB is missed by 2.6 to 3.6 dB. Three
-sizings of OTA1 were tried against it and are recorded in that note, and none reaches it within the
-power budget. The comparison with the unchopped OTA1 is in the design notes (Model).
+(`doc/failures/ota1-folded-thermal-noise.md`). The stretch of 86 dB is missed by 2.6 to 3.7 dB. Six
+sizings of OTA1 were tried against it and are recorded in that note, three within 200 uW and three
+within the 350 uW limit, and none reaches it. The comparison with the unchopped OTA1 is in the design notes (Model).
 
 #### OTA1's noise by device
 
@@ -596,7 +601,9 @@ of another.
 
 The budget is 12,000 s of CPU (user plus system) for the whole `signoff run` of both configurations,
 including the planted faults. `.ci/run` prints the wall and CPU time of `make check`, which holds that
-run. The whole-circuit decks run at relaxed time-step tolerances, each checked once against a tight
+run. The clean-clone CI run named under Results, the first with no shared runs, took 1,526 s of wall
+time and 9,310 s of CPU on 8 cores with nothing else of this project running, within the budget;
+convert at ff_hot collapsed at the relaxed tolerances and ran through at the first fallback, as before. The whole-circuit decks run at relaxed time-step tolerances, each checked once against a tight
 run (run-time history, Relaxed tolerances).
 
 `make bench-cpu` runs each bench of `signoff/demwake.toml` alone through `signoff sim` at each corner
@@ -693,7 +700,7 @@ notes ([Design notes](doc/design-notes.md), Departures from the architecture).
 `signoff/pending` lists the stability and settling benches' lost operating points at fs, -20 C,
 1.08 V (Crossings), and prints model_sndr_stretch as missed with its figures. Every row of the specification
 is built and met, and so is the power-down stretch of 0.2 uA (0.171 uA at ff_hot). The SNDR stretch,
-which gates nothing, is missed: model_sndr_stretch (86 dB) reads 82.4 to 83.4 dB over the corners,
+which gates nothing, is missed: model_sndr_stretch (86 dB) reads 82.3 to 83.4 dB over the corners,
 against an ideal SQNR of 88.3 to 88.4 dB with the resonator, because OTA1's sampled thermal noise now
 takes the place that its flicker noise held before the chopper. Three sizings within 200 uW and three
 more within the 350 uW limit are recorded in `doc/failures/ota1-folded-thermal-noise.md`. The best,

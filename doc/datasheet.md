@@ -48,8 +48,8 @@ p1d p2 p2d pd rst dout; the sequencer (`rtl/demwake_seq.sv`) drives its pd and r
 ## Sources of the figures
 
 Every figure below comes from the `signoff run` of both configurations that `.ci/run` made in a
-clean clone on 2026-12-24 at commit "Level sweep rerun with the comparator offset of the current
-mismatch draws", unless a row says otherwise. That run ended in SIGNOFF PASS for both configurations. Its
+clean clone on 2026-12-25 at commit "Crossings: the stability bench rerun at the seven crossings with
+its sizes from the netlist", unless a row says otherwise. That run ended in SIGNOFF PASS for both configurations. Its
 sources are:
 
 - **transistors**: the whole circuit or a block in ngspice, with OTA1's extracted netlist
@@ -122,14 +122,15 @@ The model (`model/demwake.py`) takes, at each corner and in the same run:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| model_sndr: -6 dBFS, 1 kHz, 2^17 samples, 20 kHz, worst of seeds 1 to 3 and both offset signs | 78 dB | 82.6 dB | 83.4 dB | 82.4 dB |
+| model_sndr: -6 dBFS, 1 kHz, 2^17 samples, 20 kHz, worst of seeds 1 to 3 and both offset signs | 78 dB | 82.6 dB | 83.4 dB | 82.3 dB |
 | model_sndr_stretch | 86 dB | missed | missed | missed |
-| model_agreement: rms of sampled x1, model replaying the transistor run, that run's agreement bench | 10% | 0.12% | 0.16% | 0.0031% |
+| model_agreement: rms of sampled x1, model replaying the transistor run, the swing bench | 10% | 0.12% | 0.16% | 0.0031% |
 | model_known_answer: in-band quantization noise against the linearized prediction | 3 dB | 0.009 dB | | |
 
-The stretch of 86 dB is missed by 2.6 to 3.6 dB. The ideal loop with the resonator reads 88.3 to
+The stretch of 86 dB is missed by 2.6 to 3.7 dB. The ideal loop with the resonator reads 88.3 to
 88.4 dB, so the circuit's noise takes the rest, most of it OTA1's thermal noise sampled at the fall of
-p2 and folded into the band (README, Model).
+p2 and folded into the band (README, Model). Three resizes of OTA1 within the 350 uW limit reached at
+best 85.0 dB at tt for 326 uW (model, OTA1's schematic), so the circuit keeps its 175 uW sizes.
 
 ### Fitted parameters
 
@@ -163,22 +164,22 @@ quantization is the bare loop's. It is an estimate from `.noise` and kT/C. The s
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_db, worst of 3 seeds and both offset signs, dB | 82.59 | 83.35 | 82.35 |
-| worst of both signs, seeds 1, 2 and 3, dB | 82.59, 84.21, 83.32 | 83.40, 84.18, 83.35 | 82.50, 83.58, 82.35 |
+| sndr_db, worst of 3 seeds and both offset signs, dB | 82.59 | 83.35 | 82.33 |
+| worst of both signs, seeds 1, 2 and 3, dB | 82.59, 84.21, 83.32 | 83.40, 83.79, 83.35 | 82.50, 83.41, 82.33 |
 | best reading of the six, dB | 84.24 | 84.30 | 83.80 |
 | sqnr_db: ideal OTAs, no noise, no offset, dB | 88.25 | 88.43 | 88.26 |
 | quantization, uV | 11.0 | 10.7 | 11.0 |
-| kT/C, uV | 7.4 | 6.2 | 7.0 |
-| OTA1's noise, uV | 14.9 | 13.3 | 15.6 |
-| OTA2's noise, uV | 6.5 | 4.5 | 3.6 |
-| OTA1's settling residual, uV | 4.7 | 2.8 | -1.9 |
-| the OTAs' finite gain, uV | 6.7 | -3.1 | -3.5 |
-| comparator offset (2.93 mV), uV | 4.1 | 4.5 | 3.2 |
-| all, from the worse sign's SNDR, uV | 19.3 | 18.3 | 20.6 |
+| kT/C, uV | 7.4 | 6.2 | 7.7 |
+| OTA1's noise, uV | 14.9 | 13.3 | 15.8 |
+| OTA2's noise, uV | 7.0 | 2.2 | 4.2 |
+| OTA1's settling residual, uV | 1.2 | 1.3 | 1.5 |
+| the OTAs' finite gain, uV | 6.1 | 2.5 | 3.7 |
+| comparator offset (2.93 mV), uV | 4.7 | 4.6 | 3.4 |
+| all, from the worse sign's SNDR, uV | 19.3 | 18.3 | 20.7 |
 | kT/C of Cs1 alone as injected, uV | 5.81 | 5.09 | 6.69 |
-| OTA1's noise as injected, uV | 14.33 | 13.75 | 16.10 |
+| OTA1's noise as injected, uV | 14.33 | 13.75 | 16.09 |
 
-A negative share means that removing the source raised the noise. The shares do not add up in
+The shares do not add up in
 quadrature to the whole, because each source also moves the loop's quantization pattern, and with
 three seeds each is known to about 1 dB. The injected rows are the first integrator's input
 sequences themselves, seed 1.
@@ -214,10 +215,10 @@ swing.ota1_rms_error_pct). It fails on any cycle that breaks x1[n+1] = x1[n] + k
 x2[n+1] = x2[n] + k2*x1[n] or v[n] = sign(u + c1*x1 + c2*x2) outside the band of the loop-equation
 rows, so a dead second integrator cannot pass.
 
-In the CI run of 2026-12-24 this replay was made by a separate agreement bench, which took the swing
-bench's run at each corner from a store of shared runs. The store and that bench have since been
-removed, so that no bench reads another bench's results. The rms differed by 0.12% at tt in that
-run's agreement bench.
+In the CI run of 2026-12-25 the rms differed by 0.116% at tt, 0.162% at ss_cold and 0.0031% at
+ff_hot. Before it a separate agreement bench made the replay and took the swing bench's run from a
+store of shared runs, which has been removed so that no bench reads another bench's results; it read
+0.12% at tt.
 
 ![OTA1 sampled output, transistors and model, at tt](ota1-sampled.png)
 
@@ -229,8 +230,8 @@ run's agreement bench.
 | ota1_dc_gain_extracted, OTA1 alone in `signoff/ota1.toml` (extracted) | 40 dB | 47.9 | 50.4 | 47.5 |
 | ota1_phase_margin, lower of the two phases | 60 deg | 75.4 | 79.8 | 73.3 |
 | ota2_phase_margin, lower of the two phases | 60 deg | 69.2 | 78.3 | 67.0 |
-| ota1_cm_phase_margin | 45 deg | 76.1 | 89.1 | 76.9 |
-| ota2_cm_phase_margin | 45 deg | 81.8 | 91.8 | 82.4 |
+| ota1_cm_phase_margin | 45 deg | 76.1 | 89.1 | 76.8 |
+| ota2_cm_phase_margin | 45 deg | 81.6 | 91.6 | 82.4 |
 | ota1_noise: input-referred, 20 Hz to 20 kHz, chopped, estimate from `.noise` | 10 uV | 3.86 | 3.64 | 4.32 |
 | OTA1's noise as above, unchopped | | 37.2 | 34.4 | 40.1 |
 | ota1_settling: residual at the fall of p2, share of the largest DAC step | 1e-4 | 3.6e-6 | 2.9e-5 | 1.2e-6 |
