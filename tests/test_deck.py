@@ -87,3 +87,39 @@ def test_main_fails_without_the_environment(monkeypatch, capsys):
     assert deck.main(["deck.py", "convert"]) == 1
     assert deck.main(["deck.py", "swing"]) == 1
     assert deck.main(["deck.py", "power"]) == 2
+
+
+# STABILITY
+
+STABILITY_LOG = """Circuit: OTA1 and OTA2 loop gains
+ota1_pm_deg = 75.3545
+ota2_pm_deg = 69.1898
+No. of Data Rows : 241
+ota1_cm_pm_deg = 76.0546
+ota2_cm_pm_deg = 81.6499
+"""
+
+
+def test_stability_figures_read_from_the_echoed_lines():
+    figures = deck.echoed_figures(STABILITY_LOG, deck.STABILITY_FIGURES)
+    assert figures == {"ota1_pm_deg": 75.3545, "ota2_pm_deg": 69.1898, "ota1_cm_pm_deg": 76.0546,
+                       "ota2_cm_pm_deg": 81.6499}
+
+
+def test_a_missing_figure_fails():
+    log = STABILITY_LOG.replace("ota2_cm_pm_deg = 81.6499\n", "")
+    with pytest.raises(deck.measure.MeasureError, match="ota2_cm_pm_deg"):
+        deck.echoed_figures(log, deck.STABILITY_FIGURES)
+
+
+def test_an_unexpanded_figure_fails():
+    log = STABILITY_LOG.replace("ota1_pm_deg = 75.3545", "ota1_pm_deg = $&ota1_pm_deg")
+    with pytest.raises(deck.measure.MeasureError, match="not a number"):
+        deck.echoed_figures(log, deck.STABILITY_FIGURES)
+
+
+def test_stability_deck_carries_the_network_sizes(tmp_path):
+    path = deck.write_deck(str(tmp_path), "stability", "/abs/header.spice", "/abs/cells.spice", None)
+    text = open(path).read()
+    assert "{{" not in text
+    assert "xcs1ip_0 b1ip a1ip cap_cmim w=35.5u l=35.5u" in text

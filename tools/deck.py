@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""A whole-circuit deck run as a command bench, at relaxed time-step tolerances.
+"""A deck run as a command bench: the whole-circuit decks at relaxed time-step tolerances, and the
+stability deck with the switch network's sizes put in.
 
 The deck runs at the tolerances of bench/relaxed.inc, trtol = 25 (ngspice's default is 7) and
 chgtol = 1e-13 (default 1e-14). Where the time step collapses ("Timestep too small") it runs again at
