@@ -273,10 +273,9 @@ rows. It then fits the corner's OTA gains itself from the gain deck and replays 
 model's first integrator, with the run's own x2 for the resonator's term. The rms of the sampled x1
 against the model's is the row model_agreement (figure swing.ota1_rms_error_pct). The bench writes the
 replay to agreement.txt, from which `tools/plots.py` draws `doc/ota1-sampled.png`. In the CI run named
-above the replay was still made by a separate agreement bench, which took the swing bench's run of the
-deck from a store of shared runs, since removed (run-time history, Shared runs). That run's agreement
-bench read 0.12% at tt, 0.16% at ss_cold and 0.0031% at ff_hot, and no counted cycle broke the loop
-equations.
+above it read 0.116% at tt, 0.162% at ss_cold and 0.0031% at ff_hot, and no counted cycle broke the loop
+equations. Before, a separate agreement bench made the replay from the swing bench's run, taken from a
+store of shared runs that has been removed (run-time history, Shared runs), and read the same figures.
 
 The known answer (row model_known_answer, model_ideal bench), with ideal OTAs, no noise and the
 resonator, reads the in-band quantization noise 11.17 uV against 11.18 uV predicted by the linearized
@@ -353,11 +352,11 @@ p2 is held for 1.5 us.
 | OTA1's white floor, nV/rtHz | | 22.6 | 21.2 | 25.0 |
 | ota1_settling, residual over the step | 1e-4 | 3.6e-6 | 2.9e-5 | 1.2e-6 |
 | ota1_settling_low_supply, at 1.08 V | 1e-4 | | | 3.8e-6 |
-| OTA1 crossover in p1 and p2, MHz | | 48.2, 39.6 | 70.3, 38.9 | 44.9, 40.0 |
+| OTA1 crossover in p1 and p2, MHz | | 48.4, 39.6 | 70.5, 38.9 | 45.1, 40.0 |
 | OTA1 common-mode crossover in p2, MHz | | 24.7 | 24.4 | 25.0 |
 
-The noise and crossover figures come from the stability bench's logs of the same CI run, in which the
-stability deck still carried the switch network's sizes written out. ss_cold is the slowest case for
+The noise and crossover figures come from the stability bench's logs of the same CI run, whose deck
+takes the switch network's capacitors and switches from `cells/swnet.sp`. ss_cold is the slowest case for
 settling, because the largest DAC step slews OTA1 for much of p2: 1e-4 of the step is reached about
 82 ns after the rise of p2 there (`doc/failures/ota1-slew-tail.md`).
 

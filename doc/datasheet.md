@@ -64,8 +64,8 @@ In-band noise figures are estimates from `.noise` and kT/C, since ngspice has no
 analysis and its devices are silent in transient.
 
 The spectrum, the sampled OTA1 output and the wake-up plots were drawn by `tools/plots.py` from the
-files of that run (`make plots PLOT_RUN=build/signoff/demwake`). The sampled OTA1 output came from
-that run's agreement bench, and `tools/plots.py` now reads it from the swing bench's run. The level
+files of that run (`make plots PLOT_RUN=build/signoff/demwake`), the sampled OTA1 output from the swing
+bench's replay. The level
 curve was drawn from `doc/sweep.csv`, and the OTA1 layout by `layout/plot.py` from the drawn GDS.
 
 ## Conversion on transistors
