@@ -168,21 +168,13 @@ def resonator_gain(netlist, capacitance=cmim_typical):
 # bench loads the amplifier exactly as the netlist does.
 
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
-DEVICE_SIZE = re.compile(r"\b(w|l|ng)\s*=\s*([0-9.eE+-]+u?)(?=\s|$)", re.IGNORECASE)
 
 
 def switch_sizes(netlist):
     """Each MOS device of the switch network as its size text, such as 'w=13u l=0.13u'."""
-    sizes = {}
-    for line in swnet_lines(netlist):
-        found = SWITCH.match(line)
-        if not found:
-            continue
-        fields = dict((key.lower(), value) for key, value in DEVICE_SIZE.findall(line))
-        if "w" not in fields or "l" not in fields:
-            raise NetlistError(f"{netlist}: unread device size in '{line}'")
-        sizes[found.group(1).lower()] = " ".join(f"{key}={fields[key]}" for key in ("w", "l", "ng") if key in fields)
-    return sizes
+    transistors, _ = cell_devices(netlist, "swnet")
+    return {name: f"w={device.width:g}u l={device.length:g}u" + (f" ng={device.fingers}" if device.fingers > 1 else "")
+            for name, device in transistors.items()}
 
 
 def sized_lines(lines, netlist):
