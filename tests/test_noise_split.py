@@ -13,16 +13,44 @@ PAIR = "n.xo1i.xinp.nsg13_lv_pmos"
 RESISTOR = "r.xci1ip.r1"
 
 
-def two_sources():
-    return noise_split.device_densities(*noise_split.read_raw(os.path.join(CASES, "noise_split_two.raw")))
+# A raw file as ngspice writes it with a summary count: each device's total, its generators, and the
+# total output noise. The pair carries 3e-8 V/rtHz and a resistor 1e-8, so they share 90% and 10%.
+VECTORS = ["frequency", "inoise_spectrum", f"onoise_{PAIR}", f"onoise_{PAIR}_flicker", f"onoise_{PAIR}_flicker",
+           f"onoise_{PAIR}_idid", f"onoise_{RESISTOR}", f"onoise_{RESISTOR}_1overf", f"onoise_{RESISTOR}_thermal",
+           "onoise_spectrum"]
+ROW = ["1.000000000000000e-06", "3.000000000000000e-08", "0.000000000000000e+00", "0.000000000000000e+00",
+       "3.000000000000000e-08", "1.000000000000000e-08", "0.000000000000000e+00", "1.000000000000000e-08",
+       "3.162277660168379e-08"]
+
+
+def write_raw(path, vectors=VECTORS, points=3, garble=False, cut=False):
+    """A case of ngspice's ASCII raw file; garble spoils one number, cut drops the last point's values."""
+    lines = ["Title: two sources", "Date: none", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(vectors)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(vectors)]
+    lines.append("Values:")
+    for point, frequency in enumerate((1e3, 1e6, 1e9)[:points]):
+        values = [f"{frequency:.15e}"] + ROW[:len(vectors) - 1]
+        lines.append(f" {point}\t{values[0]}")
+        lines += [f"\t{value}" for value in values[1:]]
+    if garble:
+        lines[lines.index("\t1.000000000000000e-08")] = "\t1.0000000x0000000e-08"
+    if cut:
+        lines = lines[:-4]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def two_sources(tmp_path):
+    return noise_split.device_densities(*noise_split.read_raw(write_raw(tmp_path / "two.raw")))
 
 
 def flat_own(density=1e-18):
     return np.array([20.0, 1e6, FS]), np.full(3, density)
 
 
-def test_device_totals_are_read_and_generators_left_out():
-    frequency, total, densities = two_sources()
+def test_device_totals_are_read_and_generators_left_out(tmp_path):
+    frequency, total, densities = two_sources(tmp_path)
     assert list(frequency) == [1e3, 1e6, 1e9]
     assert sorted(densities) == [PAIR, RESISTOR]
     assert densities[PAIR] == pytest.approx(np.full(3, 9e-16))
@@ -30,15 +58,15 @@ def test_device_totals_are_read_and_generators_left_out():
     assert noise_split.check_sum(frequency, total, densities) < 1e-9
 
 
-def test_a_missing_device_fails_the_sum():
-    frequency, total, densities = two_sources()
+def test_a_missing_device_fails_the_sum(tmp_path):
+    frequency, total, densities = two_sources(tmp_path)
     del densities[RESISTOR]
     with pytest.raises(noise_split.SplitError, match="add up to 90.0%"):
         noise_split.check_sum(frequency, total, densities)
 
 
-def test_two_sources_share_the_images_as_their_densities():
-    frequency, total, densities = two_sources()
+def test_two_sources_share_the_images_as_their_densities(tmp_path):
+    frequency, total, densities = two_sources(tmp_path)
     result = noise_split.split(frequency, total, densities, flat_own(), 2.0, FS)
     pair = result["groups"]["input pair"][1]
     rest = result["groups"]["anything else"][1]
@@ -53,8 +81,8 @@ def test_two_sources_share_the_images_as_their_densities():
     noise_split.check_folding(result)
 
 
-def test_table_gives_the_groups_the_own_noise_and_the_check():
-    frequency, total, densities = two_sources()
+def test_table_gives_the_groups_the_own_noise_and_the_check(tmp_path):
+    frequency, total, densities = two_sources(tmp_path)
     result = noise_split.split(frequency, total, densities, flat_own(), 2.0, FS, printed_uv=44.0)
     text = noise_split.table(result, 0.0)
     assert "| input pair | 1 | 41.64 | 90.0% |" in text
@@ -106,20 +134,28 @@ def test_split_deck_keeps_ota1_alone_with_a_summary():
         noise_split.split_deck(deck.replace("x1ip", "x3ip"))
 
 
+@pytest.mark.parametrize("spoil, message", [
+    ({"cut": True}, "garbled or cut short"),
+    ({"garble": True}, "garbled or cut short"),
+])
+def test_a_bad_raw_file_fails(tmp_path, spoil, message):
+    with pytest.raises(noise_split.SplitError, match=message):
+        noise_split.read_raw(write_raw(tmp_path / "bad.raw", **spoil))
+
+
 @pytest.mark.parametrize("case, message", [
-    ("noise_split_cut.raw", "garbled or cut short"),
-    ("noise_split_garbled.raw", "garbled or cut short"),
     ("model_noise_short.txt", "not an ngspice raw file"),
     ("missing.raw", "No such file"),
 ])
-def test_a_bad_raw_file_fails(case, message):
+def test_a_file_that_is_no_raw_file_fails(case, message):
     with pytest.raises(noise_split.SplitError, match=message):
         noise_split.read_raw(os.path.join(CASES, case))
 
 
-def test_a_missing_total_fails():
+def test_a_missing_total_fails(tmp_path):
+    path = write_raw(tmp_path / "no_total.raw", vectors=VECTORS[:-1])
     with pytest.raises(noise_split.SplitError, match="no onoise_spectrum column"):
-        noise_split.device_densities(*noise_split.read_raw(os.path.join(CASES, "noise_split_no_total.raw")))
+        noise_split.device_densities(*noise_split.read_raw(path))
 
 
 def test_a_folder_without_the_model_run_fails(tmp_path, capsys):
