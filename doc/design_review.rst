@@ -295,7 +295,7 @@ built yet, and the case stands in ``signoff/pending``.
        cannot place (``tests/test_layout_netlist.py``); the model's noise deck and the stability bench
        take their sizes from ``cells/swnet.sp`` (DR29). Waits: the switch network's layout and the
        capacitance reading of the model and ``tools/netlist.py``, which still take the netlist under
-       test, and the faults' layout builds, come with the drawn switch network.
+       test, and the faults' layout builds, come with the drawn switch network (``review_dr25``).
    * - DR26
      - high
      - Cs1 at 3.7 pF moves about 3 pC a side on the worst DAC step, 79 ns of slewing at 37.5 uA a side
@@ -318,7 +318,8 @@ built yet, and the case stands in ``signoff/pending``.
        run and fits its own OTA gains. Each bench's CPU is measured alone at each corner.
      - Now: ``make bench-cpu`` (``tools/bench_cpu.py``) and its table in the README (Run time), the
        single runs that priced the store at about 50 s a corner, and the CPU that ``.ci/run`` prints.
-       Waits: a timed whole-circuit run with each newly drawn block before its layout key goes in.
+       Waits: a timed whole-circuit run with each newly drawn block before its layout key goes in
+       (``review_dr27``).
    * - DR28
      - medium
      - The 86 dB budget started from a white floor read at 1 MHz, where unchopped flicker noise

@@ -239,7 +239,9 @@ model's kT/C term holds the p1 share), and the PMOS switch to vrefp carries two 
 
 86 dB at -6 dBFS allows 14.2 uV in band. The loop's quantization takes 11.0 uV of it, so everything
 that the circuit adds must stay within 9.0 uV, against 15.9 uV now at tt (the whole 19.3 uV less the
-quantization): its noise power must fall by 3.1 times. Redone from the table at tt:
+quantization): its noise power must fall by 3.1 times. Redone from the table at tt, with the p1 kT/C
+(5.8 uV) and the whole from the model bench of the CI run named under Results, all of it model figures
+estimated from `.noise` and kT/C on OTA1's schematic and extraction:
 
 | source | now, uV | what scales it | needed for 86 dB, uV |
 |---|---:|---|---:|
@@ -697,13 +699,15 @@ notes ([Design notes](doc/design-notes.md), Departures from the architecture).
 ## Open items
 
 `signoff/pending` lists the stability and settling benches' lost operating points at fs, -20 C,
-1.08 V (Crossings), and prints model_sndr_stretch as missed with its figures. Every row of the specification
+1.08 V (Crossings), prints model_sndr_stretch as missed with its figures, and lists what is not built
+yet: the specification's later bootstrapped input switch and decimation filter, and the parts of the
+review cases DR25 and DR27 that wait for the drawn switch network and the next drawn block. Every row of the specification
 is built and met, and so is the power-down stretch of 0.2 uA (0.171 uA at ff_hot). The SNDR stretch,
 which gates nothing, is missed: model_sndr_stretch (86 dB) reads 82.3 to 83.4 dB over the corners,
 against an ideal SQNR of 88.3 to 88.4 dB with the resonator, because OTA1's sampled thermal noise now
 takes the place that its flicker noise held before the chopper. Three sizings within 200 uW and three
 more within the 350 uW limit are recorded in `doc/failures/ota1-folded-thermal-noise.md`. The best,
-85.0 dB at tt for 326 uW, missed the stretch too, so the circuit keeps its 175 uW sizes, and the noise
+85.0 dB at tt for 326 uW (model, OTA1's schematic), missed the stretch too, so the circuit keeps its 175 uW sizes, and the noise
 budget (Model) puts 86 dB near 450 uW with static bias. Only OTA1 is drawn; the other blocks are
 simulated from their schematics.
 
